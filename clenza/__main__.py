@@ -1,0 +1,5 @@
+import sys
+
+from clenza.cli import main
+
+sys.exit(main())

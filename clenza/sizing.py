@@ -1,0 +1,68 @@
+"""Reading and checking design/lna/sizing.toml."""
+import math
+import tomllib
+from pathlib import Path
+
+RESISTOR_WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
+DEVICE_MODELS = ("nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8")
+
+DEVICE_ROLES = ("m1", "m2", "mt", "mtr", "mvb", "mbn", "mbk", "mbp", "mpt", "mpv", "mota",
+                "msu", "msd", "msi", "mh", "mip", "min")
+RESISTOR_ROLES = ("rl", "rb", "rd", "rtr", "rbias", "rvb")
+CAPACITOR_ROLES = ("cc", "cdec")
+
+
+class SizingError(ValueError):
+    pass
+
+
+def _number(table, key, where, integer=False):
+    if key not in table:
+        raise SizingError(f"{where}.{key}: missing")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SizingError(f"{where}.{key}: not a number ({value!r})")
+    if not math.isfinite(value) or value <= 0:
+        raise SizingError(f"{where}.{key}: must be positive ({value!r})")
+    if integer and (not isinstance(value, int)):
+        raise SizingError(f"{where}.{key}: must be a whole number ({value!r})")
+    return value
+
+
+def load(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise SizingError(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: {error}") from None
+
+    devices, resistors, capacitors = {}, {}, {}
+    for role in DEVICE_ROLES:
+        table = data.get("device", {}).get(role)
+        where = f"device.{role}"
+        if not isinstance(table, dict):
+            raise SizingError(f"{where}: missing")
+        model = table.get("model")
+        if model not in DEVICE_MODELS:
+            raise SizingError(f"{where}.model: not one of {', '.join(DEVICE_MODELS)} ({model!r})")
+        devices[role] = dict(model=model, w=_number(table, "w", where), l=_number(table, "l", where),
+                             nf=_number(table, "nf", where, integer=True),
+                             count=_number(table, "count", where, integer=True))
+    for role in RESISTOR_ROLES:
+        table = data.get("resistor", {}).get(role)
+        where = f"resistor.{role}"
+        if not isinstance(table, dict):
+            raise SizingError(f"{where}: missing")
+        w = _number(table, "w", where)
+        if w not in RESISTOR_WIDTHS:
+            raise SizingError(f"{where}.w: res_xhigh_po comes in widths {sorted(RESISTOR_WIDTHS)} only ({w!r})")
+        resistors[role] = dict(w=w, l=_number(table, "l", where), tag=RESISTOR_WIDTHS[w])
+    for role in CAPACITOR_ROLES:
+        table = data.get("capacitor", {}).get(role)
+        where = f"capacitor.{role}"
+        if not isinstance(table, dict):
+            raise SizingError(f"{where}: missing")
+        capacitors[role] = dict(w=_number(table, "w", where), l=_number(table, "l", where))
+    return dict(devices=devices, resistors=resistors, capacitors=capacitors, source=str(path))

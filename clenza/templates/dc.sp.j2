@@ -1,0 +1,47 @@
+* lna dc bench: supply current enabled and disabled, least saturation margin of the core devices
+* Written by clenza netlist from {{ source }}; do not edit.
+xdut inp inn outp outn en ibias vdd 0 lna
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vota vdd ibias 0
+
+* application circuit: 500 ohm sources through 100 pF, 100 fF loads
+rsp ap 0 500
+rsn an 0 500
+ccp ap inp 100p
+ccn an inn 100p
+clp outp 0 100f
+cln outn 0 100f
+
+* Replicas of one instance of each core device sit at the same terminal voltages as the block's
+* own, so that their vdsat can be read on the extracted netlist, whose devices are renamed.
+{%- for name, role, d, g, s in replicas %}
+{%- set dev = devices[role] %}
+e{{ name }}d {{ name }}d 0 {{ d }} 0 1
+e{{ name }}g {{ name }}g 0 {{ g }} 0 1
+e{{ name }}s {{ name }}s 0 {{ s }} 0 1
+x{{ name }} {{ name }}d {{ name }}g {{ name }}s 0 sky130_fd_pr__{{ dev.model }} w={{ fmt(dev.w * dev.nf) }} l={{ fmt(dev.l) }} nf={{ dev.nf }}
+{%- endfor %}
+
+.control
+set width=200
+op
+let idd_ua = -i(vdd) * 1e6
+let iota_ua = i(vota) * 1e6
+{%- for name, role, d, g, s in replicas %}
+let m_{{ name }} = v({{ name }}d) - v({{ name }}s) - @m.x{{ name }}.msky130_fd_pr__{{ devices[role].model }}[vdsat]
+{%- endfor %}
+let least = m_{{ replicas[0][0] }}
+{%- for name, role, d, g, s in replicas[1:] %}
+if m_{{ name }} < least
+  let least = m_{{ name }}
+end
+{%- endfor %}
+let sat_margin_mv = 1000 * least
+print idd_ua iota_ua sat_margin_mv
+alter ven dc 0
+op
+let ipd_na = -i(vdd) * 1e9
+print ipd_na
+.endc
+.end

@@ -1,0 +1,56 @@
+* lna: 433 MHz capacitor cross-coupled common-gate LNA, nfet_01v8_lvt input pair
+* Written by clenza netlist from {{ source }}; do not edit.
+{%- macro fet(name, role, d, g, s, b) %}
+{%- set dev = devices[role] %}
+{%- for k in range(dev.count) %}
+X{{ name }}{% if dev.count > 1 %}_{{ k }}{% endif %} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ dev.model }} w={{ fmt(dev.w * dev.nf) }} l={{ fmt(dev.l) }} nf={{ dev.nf }}
+{%- endfor %}
+{%- endmacro %}
+{%- macro res(name, role, a, b) %}
+{%- set r = resistors[role] %}
+X{{ name }} {{ a }} {{ b }} vss sky130_fd_pr__res_xhigh_po_{{ r.tag }} l={{ fmt(r.l) }}
+{%- endmacro %}
+{%- macro cap(name, role, top, bottom) %}
+{%- set c = capacitors[role] %}
+X{{ name }} {{ top }} {{ bottom }} sky130_fd_pr__cap_mim_m3_1 w={{ fmt(c.w) }} l={{ fmt(c.l) }}
+{%- endmacro %}
+
+.subckt lna inp inn outp outn en ibias_ota vdd vss
+
+* enable inverter and header, the only devices on the ungated rail
+{{- fet("MIP", "mip", "enb", "en", "vdd", "vdd") }}
+{{- fet("MIN", "min", "enb", "en", "vss", "vss") }}
+{{- fet("MH", "mh", "vcore", "enb", "vdd", "vdd") }}
+
+* constant-gm bias generator with start-up
+{{- fet("MBN", "mbn", "nb", "nb", "vss", "vss") }}
+{{- fet("MBK", "mbk", "pb", "nb", "rs", "vss") }}
+{{- res("RBIAS", "rbias", "rs", "vss") }}
+{{- fet("MBP", "mbp", "pb", "pb", "vcore", "vcore") }}
+{{- fet("MBM", "mbp", "nb", "pb", "vcore", "vcore") }}
+{{- fet("MSU", "msu", "st", "vss", "vcore", "vcore") }}
+{{- fet("MSD", "msd", "st", "nb", "vss", "vss") }}
+{{- fet("MSI", "msi", "pb", "st", "nb", "vss") }}
+
+* tail reference, gate bias and the OTA bias sink
+{{- fet("MPT", "mpt", "ntr", "pb", "vcore", "vcore") }}
+{{- fet("MTR", "mtr", "ntr", "ntr", "rtr", "vss") }}
+{{- res("RTR", "rtr", "rtr", "vss") }}
+{{- cap("CDT", "cdec", "ntr", "vss") }}
+{{- fet("MPV", "mpv", "vb", "pb", "vcore", "vcore") }}
+{{- fet("MVB", "mvb", "vb", "vb", "vbs", "vss") }}
+{{- res("RVB", "rvb", "vbs", "vss") }}
+{{- cap("CDV", "cdec", "vb", "vss") }}
+{{- fet("MOTA", "mota", "ibias_ota", "nb", "vss", "vss") }}
+{% for side, here, there in (("P", "inp", "inn"), ("N", "inn", "inp")) %}
+{%- set s = side | lower %}
+* {{ here }} half
+{{- fet("M1" ~ side, "m1", "d1" ~ s, "g" ~ s, here, "vss") }}
+{{- fet("M2" ~ side, "m2", "out" ~ s, "vcore", "d1" ~ s, "vss") }}
+{{- fet("MT" ~ side, "mt", here, "ntr", "t" ~ s, "vss") }}
+{{- res("RD" ~ side, "rd", "t" ~ s, "vss") }}
+{{- res("RL" ~ side, "rl", "vcore", "out" ~ s) }}
+{{- res("RB" ~ side, "rb", "g" ~ s, "vb") }}
+{{- cap("CC" ~ side, "cc", "g" ~ s, there) }}
+{% endfor %}
+.ends lna
