@@ -9,6 +9,7 @@ DEVICE_MODELS = ("nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8")
 DEVICE_ROLES = ("m1", "m2", "mt", "mtr", "mvb", "mbn", "mbk", "mbp", "mpt", "mpv", "mota",
                 "msu", "msd", "msi", "mh", "mip", "min")
 RESISTOR_ROLES = ("rl", "rb", "rd", "rtr", "rbias", "rvb")
+RESISTOR_KINDS = ("xhigh_po", "high_po")
 CAPACITOR_ROLES = ("cc", "cdec")
 
 
@@ -55,10 +56,13 @@ def load(path):
         where = f"resistor.{role}"
         if not isinstance(table, dict):
             raise SizingError(f"{where}: missing")
+        kind = table.get("kind")
+        if kind not in RESISTOR_KINDS:
+            raise SizingError(f"{where}.kind: not one of {', '.join(RESISTOR_KINDS)} ({kind!r})")
         w = _number(table, "w", where)
         if w not in RESISTOR_WIDTHS:
-            raise SizingError(f"{where}.w: res_xhigh_po comes in widths {sorted(RESISTOR_WIDTHS)} only ({w!r})")
-        resistors[role] = dict(w=w, l=_number(table, "l", where), tag=RESISTOR_WIDTHS[w])
+            raise SizingError(f"{where}.w: res_{kind} comes in widths {sorted(RESISTOR_WIDTHS)} only ({w!r})")
+        resistors[role] = dict(kind=kind, w=w, l=_number(table, "l", where), tag=RESISTOR_WIDTHS[w])
     for role in CAPACITOR_ROLES:
         table = data.get("capacitor", {}).get(role)
         where = f"capacitor.{role}"

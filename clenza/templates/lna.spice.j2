@@ -8,7 +8,7 @@ X{{ name }}{% if dev.count > 1 %}_{{ k }}{% endif %} {{ d }} {{ g }} {{ s }} {{ 
 {%- endmacro %}
 {%- macro res(name, role, a, b) %}
 {%- set r = resistors[role] %}
-X{{ name }} {{ a }} {{ b }} vss sky130_fd_pr__res_xhigh_po_{{ r.tag }} l={{ fmt(r.l) }}
+X{{ name }} {{ a }} {{ b }} vss sky130_fd_pr__res_{{ r.kind }}_{{ r.tag }} l={{ fmt(r.l) }}
 {%- endmacro %}
 {%- macro cap(name, role, top, bottom) %}
 {%- set c = capacitors[role] %}
@@ -40,7 +40,6 @@ X{{ name }} {{ top }} {{ bottom }} sky130_fd_pr__cap_mim_m3_1 w={{ fmt(c.w) }} l
 {{- fet("MPV", "mpv", "vb", "pb", "vcore", "vcore") }}
 {{- fet("MVB", "mvb", "vb", "vb", "vbs", "vss") }}
 {{- res("RVB", "rvb", "vbs", "vss") }}
-{{- cap("CDV", "cdec", "vb", "vss") }}
 {{- fet("MOTA", "mota", "ibias_ota", "nb", "vss", "vss") }}
 {% for side, here, there in (("P", "inp", "inn"), ("N", "inn", "inp")) %}
 {%- set s = side | lower %}

@@ -1,0 +1,1 @@
+"""Layout checks of clenza that signoff does not make."""
