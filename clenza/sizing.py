@@ -36,8 +36,8 @@ def load(path):
         data = tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise SizingError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: {error}") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SizingError(f"{path}: not a TOML file ({error})") from None
 
     devices, resistors, capacitors = {}, {}, {}
     for role in DEVICE_ROLES:

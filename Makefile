@@ -1,0 +1,76 @@
+# Clenza: the LNA from its sizing file to a signed-off layout.
+# `make` sets up and builds the LNA and runs its quick benches at tt; `make test` adds the unit
+# tests and the whole sign-off.
+
+SHELL := /bin/sh
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+SIZING := design/lna/sizing.toml
+TEMPLATES := $(wildcard clenza/templates/*.j2)
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all venv netlist layout gds quick test signoff clean
+
+all: venv netlist gds quick
+
+# tools the flow needs; a missing one stops make with one line
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set)
+endif
+ifeq ($(wildcard $(MAGICRC)),)
+$(error no sky130A under PDK_ROOT ($(PDK_ROOT)))
+endif
+ifeq ($(shell command -v ngspice),)
+$(error ngspice is not on PATH)
+endif
+ifeq ($(shell command -v magic),)
+$(error magic is not on PATH)
+endif
+ifeq ($(shell command -v signoff),)
+$(error signoff is not on PATH)
+endif
+endif
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --upgrade pip
+	$(VENV)/bin/python -m pip install --quiet -e '.[test]'
+	touch $@
+
+# schematic netlist and the dc bench, whose replicas follow the sizing
+netlist: netlist/lna.spice
+
+netlist/lna.spice tests/cases/lna/dc.sp &: $(SIZING) $(TEMPLATES) clenza/netlist.py clenza/sizing.py | $(VENV)/.installed
+	$(PYTHON) -m clenza netlist $(SIZING) netlist/lna.spice --dc-bench tests/cases/lna/dc.sp
+
+# Magic Tcl from the sizing, then the GDS
+layout: build/lna/lna.tcl
+
+build/lna/lna.tcl: $(SIZING) $(TEMPLATES) $(wildcard clenza/layout/*.py) clenza/netlist.py clenza/sizing.py | $(VENV)/.installed
+	$(PYTHON) -m clenza layout $(SIZING) build/lna/lna.tcl --gds build/gds/lna.gds
+
+gds: build/gds/lna.gds
+
+build/gds/lna.gds: build/lna/lna.tcl
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) build/lna/lna.tcl </dev/null > build/lna/magic.log 2>&1 \
+		|| { tail -20 build/lna/magic.log; exit 1; }
+	@test -s $@ || { echo "make: magic wrote no $@ (build/lna/magic.log)"; exit 1; }
+
+# rf and dc benches at tt on the extracted layout
+quick: netlist gds
+	signoff sim signoff/lna.toml rf --corner tt
+	signoff sim signoff/lna.toml dc --corner tt
+
+test: all
+	$(PYTHON) -m pytest -q
+	$(MAKE) signoff
+
+signoff: netlist gds
+	signoff run signoff/lna.toml
+
+clean:
+	rm -rf build

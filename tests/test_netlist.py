@@ -1,0 +1,81 @@
+"""Sizing reader and netlist writer."""
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from clenza import netlist, sizing
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZING = ROOT / "design/lna/sizing.toml"
+
+
+def edited(tmp_path, old, new):
+    text = SIZING.read_text()
+    assert old in text
+    path = tmp_path / "sizing.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def run_cli(*args):
+    return subprocess.run([sys.executable, "-m", "clenza", *map(str, args)], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+def test_committed_netlist_is_current(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    source = "design/lna/sizing.toml"
+    assert (ROOT / "netlist/lna.spice").read_text() == netlist.render(source)
+    assert (ROOT / "tests/cases/lna/dc.sp").read_text() == netlist.render(source, "dc.sp.j2")
+
+
+def test_netlist_has_no_multiplier_and_every_port():
+    text = netlist.render(SIZING)
+    assert not re.search(r"\bm\s*=", text)
+    assert ".subckt lna inp inn outp outn en ibias_ota vdd vss" in text
+
+
+def test_instance_count_follows_sizing(tmp_path):
+    path = edited(tmp_path, "[device.m1]\nmodel = \"nfet_01v8_lvt\"\nw = 5.0\nl = 0.35\nnf = 2\ncount = 5",
+                  "[device.m1]\nmodel = \"nfet_01v8_lvt\"\nw = 5.0\nl = 0.35\nnf = 2\ncount = 3")
+    names = re.findall(r"^XM1P_\d+ ", netlist.render(path), re.M)
+    assert len(names) == 3
+
+
+def test_only_header_and_inverter_on_ungated_rail():
+    on_vdd = [line.split()[0] for line in netlist.render(SIZING).splitlines()
+              if line.startswith("X") and " vdd " in f" {line} "]
+    assert sorted(on_vdd) == ["XMH", "XMIP"]
+    for line in netlist.render(SIZING).splitlines():
+        if line.startswith(("XMH ", "XMIP ", "XMIN ")):
+            assert "_lvt" not in line and float(re.search(r"l=(\S+)", line).group(1)) >= 0.25
+
+
+@pytest.mark.parametrize("old, new, field", [
+    ("[device.m2]\nmodel = \"nfet_01v8_lvt\"\nw = 5.0", "[device.m2]\nmodel = \"nfet_01v8_lvt\"", "device.m2.w: missing"),
+    ("[device.mt]\nmodel = \"nfet_01v8_lvt\"\nw = 4.0", "[device.mt]\nmodel = \"nfet_01v8_lvt\"\nw = \"wide\"", "device.mt.w: not a number"),
+    ("nf = 2\ncount = 5", "nf = 2.5\ncount = 5", "device.m1.nf: must be a whole number"),
+    ("[resistor.rl]\nkind = \"high_po\"\nw = 0.69", "[resistor.rl]\nkind = \"high_po\"\nw = 0.7", "resistor.rl.w"),
+    ("[resistor.rb]\nkind = \"high_po\"", "[resistor.rb]\nkind = \"nokit_po\"", "resistor.rb.kind"),
+    ("[capacitor.cc]\nw = 32.0", "[capacitor.cc]\nw = -32.0", "capacitor.cc.w: must be positive"),
+    ("[device.mota]", "[device.nota]", "device.mota: missing"),
+])
+def test_bad_field_names_the_field(tmp_path, old, new, field):
+    path = edited(tmp_path, old, new)
+    with pytest.raises(sizing.SizingError, match=re.escape(field)):
+        netlist.render(path)
+    result = run_cli("netlist", path, tmp_path / "out.spice")
+    assert result.returncode == 2
+    assert field in result.stderr
+    assert not (tmp_path / "out.spice").exists()
+
+
+def test_garbled_and_missing_sizing_fail(tmp_path):
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_bytes(b"[device.m1\n\x00\xff")
+    for path in (garbled, tmp_path / "absent.toml"):
+        result = run_cli("netlist", path, tmp_path / "out.spice")
+        assert result.returncode == 2 and str(path) in result.stderr
