@@ -12,11 +12,18 @@ ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "design/lna/sizing.toml"
 
 
-def edited(tmp_path, old, new):
+def edited(tmp_path, section, key, value):
+    """Copy the sizing file with one field of one section set to value, or dropped for None."""
     text = SIZING.read_text()
-    assert old in text
+    head = f"[{section}]\n"
+    start = text.index(head) + len(head)
+    end = text.find("\n[", start)
+    body = text[start:] if end < 0 else text[start:end]
+    line = re.compile(rf"^{key} = .*\n?", re.M)
+    assert line.search(body), f"{section}.{key} not in the sizing file"
+    body = line.sub("" if value is None else f"{key} = {value}\n", body, count=1)
     path = tmp_path / "sizing.toml"
-    path.write_text(text.replace(old, new, 1))
+    path.write_text(text[:start] + body + ("" if end < 0 else text[end:]))
     return path
 
 
@@ -39,8 +46,7 @@ def test_netlist_has_no_multiplier_and_every_port():
 
 
 def test_instance_count_follows_sizing(tmp_path):
-    path = edited(tmp_path, "[device.m1]\nmodel = \"nfet_01v8_lvt\"\nw = 5.0\nl = 0.35\nnf = 2\ncount = 5",
-                  "[device.m1]\nmodel = \"nfet_01v8_lvt\"\nw = 5.0\nl = 0.35\nnf = 2\ncount = 3")
+    path = edited(tmp_path, "device.m1", "count", 3)
     names = re.findall(r"^XM1P_\d+ ", netlist.render(path), re.M)
     assert len(names) == 3
 
@@ -54,23 +60,29 @@ def test_only_header_and_inverter_on_ungated_rail():
             assert "_lvt" not in line and float(re.search(r"l=(\S+)", line).group(1)) >= 0.25
 
 
-@pytest.mark.parametrize("old, new, field", [
-    ("[device.m2]\nmodel = \"nfet_01v8_lvt\"\nw = 5.0", "[device.m2]\nmodel = \"nfet_01v8_lvt\"", "device.m2.w: missing"),
-    ("[device.mt]\nmodel = \"nfet_01v8_lvt\"\nw = 4.0", "[device.mt]\nmodel = \"nfet_01v8_lvt\"\nw = \"wide\"", "device.mt.w: not a number"),
-    ("nf = 2\ncount = 5", "nf = 2.5\ncount = 5", "device.m1.nf: must be a whole number"),
-    ("[resistor.rl]\nkind = \"high_po\"\nw = 0.69", "[resistor.rl]\nkind = \"high_po\"\nw = 0.7", "resistor.rl.w"),
-    ("[resistor.rb]\nkind = \"high_po\"", "[resistor.rb]\nkind = \"nokit_po\"", "resistor.rb.kind"),
-    ("[capacitor.cc]\nw = 32.0", "[capacitor.cc]\nw = -32.0", "capacitor.cc.w: must be positive"),
-    ("[device.mota]", "[device.nota]", "device.mota: missing"),
+@pytest.mark.parametrize("section, key, value, field", [
+    ("device.m2", "w", None, "device.m2.w: missing"),
+    ("device.mt", "w", '"wide"', "device.mt.w: not a number"),
+    ("device.m1", "nf", 2.5, "device.m1.nf: must be a whole number"),
+    ("resistor.rl", "w", 0.7, "resistor.rl.w"),
+    ("resistor.rb", "kind", '"nokit_po"', "resistor.rb.kind"),
+    ("capacitor.cc", "w", -32.0, "capacitor.cc.w: must be positive"),
 ])
-def test_bad_field_names_the_field(tmp_path, old, new, field):
-    path = edited(tmp_path, old, new)
+def test_bad_field_names_the_field(tmp_path, section, key, value, field):
+    path = edited(tmp_path, section, key, value)
     with pytest.raises(sizing.SizingError, match=re.escape(field)):
         netlist.render(path)
     result = run_cli("netlist", path, tmp_path / "out.spice")
     assert result.returncode == 2
     assert field in result.stderr
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_missing_role_is_named(tmp_path):
+    path = tmp_path / "sizing.toml"
+    path.write_text(SIZING.read_text().replace("[device.mota]", "[device.nota]", 1))
+    with pytest.raises(sizing.SizingError, match=re.escape("device.mota: missing")):
+        netlist.render(path)
 
 
 def test_garbled_and_missing_sizing_fail(tmp_path):
