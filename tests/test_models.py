@@ -32,3 +32,49 @@ def test_res_xhigh_po_body_is_noiseless_and_turns_negative(tmp_path):
 
     # the voltage factor of its body goes negative, so 30 V drives current backwards
     assert figures["i30_xhigh_ua"] < 0
+
+
+def corners():
+    import tomllib
+    text = (Path(__file__).resolve().parents[1] / "signoff/corners.limits.toml").read_text()
+    return [(corner["name"], corner["process"], corner["temp"]) for corner in tomllib.loads(text)["corner"]]
+
+
+def transistor_sizes():
+    netlist = (Path(__file__).resolve().parents[1] / "netlist/lna.spice").read_text()
+    sizes = set(re.findall(r"^X\S+ \S+ \S+ \S+ \S+ (sky130_fd_pr__[np]fet\S+) w=(\S+) l=(\S+) nf=(\d+)$",
+                           netlist, re.M))
+    assert len(sizes) >= 10, "the netlist's transistor lines were not read"
+    return sorted(sizes)
+
+
+def operating_points(tmp_path, process, temp, sizes):
+    """One op of every size at Vgs = Vds = 0.6 V (0 V and -0.6 V for p); ngspice's output."""
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    assert library.is_file(), library
+    lines = [f"* instance probe at {process}, {temp} C", f".lib {library} {process}", f".temp {temp}",
+             ".option num_threads=1", "vh h 0 0.6", "vl l 0 -0.6"]
+    for index, (model, w, l, nf) in enumerate(sizes):
+        node = "l" if "pfet" in model else "h"
+        lines.append(f"x{index} {node} {node} 0 0 {model} w={w} l={l} nf={nf}")
+    lines += [".control", "op", "print v(h)", ".endc", ".end", ""]
+    (tmp_path / "probe.sp").write_text("\n".join(lines))
+    run = subprocess.run(["ngspice", "-b", "probe.sp"], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=120)
+    return run.stdout + run.stderr
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("name, process, temp", corners())
+def test_every_transistor_size_has_a_model(tmp_path, name, process, temp):
+    out = operating_points(tmp_path, process, temp, transistor_sizes())
+    assert "Fatal" not in out and "rror" not in out, f"{name}: {out[-1500:]}"
+    assert re.search(r"^v\(h\) = 6\.0+e-01$", out, re.M), f"{name}: no operating point\n{out[-1500:]}"
+
+
+@pytest.mark.tools
+def test_refused_size_is_reported(tmp_path):
+    # 2 um fingers at L = 1 um: Pclm of the bin goes negative at every corner
+    out = operating_points(tmp_path, "tt", 27, [("sky130_fd_pr__nfet_01v8_lvt", "4", "1", "2")])
+    assert "Pclm" in out and "Fatal" in out
+    assert not re.search(r"^v\(h\) = ", out, re.M)
