@@ -78,3 +78,47 @@ def test_refused_size_is_reported(tmp_path):
     out = operating_points(tmp_path, "tt", 27, [("sky130_fd_pr__nfet_01v8_lvt", "4", "1", "2")])
     assert "Pclm" in out and "Fatal" in out
     assert not re.search(r"^v\(h\) = ", out, re.M)
+
+
+def resistor_cells():
+    netlist = (Path(__file__).resolve().parents[1] / "netlist/lna.spice").read_text()
+    cells = sorted(set(re.findall(r"^XR\S+ \S+ \S+ \S+ (sky130_fd_pr__res_\S+) l=(\S+)$", netlist, re.M)))
+    assert len(cells) >= 3, "the netlist's resistor lines were not read"
+    return cells
+
+
+def noise_ratios(tmp_path, library, cells):
+    """Thermal noise of each resistor cell, one end grounded, as a share of 4kTR at 27 C."""
+    lines = ["* resistor noise against 4kTR", f".lib {library} tt", ".option num_threads=1",
+             "vs s 0 dc 0 ac 1"]
+    for index, (cell, length) in enumerate(cells):
+        lines += [f"x{index} n{index} 0 0 {cell} l={length}", f"i{index} 0 n{index} dc 1n",
+                  f"rf{index} s n{index} 1e12 noisy=0"]
+    lines += [".control", "op"]
+    for index in range(len(cells)):
+        lines += [f"noise v(n{index}) vs lin 1 433.92e6 433.92e6 1",
+                  f"let ratio{index} = onoise_spectrum^2 / (4 * 1.380649e-23 * 300.15 * op1.v(n{index}) / 1e-9)",
+                  f"print ratio{index}"]
+    lines += [".endc", ".end", ""]
+    (tmp_path / "noise.sp").write_text("\n".join(lines))
+    run = subprocess.run(["ngspice", "-b", "noise.sp"], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=120)
+    ratios = dict(re.findall(r"^ratio(\d+) = (\S+)$", run.stdout, re.M))
+    assert len(ratios) == len(cells), f"not every ratio was printed:\n{run.stdout[-1500:]}{run.stderr[-500:]}"
+    return [float(ratios[str(index)]) for index in range(len(cells))]
+
+
+@pytest.mark.tools
+def test_every_resistor_of_the_netlist_is_noisy(tmp_path):
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    cells = resistor_cells()
+    for (cell, length), ratio in zip(cells, noise_ratios(tmp_path, library, cells)):
+        assert ratio == pytest.approx(1.0, abs=0.02), f"{cell} l={length}: {ratio} of 4kTR"
+
+
+@pytest.mark.tools
+def test_ngspice_library_has_noiseless_resistors(tmp_path):
+    # the kit's libs.tech/ngspice library drops res_high_po noise as well, so benches use combined
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/ngspice/sky130.lib.spice"
+    cells = resistor_cells()
+    assert max(noise_ratios(tmp_path, library, cells)) < 0.5

@@ -91,3 +91,18 @@ def test_garbled_and_missing_sizing_fail(tmp_path):
     for path in (garbled, tmp_path / "absent.toml"):
         result = run_cli("netlist", path, tmp_path / "out.spice")
         assert result.returncode == 2 and str(path) in result.stderr
+
+
+def resistor_width(role):
+    return sizing.load(SIZING)["resistors"][role]["w"]
+
+
+def test_gain_resistors_share_a_width():
+    # gain follows RL / RBIAS, and res_high_po's corner depends on the drawn width
+    assert resistor_width("rl") == resistor_width("rbias")
+
+
+@pytest.mark.xfail(strict=True, reason="RD is drawn 1.41 um wide and RTR 0.35 um, so the tail mirror's "
+                   "degeneration ratio moves with the corner (listed as clenza:misses:tail_resistor_widths)")
+def test_mirror_resistors_share_a_width():
+    assert resistor_width("rd") == resistor_width("rtr")
