@@ -25,7 +25,11 @@ def main(argv=None):
                 netlist.write(args.sizing, args.dc_bench, "dc.sp.j2")
         elif args.command == "layout":
             from clenza import layout
-            layout.write(args.sizing, args.out, args.gds)
+            try:
+                layout.write(args.sizing, args.out, args.gds)
+            except layout.LayoutError as error:
+                print(f"clenza layout: {error}", file=sys.stderr)
+                return 2
     except sizing.SizingError as error:
         print(f"clenza {args.command}: {error}", file=sys.stderr)
         return 2

@@ -1,0 +1,173 @@
+"""Geometry of the cells that Magic's sky130 generators draw, in each cell's own um.
+
+The numbers follow the generators in the kit's sky130A.tcl for the options written here (both
+gate contacts, full metal, no arrays); tests/test_layout.py compares them with Magic's cells.
+"""
+import dataclasses
+import math
+import re
+
+from clenza.layout.schematic import LayoutError
+
+GRID = 0.005
+MIM_MAX = 30.0
+CAPM_CLEAR = 1.34
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+@dataclasses.dataclass(frozen=True)
+class Rect:
+    layer: str
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+
+    def moved(self, x, y, flip):
+        x0, x1 = (x - self.x1, x - self.x0) if flip else (x + self.x0, x + self.x1)
+        return Rect(self.layer, x0, y + self.y0, x1, y + self.y1)
+
+
+@dataclasses.dataclass(frozen=True)
+class Pin:
+    """Where a terminal's vertical stub starts: via1 at each of ys on metal 1, or a metal 4 lead."""
+
+    terminal: str
+    x: float
+    ys: tuple
+    layer: str = "m1"
+    width: float = 0.0
+
+
+@dataclasses.dataclass
+class Device:
+    generator: str
+    options: list
+    terminals: tuple
+    extent: tuple
+    pins: list
+    paint: list
+
+    @property
+    def key(self):
+        return (self.generator, tuple(self.options))
+
+
+def _bounds(boxes):
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+def mos(model, w, l, nf, guard):
+    """A transistor of nf fingers of width w, centred on the cell's origin."""
+    if not re.fullmatch(r"[np]fet_01v8(_lvt)?", model):
+        raise LayoutError(f"no generator is known for {model}")
+    pfet = model.startswith("p")
+    gate_contact = 0.32 if pfet else 0.275
+    half = l / 2 if nf == 1 else max(l, 0.185) / 2
+    pitch = 2 * half + 0.29
+    strips = [(j - nf / 2) * pitch for j in range(nf + 1)]
+    fingers = [(k - (nf - 1) / 2) * pitch for k in range(nf)]
+    pad = max(l - 0.16, 0.17) + 0.12
+    gate_y = w / 2 + gate_contact
+    core = (nf - 1) * pitch + 2 * half + 0.58
+    gate_x = strips[0] - 0.6
+    via_y = max(w / 2 - 0.18, 0.0)
+
+    # gate bars over both rows of poly contacts, and the stub beside the device
+    paint = [Rect("m1", gate_x - 0.18, y - 0.115, fingers[-1] + pad / 2, y + 0.115) for y in (-gate_y, gate_y)]
+    pins = [Pin("d" if j % 2 == 0 else "s", x, (via_y,)) for j, x in enumerate(strips)]
+    pins.append(Pin("g", gate_x, (-gate_y, gate_y)))
+    terminals = ("d", "g", "s", "b")
+
+    if guard:
+        ring_x = (core + 0.85) / 2
+        ring_y = (w + 2 * (gate_contact + 0.165) + 0.69) / 2
+        body_x = strips[-1] + 0.6
+        paint.append(Rect("m1", ring_x - 0.3, ring_y - 0.115, body_x + 0.18, ring_y + 0.115))
+        pins.append(Pin("b", body_x, (ring_y,)))
+        extent = _bounds([(-ring_x - 0.3, -ring_y - 0.3, ring_x + 0.3, ring_y + 0.3),
+                          (gate_x - 0.2, 0, body_x + 0.2, 0)])
+    else:
+        extent = _bounds([(-core / 2 - 0.2, -gate_y - 0.2, core / 2 + 0.2, gate_y + 0.2),
+                          (gate_x - 0.2, 0, strips[-1] + 0.2, 0)])
+
+    mark = 1 if guard else 0
+    options = [("w", snap(w)), ("l", snap(l)), ("m", 1), ("nf", nf), ("diffcov", 100), ("polycov", 100),
+               ("guard", mark), ("glc", mark), ("grc", mark), ("gtc", mark), ("gbc", mark),
+               ("tbcov", 100), ("rlcov", 100), ("topc", 1), ("botc", 1), ("poverlap", 0), ("doverlap", 1),
+               ("lmin", 0.35 if model == "pfet_01v8_lvt" else 0.15), ("wmin", 0.42), ("full_metal", 1),
+               ("viasrc", 100), ("viadrn", 100), ("viagate", 100),
+               ("viagb", 0), ("viagr", 0), ("viagl", 0), ("viagt", 100 if guard else 0)]
+    return Device(f"sky130::sky130_fd_pr__{model}", options, terminals, extent, pins, paint)
+
+
+def resistor(model, w, l):
+    """A straight poly resistor (res_high_po or res_xhigh_po) in its p-tap ring, current along y."""
+    if not re.fullmatch(r"res_x?high_po_\dp\d\d", model):
+        raise LayoutError(f"no generator is known for {model}")
+    terminal_y = l / 2 + 1.04
+    ring_y = l / 2 + 2.645
+    ring_x = w / 2 + 0.565
+
+    # the lower end is brought over the ring to a stub of its own on the left
+    paint = [Rect("m1", -ring_x - 0.18, -terminal_y - 0.13, 0.13, -terminal_y + 0.13)]
+    pins = [Pin("a", 0.0, (terminal_y,)), Pin("b", -ring_x, (-terminal_y,)), Pin("body", ring_x, (ring_y,))]
+    extent = (-w / 2 - 0.8, -l / 2 - 2.95, w / 2 + 0.8, l / 2 + 2.95)
+    options = [("w", snap(w)), ("l", snap(l)), ("m", 1), ("nx", 1), ("dummy", 0),
+               ("guard", 1), ("glc", 1), ("grc", 1), ("gtc", 1), ("gbc", 1), ("snake", 0),
+               ("full_metal", 1), ("n_guard", 0), ("hv_guard", 0), ("vias", 1),
+               ("viagb", 0), ("viagt", 100), ("viagl", 0), ("viagr", 0)]
+    return Device(f"sky130::sky130_fd_pr__{model}", options, ("a", "b", "body"), extent, pins, paint)
+
+
+def mim_units(w, l):
+    """Equal units in one column for a capacitor, each within the generator's 30 um."""
+    # Sides are kept on a 0.01 um grid, so that the generator's centred plate has its edges on the
+    # 0.005 um grid without rounding.
+    if w <= MIM_MAX and l <= MIM_MAX:
+        return 1, round(w, 2), round(l, 2)
+    count = math.ceil(w * l / MIM_MAX ** 2)
+    side = round(math.sqrt(w * l / count), 2)
+    if abs(count * side * side / (w * l) - 1) > 0.005:
+        raise LayoutError(f"a {w} x {l} um MIM capacitor cannot be split into {count} equal squares")
+    return count, side, side
+
+
+def capacitor(model, w, l):
+    """cap_mim_m3_1 as a column of units; both plates are led up on metal 4."""
+    if model != "cap_mim_m3_1":
+        raise LayoutError(f"no generator is known for {model}")
+    count, unit_w, unit_l = mim_units(w, l)
+    # The generator centres the cell on the bottom plate with its contact strip on the right.
+    centre = -0.73
+    pitch = unit_l + 1.6
+    top = (count - 1) / 2 * pitch + unit_l / 2
+    strip = centre + unit_w / 2 + 1.4
+    pins = [Pin("top", centre, (top - 1.0,), "m4", 0.8), Pin("bottom", strip, (top - 1.0,), "m4", 0.48)]
+    # The extent keeps unrelated metal 3 at least 1.34 um from the capm (capm.11); on the right it
+    # also holds the bottom plate's contact strip, 1.66 um out.
+    extent = tuple(map(snap, (centre - unit_w / 2 - CAPM_CLEAR, -top - CAPM_CLEAR,
+                              centre + unit_w / 2 + max(1.66, CAPM_CLEAR), top + CAPM_CLEAR)))
+    options = [("w", unit_w), ("l", unit_l), ("nx", 1), ("ny", count), ("dummy", 0), ("square", 0),
+               ("dc", 0), ("bconnect", 1), ("tconnect", 1), ("ccov", 100),
+               ("lmin", 2.0), ("wmin", 2.0), ("lmax", MIM_MAX), ("wmax", MIM_MAX)]
+    return Device(f"sky130::sky130_fd_pr__{model}", options, ("top", "bottom"), extent, pins, [])
+
+
+def of(instance, guard=True):
+    """The drawn device of a netlist instance."""
+    model = instance.model
+    if re.fullmatch(r"[np]fet_01v8(_lvt)?", model):
+        nf = int(instance.value("nf"))
+        return mos(model, instance.value("w") / nf, instance.value("l"), nf, guard)
+    if model.startswith("res_"):
+        tag = re.fullmatch(r"res_x?high_po_(\d)p(\d\d)", model)
+        if not tag:
+            raise LayoutError(f"{instance.name}: no width in {model}")
+        return resistor(model, float(f"{tag[1]}.{tag[2]}"), instance.value("l"))
+    if model.startswith("cap_mim"):
+        return capacitor(model, instance.value("w"), instance.value("l"))
+    raise LayoutError(f"{instance.name}: no generator is known for {model}")

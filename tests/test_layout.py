@@ -1,0 +1,318 @@
+"""Layout generator: Tcl from the sizing file, mirrored halves, and the built GDS."""
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from clenza import cli, layout
+from clenza.layout import devices, floorplan, schematic
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZING = ROOT / "design/lna/sizing.toml"
+GDS = ROOT / "build/gds/lna.gds"
+PORTS = "inp inn outp outn en ibias_ota vdd vss".split()
+
+M1, M3, M4, CAPM, TAP = (68, 20), (70, 20), (71, 20), (89, 44), (65, 44)
+LABELS = {(68, 5): M1, (69, 5): (69, 20), (70, 5): M3, (71, 5): M4, (72, 5): (72, 20)}
+VIA1_HALF = 0.13
+
+
+def edited(tmp_path, section, key, value):
+    """A copy of the sizing file with one key of one section set to value."""
+    text = SIZING.read_text()
+    start = text.index(f"[{section}]\n")
+    end = text.find("\n[", start + 1)
+    end = len(text) if end < 0 else end
+    body, count = re.subn(rf"^{key} = .*$", f"{key} = {value}", text[start:end], count=1, flags=re.M)
+    assert count == 1, f"{section}.{key} not in the sizing file"
+    path = tmp_path / "sizing.toml"
+    path.write_text(text[:start] + body + text[end:])
+    return path
+
+
+def run_layout(sizing_path, folder):
+    return subprocess.run([sys.executable, "-m", "clenza", "layout", str(sizing_path), str(folder / "lna.tcl"),
+                           "--gds", str(folder / "lna.gds")], cwd=ROOT, capture_output=True, text=True)
+
+
+def placed(tcl_text):
+    return re.findall(r"^place (\S+) ", tcl_text, re.M)
+
+
+# Tcl from the sizing file
+
+def test_tcl_places_every_instance_and_the_dummies(tmp_path):
+    result = run_layout(SIZING, tmp_path)
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "lna.tcl").read_text()
+    _, instances = schematic.read(SIZING)
+    assert sorted(placed(text)) == sorted([one.name for one in instances] + ["DUMMY_L", "DUMMY_R"])
+    assert f"gds write {tmp_path / 'lna.gds'}" in text
+
+    # devices come from the kit's generators; the script itself paints only wiring and the ring
+    lines = text.splitlines()
+    assert all(line.split()[2].startswith("sky130::sky130_fd_pr__") for line in lines if line.startswith("prototype "))
+    painted = {line.split()[1] for line in lines if line.startswith("rect ")}
+    assert painted <= {"m1", "m2", "m3", "m4", "li", "mcon", "psd", "psc", "nsd", "nsc", "nwell"}
+
+
+@pytest.mark.parametrize("section, count, change", [("device.m1", 3, -2), ("device.m1", 5, 2), ("device.mbk", 2, -2)])
+def test_tcl_follows_a_count(tmp_path, section, count, change):
+    counts = []
+    for folder, sizing_path in ((tmp_path / "before", SIZING), (tmp_path / "after", edited(tmp_path, section, "count", count))):
+        result = run_layout(sizing_path, folder)
+        assert result.returncode == 0, result.stderr
+        counts.append(len(placed((folder / "lna.tcl").read_text())))
+    assert counts[1] - counts[0] == change
+
+
+def test_sizing_error_stops_the_layout(tmp_path):
+    result = run_layout(edited(tmp_path, "device.m2", "w", -4.5), tmp_path)
+    assert result.returncode == 2
+    assert "clenza layout: device.m2.w: must be positive" in result.stderr
+    assert not (tmp_path / "lna.tcl").exists()
+
+
+def test_unknown_model_in_the_sizing_stops_the_layout(tmp_path):
+    result = run_layout(edited(tmp_path, "device.mh", "model", '"nokit_pfet"'), tmp_path)
+    assert result.returncode == 2
+    assert "clenza layout: device.mh.model: not one of" in result.stderr
+
+
+NETLIST = """.subckt lna a b vss
+XM1 a b vss vss sky130_fd_pr__{model} w=2 l=0.5 nf=1
+.ends lna
+"""
+
+
+@pytest.mark.parametrize("model, says", [
+    ("nfet_g5v0d10v5", "XM1: no generator is known for nfet_g5v0d10v5"),
+    ("res_generic_po", "XM1: no width in res_generic_po"),
+])
+def test_model_without_generator_stops_the_layout(tmp_path, monkeypatch, capsys, model, says):
+    monkeypatch.setattr(schematic.netlist, "render", lambda path: NETLIST.format(model=model))
+    code = cli.main(["layout", str(SIZING), str(tmp_path / "lna.tcl"), "--gds", str(tmp_path / "lna.gds")])
+    assert code == 2
+    assert f"clenza layout: {says}" in capsys.readouterr().err
+    assert not (tmp_path / "lna.tcl").exists()
+
+
+@pytest.mark.parametrize("text, says", [
+    (NETLIST.replace("sky130_fd_pr__{model}", "nokit_nfet"), "nokit_nfet is no kit device"),
+    (NETLIST.replace("w=2", "w=2u"), "cannot read the value '2u'"),
+    (NETLIST.replace("lna a b", "other a b"), "the netlist has no .subckt lna"),
+    (NETLIST.replace(".ends", "XM1 a b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1\n.ends"), "names an instance twice"),
+])
+def test_garbled_netlist_is_refused(text, says):
+    with pytest.raises(schematic.LayoutError, match=re.escape(says)):
+        schematic.parse(text.format(model="nfet_01v8"))
+
+
+def test_mim_units_stay_within_the_generator():
+    assert devices.mim_units(20, 20) == (1, 20.0, 20.0)
+    assert devices.mim_units(32, 32) == (2, 22.63, 22.63)
+    count, side, _ = devices.mim_units(30.01, 30)
+    assert count == 2 and side <= devices.MIM_MAX
+
+
+# mirrored halves
+
+def test_sided_devices_mirror_their_twins():
+    _, rows, _ = layout.plan(SIZING)
+    sided = {one.name: one for row in rows for one in row.placements if one.side and row.name != "pair"}
+    assert sided
+    for name, p in sided.items():
+        if p.side != "P":
+            continue
+        n = sided[re.sub(r"P(_\d+)?$", lambda match: "N" + (match[1] or ""), name)]
+        assert (n.x, n.y, n.flip) == (-p.x, p.y, not p.flip), name
+        assert n.device.key == p.device.key
+        assert sorted((-pin.x, pin.ys) for _, pin in p.pins()) == sorted((pin.x, pin.ys) for _, pin in n.pins())
+
+
+def test_input_pair_is_symmetric_about_the_axis():
+    _, rows, _ = layout.plan(SIZING)
+    (pair,) = [row for row in rows if row.name == "pair"]
+    where = {(one.x, one.y, one.flip): one for one in pair.placements}
+    for one in pair.placements:
+        assert (-one.x, one.y, not one.flip) in where, one.name
+    xs = {side: [one.x for one in pair.placements if one.side == side] for side in "PN"}
+    assert len(xs["P"]) == len(xs["N"]) > 0
+    assert abs(sum(xs["P"])) < 1e-6 and abs(sum(xs["N"])) < 1e-6
+    ends = sorted(pair.placements, key=lambda one: one.x)
+    assert [ends[0].name, ends[-1].name] == ["DUMMY_L", "DUMMY_R"]
+    assert set(ends[0].nets.values()) == set(ends[-1].nets.values()) == {"vss"}
+    assert all(one.cell == "lna_pair" for one in pair.placements)
+
+
+def test_interleave_is_abba():
+    assert "".join(floorplan.interleave(4, 4)) == "ABBAABBA"
+    assert "".join(floorplan.interleave(3, 3)) == "ABBAAB"
+
+
+def test_halves_that_differ_are_refused():
+    _, instances = schematic.read(SIZING)
+    changed = [schematic.Instance(one.name, one.nodes, one.model, {**one.values, "l": 0.5})
+               if one.name == "XM2N_1" else one for one in instances]
+    with pytest.raises(schematic.LayoutError, match="XM2P_1 and XM2N_1 differ"):
+        floorplan.plan(changed)
+
+
+# the built GDS
+
+def _read_gds():
+    assert GDS.is_file(), f"{GDS.relative_to(ROOT)} is missing: run make gds"
+    gds = db.Layout()
+    gds.read(str(GDS))
+    return gds
+
+
+def _region(gds, cell, layer):
+    return db.Region(cell.begin_shapes_rec(gds.layer(*layer))).merged()
+
+
+def _box(x0, y0, x1, y1):
+    return db.Region(db.DBox(x0, y0, x1, y1).to_itype(0.001))
+
+
+def _covers(region, x0, y0, x1, y1):
+    part = _box(x0, y0, x1, y1)
+    return (part - region).is_empty()
+
+
+def _centred_on(region, x, y):
+    """Whether the piece of region under (x, y) is centred on x."""
+    pieces = [piece.bbox().to_dtype(0.001) for piece in region.interacting(_box(x - 0.001, y - 0.001, x + 0.001, y + 0.001)).each()]
+    return len(pieces) == 1 and abs(pieces[0].center().x - x) < 0.003
+
+
+def _cells_by_kind(kind):
+    """{device key: (device, GDS cell name)} of every drawn device of one generator kind."""
+    gds = _read_gds()
+    _, rows, _ = layout.plan(SIZING)
+    instances = {}
+    for parent in ("lna", "lna_pair"):
+        for instance in gds.cell(parent).each_inst():
+            move = instance.dcplx_trans
+            instances[(parent, round(move.disp.x, 3), round(move.disp.y, 3))] = (instance.cell.name, move.is_mirror())
+    found = {}
+    for one in (one for row in rows for one in row.placements):
+        if kind not in one.device.generator or one.device.key in found:
+            continue
+        key = (one.cell, round(one.x, 3), round(one.y, 3))
+        assert key in instances, f"{one.name} is not placed in the GDS at {key}: rebuild with make gds"
+        name, mirrored = instances[key]
+        assert mirrored == one.flip, one.name
+        found[one.device.key] = (one.device, name)
+    assert found, f"no {kind} in the plan"
+    return gds, found
+
+
+def _inside_extent(device, cell):
+    box = cell.dbbox()
+    x0, y0, x1, y1 = device.extent
+    slack = 1e-6
+    return x0 - slack <= box.left and y0 - slack <= box.bottom and box.right <= x1 + slack and box.top <= y1 + slack
+
+
+@pytest.mark.layout
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_transistor_geometry_matches_magic(kind):
+    gds, found = _cells_by_kind(kind)
+    for device, name in found.values():
+        cell = gds.cell(name)
+        metal = _region(gds, cell, M1)
+        assert _inside_extent(device, cell), name
+        strips = sorted(pin.x for pin in device.pins if pin.terminal in "ds")
+        for pin in (pin for pin in device.pins if pin.terminal in "ds"):
+            (y,) = pin.ys
+            assert _centred_on(metal, pin.x, y), (name, pin)
+
+        # every finger has a gate contact under a bar, centred between two strips; where the
+        # fingers are tight, the generator puts them alternately above and below
+        (gate,) = [pin for pin in device.pins if pin.terminal == "g"]
+        fingers = [(a + b) / 2 for a, b in zip(strips, strips[1:])]
+        bars = [rect for rect in device.paint if any(abs((rect.y0 + rect.y1) / 2 - y) < 1e-6 for y in gate.ys)]
+        assert len(bars) == 2
+        for bar in bars:
+            assert bar.x0 <= gate.x - VIA1_HALF and bar.x1 >= fingers[-1]
+        for x in fingers:
+            contacts = [bar for bar in bars if _covers(metal, x - 0.05, bar.y0 + 0.065, x + 0.05, bar.y1 - 0.065)]
+            assert contacts, (name, x)
+
+        # the strap to the body pin lands on the guard ring's metal
+        body = [pin for pin in device.pins if pin.terminal == "b"]
+        if body:
+            (y,) = body[0].ys
+            strap = [rect for rect in device.paint if abs((rect.y0 + rect.y1) / 2 - y) < 1e-6]
+            assert len(strap) == 1
+            assert not (metal & _box(strap[0].x0, strap[0].y0, strap[0].x1, strap[0].y1)).is_empty(), name
+            assert _covers(metal, -0.05, y - 0.05, 0.05, y + 0.05), name
+
+
+@pytest.mark.layout
+def test_resistor_geometry_matches_magic():
+    gds, found = _cells_by_kind("res_")
+    for device, name in found.values():
+        cell = gds.cell(name)
+        metal = _region(gds, cell, M1)
+        assert _inside_extent(device, cell), name
+        pins = {pin.terminal: pin for pin in device.pins}
+        (top,) = pins["a"].ys
+        assert _centred_on(metal, 0, top) and _centred_on(metal, 0, -top), name
+        (strap,) = device.paint
+        assert strap.x0 <= pins["b"].x - VIA1_HALF and strap.y0 < -top < strap.y1 and strap.x1 > 0, name
+        assert _covers(metal, -0.05, strap.y0, 0.05, strap.y1), name
+        (ring_y,) = pins["body"].ys
+        ring = pins["body"]
+        assert not (metal & _box(ring.x - VIA1_HALF, ring_y - 0.05, ring.x, ring_y + 0.05)).is_empty(), name
+        taps = _region(gds, cell, TAP)
+        assert _covers(taps, ring.x - 0.05, 0, ring.x + 0.05, 0.1), name
+
+
+@pytest.mark.layout
+def test_capacitor_geometry_matches_magic():
+    gds, found = _cells_by_kind("cap_mim")
+    for device, name in found.values():
+        cell = gds.cell(name)
+        options = dict(device.options)
+        plates = sorted((plate.bbox().to_dtype(0.001) for plate in _region(gds, cell, CAPM).each()),
+                        key=lambda box: box.bottom)
+        assert len(plates) == options["ny"], name
+        for plate in plates:
+            assert plate.width() == pytest.approx(options["w"], abs=1e-6)
+            assert plate.height() == pytest.approx(options["l"], abs=1e-6)
+            assert plate.center().x == pytest.approx(-0.73, abs=1e-6)
+        x0, y0, x1, y1 = device.extent
+        assert x0 <= plates[0].left - 1.34 and plates[0].right + 1.34 <= x1, name
+        assert y0 <= plates[0].bottom - 1.34 and plates[-1].top + 1.34 <= y1, name
+        assert _inside_extent(device, cell), name
+        top_metal = list(_region(gds, cell, M4).each())
+        owners = []
+        for pin in device.pins:
+            (y,) = pin.ys
+            probe = _box(pin.x - pin.width / 2, y - 0.1, pin.x + pin.width / 2, y + 0.1)
+            owners.append([index for index, piece in enumerate(top_metal) if (probe - db.Region(piece)).is_empty()])
+        assert all(len(owner) == 1 for owner in owners) and owners[0] != owners[1], name
+
+
+@pytest.mark.layout
+def test_every_port_and_net_is_labelled_on_metal_in_the_top_cell():
+    gds = _read_gds()
+    top = gds.cell("lna")
+    labels = {}
+    for label_layer, drawing in LABELS.items():
+        metal = _region(gds, top, drawing)
+        for shape in top.shapes(gds.layer(*label_layer)).each():
+            if shape.is_text():
+                point = shape.text.to_dtype(gds.dbu)
+                on_metal = _covers(metal, point.x - 0.005, point.y - 0.005, point.x + 0.005, point.y + 0.005)
+                labels.setdefault(shape.text_string, []).append(on_metal)
+    ports, instances = schematic.read(SIZING)
+    assert list(ports) == PORTS
+    nets = set(ports) | {node for one in instances for node in one.nodes}
+    missing = sorted(net for net in nets if not any(labels.get(net, [])))
+    assert not missing, f"not labelled on metal in lna: {missing}"
