@@ -9,7 +9,7 @@ SIZING := design/lna/sizing.toml
 TEMPLATES := $(wildcard clenza/templates/*.j2)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all venv netlist layout gds quick test signoff clean
+.PHONY: all venv netlist layout gds guard-ring quick test signoff clean
 
 all: venv netlist gds quick
 
@@ -60,6 +60,10 @@ build/gds/lna.gds: build/lna/lna.tcl
 		|| { tail -20 build/lna/magic.log; exit 1; }
 	@test -s $@ || { echo "make: magic wrote no $@ (build/lna/magic.log)"; exit 1; }
 
+# closed tap ring around the input pair, on its body net
+guard-ring: build/gds/lna.gds
+	$(PYTHON) -m clenza.checks.guard_ring build/gds/lna.gds
+
 # rf and dc benches at tt on the extracted layout
 quick: netlist gds
 	signoff sim signoff/lna.toml rf --corner tt
@@ -67,6 +71,7 @@ quick: netlist gds
 
 test: all
 	$(PYTHON) -m pytest -q
+	$(MAKE) guard-ring
 	$(MAKE) signoff
 
 signoff: netlist gds
