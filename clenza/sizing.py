@@ -16,6 +16,8 @@ CAPACITOR_ROLES = ("cc", "cdec")
 class SizingError(ValueError):
     pass
 
+LVT_MIN_LENGTH = 0.35
+
 
 def _number(table, key, where, integer=False):
     if key not in table:
@@ -51,6 +53,10 @@ def load(path):
         devices[role] = dict(model=model, w=_number(table, "w", where), l=_number(table, "l", where),
                              nf=_number(table, "nf", where, integer=True),
                              count=_number(table, "count", where, integer=True))
+        # the tables and the model cover the lvt devices from 0.35 um only
+        if model.endswith("_lvt") and devices[role]["l"] < LVT_MIN_LENGTH:
+            raise SizingError(f"{where}.l: {model} is drawn at {LVT_MIN_LENGTH} um or longer "
+                              f"({devices[role]['l']!r})")
     for role in RESISTOR_ROLES:
         table = data.get("resistor", {}).get(role)
         where = f"resistor.{role}"

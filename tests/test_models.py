@@ -10,12 +10,18 @@ import pytest
 DECK = Path(__file__).resolve().parent / "cases/models/res_noise.sp"
 
 
+def compatibility(folder, hsa=True):
+    """The kit's spinit, like signoff, runs ngspice with ngbehavior=hsa; a .spiceinit sets it here."""
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\n" if hsa else "\n")
+
+
 @pytest.mark.tools
 def test_res_xhigh_po_body_is_noiseless_and_turns_negative(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
     assert library.is_file(), library
     shutil.copy(DECK, tmp_path / DECK.name)
+    compatibility(tmp_path)
     (tmp_path / "corner.spice").write_text(f".lib {library} tt\n")
     run = subprocess.run(["ngspice", "-b", DECK.name], cwd=tmp_path, capture_output=True,
                          text=True, timeout=120)
@@ -48,8 +54,9 @@ def transistor_sizes():
     return sorted(sizes)
 
 
-def operating_points(tmp_path, process, temp, sizes):
+def operating_points(tmp_path, process, temp, sizes, hsa=True):
     """One op of every size at Vgs = Vds = 0.6 V (0 V and -0.6 V for p); ngspice's output."""
+    compatibility(tmp_path, hsa)
     library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
     assert library.is_file(), library
     lines = [f"* instance probe at {process}, {temp} C", f".lib {library} {process}", f".temp {temp}",
@@ -65,19 +72,23 @@ def operating_points(tmp_path, process, temp, sizes):
 
 
 @pytest.mark.tools
+@pytest.mark.parametrize("hsa", [True, False], ids=["hsa", "plain"])
 @pytest.mark.parametrize("name, process, temp", corners())
-def test_every_transistor_size_has_a_model(tmp_path, name, process, temp):
-    out = operating_points(tmp_path, process, temp, transistor_sizes())
+def test_every_transistor_size_has_a_model(tmp_path, name, process, temp, hsa):
+    # accepted in both modes, so that a deck run without the kit's spinit sees the same circuit
+    out = operating_points(tmp_path, process, temp, transistor_sizes(), hsa)
     assert "Fatal" not in out and "rror" not in out, f"{name}: {out[-1500:]}"
     assert re.search(r"^v\(h\) = 6\.0+e-01$", out, re.M), f"{name}: no operating point\n{out[-1500:]}"
 
 
 @pytest.mark.tools
 def test_refused_size_is_reported(tmp_path):
-    # 2 um fingers at L = 1 um: Pclm of the bin goes negative at every corner
-    out = operating_points(tmp_path, "tt", 27, [("sky130_fd_pr__nfet_01v8_lvt", "4", "1", "2")])
-    assert "Pclm" in out and "Fatal" in out
-    assert not re.search(r"^v\(h\) = ", out, re.M)
+    # 2 um fingers at L = 1 um: without hsa ngspice bins on the total width and Pclm goes negative
+    size = [("sky130_fd_pr__nfet_01v8_lvt", "4", "1", "2")]
+    plain = operating_points(tmp_path, "tt", 27, size, hsa=False)
+    assert "Pclm" in plain and "Fatal" in plain
+    assert not re.search(r"^v\(h\) = ", plain, re.M)
+    assert re.search(r"^v\(h\) = 6\.0+e-01$", operating_points(tmp_path, "tt", 27, size), re.M)
 
 
 def resistor_cells():
@@ -101,6 +112,7 @@ def noise_ratios(tmp_path, library, cells):
                   f"print ratio{index}"]
     lines += [".endc", ".end", ""]
     (tmp_path / "noise.sp").write_text("\n".join(lines))
+    compatibility(tmp_path)
     run = subprocess.run(["ngspice", "-b", "noise.sp"], cwd=tmp_path, capture_output=True, text=True,
                          timeout=120)
     ratios = dict(re.findall(r"^ratio(\d+) = (\S+)$", run.stdout, re.M))

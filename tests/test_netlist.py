@@ -106,3 +106,13 @@ def test_gain_resistors_share_a_width():
                    "degeneration ratio moves with the corner (listed as clenza:misses:tail_resistor_widths)")
 def test_mirror_resistors_share_a_width():
     assert resistor_width("rd") == resistor_width("rtr")
+
+
+@pytest.mark.parametrize("length, passes", [(0.35, True), (0.345, False)])
+def test_lvt_devices_are_at_least_035_um_long(tmp_path, length, passes):
+    path = edited(tmp_path, "device.m2", "l", length)
+    if passes:
+        netlist.render(path)
+    else:
+        with pytest.raises(sizing.SizingError, match=re.escape("device.m2.l: nfet_01v8_lvt is drawn at 0.35 um")):
+            netlist.render(path)
