@@ -1,0 +1,268 @@
+Design review findings
+======================
+
+This table keeps every finding against the plan with the case that shows it, how serious it is,
+what we did about it and the test or run that covers it. Findings 1 to 9 are the plan's own
+review (Design review of the plan, sections 1 to 9). Finding 10 came up while the first cut was
+tuned, and findings R1 onward are from the design review of the change that finding 10 caused.
+S1 to S4 are the cases of the plan's second review. Where the covering test is not built yet, the
+row says so and the item stands in signoff/pending.
+
+Findings of the plan's review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 1
+     - At ss_hot every circuit source is at 358 K, so the plan's F - 1 = 2.0 split (4.77 dB) did
+       not close; a re-biased nfet stage gave 5.07 dB.
+     - high
+     - The input type is chosen from worked ngspice points at tt, ss_hot and ff_hot with real
+       devices and saturated tails (doc/lna.md, Input-device choice). NF_AT_SS_HOT
+     - The worked points (``python3 tests/cases/lna/study/run_study.py``); the rf bench at ss_hot
+       in ``signoff run signoff/lna.toml``. The sizer's printed worst-corner NF is not built yet
+       (clenza:sizer).
+   * - 2
+     - At 1.14 V a 4 um tail at L = 1 um needs 0.35 V at the input node while a bias-generated
+       cascode allows at most 0.306 V.
+     - high
+     - The cascode gates sit on the core rail vcore, the tails are L = 1 um current sources with
+       their own finger width, and every core device is held 50 mV above Vdsat at every corner.
+     - The dc bench prints sat_margin_mv at every corner in ``signoff run signoff/lna.toml``,
+       and a [[goal]] holds it to 50 mV. The sizer's unit test with a case just past 50 mV is
+       not built yet (clenza:sizer).
+   * - 3
+     - The half-width copy of a 36 um design still passed S11 at every corner (worst -10.2 dB)
+       and failed only gain.
+     - high
+     - Two fault entries with the same patch, one on S11 and one on gain, with the copy's
+       predicted S11 printed by the sizer.
+     - Not built yet: the fault entries come with the sizer (clenza:fault:half_input_width,
+       clenza:sizer).
+   * - 4
+     - With 470 pF or 1 uF coupling the input nodes charge for over 1 us, and a post script
+       that takes its final value from the run's end passes a flat, wrong envelope.
+     - high
+     - Every bench couples each input through exactly 100 pF from 500 ohm (tests/cases/lna/rf.sp
+       and dc.sp). The start-up budget gets a charging term, C V / I (case S1).
+     - The rf and dc benches in ``signoff run signoff/lna.toml``. The enable bench and its post
+       script with a drifting-envelope test are not built yet (lna:spec:ton_us).
+   * - 5
+     - At ff_hot pfet_01v8_lvt leaks 145 nA per um at L = 0.35 um, so under 1 um of it on the
+       ungated rail breaks the 100 nA power-down row.
+     - medium
+     - Only the header XMH and the inverter's pfet XMIP (pfet_01v8, L = 0.25 um) sit on vdd; the
+       bias generator, its start-up and the ibias_ota mirror are behind the header.
+     - ``tests/test_netlist.py::test_only_header_and_inverter_on_ungated_rail``; ipd_na of the
+       dc bench at ff_hot in ``signoff run signoff/lna.toml``.
+   * - 6
+     - S11 in dB has lost its phase: 897 - j251 ohm, 752 ohm and 1330 ohm all give -17 dB, so
+       the prediction test could not hold Re(Zin).
+     - medium
+     - The rf bench prints rezin_ohm, rezin_p_ohm and rezin_n_ohm, each the band point farthest
+       from 1000 or 500 ohm.
+     - The rf bench in ``signoff run signoff/lna.toml``. The prediction test and ``make
+       confirm`` are not built yet (clenza:predict:rezin).
+   * - 7
+     - ngspice refuses some (W, nf) at L = 1 um and the per-um current depends on the finger
+       count. We found that both hang on the compatibility mode: without ngbehavior=hsa,
+       ngspice bins a multi-finger device on its total width, refuses nfet_01v8_lvt with 2 um
+       fingers at L = 1 um and nf = 2 (Pclm negative), and gives w = 10, nf = 2 7 % more current
+       than two w = 5, nf = 1 devices. The kit's spinit and signoff set hsa, where those sizes
+       are accepted.
+     - medium
+     - Every deck of the project runs with hsa, as sign-off does. The hand sizing keeps 3 um or
+       wider fingers at L = 1 um, so a deck run without hsa still sees the same circuit. The
+       table unit of two fingers and the instance probe come with the tables.
+     - ``tests/test_models.py::test_every_transistor_size_has_a_model`` (every size of the
+       netlist at every corner, with and without hsa) and ``test_refused_size_is_reported``
+       (refused without hsa, accepted with it). ``clenza probe`` is not built yet
+       (clenza:tables).
+   * - 8
+     - The table grid stopped at Vsb 0.4 V and 1.25 V, short of the cascode source and the fast
+       corners' 1.26 V.
+     - medium
+     - The grid of the plan (Vsb to 0.75 V, 1.26 V on both axes, a pfet_01v8 table), with an
+       error for any off-grid lookup.
+     - Not built yet (clenza:tables).
+   * - 9
+     - With gmb and the corner temperature in the model, the matched pair term is 0.86 gamma/alpha
+       at tt and 23.5 % higher at 85 C, so a 1 % hand check against 1 + gamma/alpha fails.
+     - medium
+     - Two hand checks, one on the reduced circuit at T0 with gmb = 0, one with gmb and T.
+     - Not built yet (clenza:equations, clenza:predict:nf).
+
+Findings of this project
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 10
+     - In ngspice the kit's res_xhigh_po has a noiseless body: a 7.25 kohm res_xhigh_po_0p69 gives
+       0.025 of 4kTR at 433.92 MHz, a res_high_po of equal value 0.9999. With xhigh_po loads and
+       gate-bias resistors the rf bench read NF about 0.7 dB low. Its voltage factor also turns
+       negative (30 V across 2.7 um of it drives -12.8 mA), and the operating point found such
+       roots at the fast corners (the trim resistor at 25.8 kohm at ff_cold, vcore at 6.3 V at
+       ff_hot).
+     - high
+     - Every resistor of the LNA is res_high_po (325 ohm/sq), whose noise ngspice models. This
+       departs from the plan, which draws the gate bias, loads and bias resistors as
+       res_xhigh_po; the change had its own design review (R1 onward).
+     - ``tests/test_models.py::test_res_xhigh_po_body_is_noiseless_and_turns_negative``;
+       ``tests/test_netlist.py`` refuses a resistor kind the kit lacks.
+
+Design review of the change to res_high_po
+------------------------------------------
+
+One reviewer with only the plan, the locked limits and the change worked cases through a
+stand-in common-gate stage of its own (about 100 uA, RL 8 kohm, Rb 20 kohm, 2 pF Cc), not through
+our sizing, so its absolute figures are not the design's. It confirmed finding 10 (0.0256 of 4kTR
+for res_xhigh_po_0p69, 0.99996 for res_high_po_0p69) and found that ngspice also drops the body
+temperature coefficient of res_xhigh_po (0.850 of nominal at ff_cold and 0.849 at ff_hot). It
+recommended the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R1
+     - In the stand-in at ss_hot, res_xhigh_po reads NF 4.63 dB (a pass) where res_high_po
+       reads 5.32 dB (a fail), so figures from decks with xhigh_po loads, such as the plan's
+       first-look NF margins, may be 0.7 dB optimistic.
+     - high
+     - Our benches, study decks and figures use res_high_po only; the plan's first-look tables
+       are not ours to rerun, so we rely on our own worked points.
+     - ``tests/test_models.py::test_every_resistor_of_the_netlist_is_noisy``; the worked points
+       in doc/lna.md.
+   * - R2
+     - A 3 kohm tail degeneration adds 0.074 to F - 1 at ss_hot and the gate-bias resistor
+       0.027, and the plan's budget has no column for either.
+     - medium
+     - The model gets degeneration and gate-bias terms, each held to ngspice's per-source noise.
+     - Not built yet (clenza:predict:nf).
+   * - R3
+     - With 100 fF loads and RL near 8 kohm the output pole sits below the band, so gain follows
+       gm / (omega C): the stand-in spans 12.77 dB at ss_hot to 15.43 dB at ff_cold, not the
+       corner-free RL / Rs of the plan.
+     - medium
+     - The model carries each resistor at its corner value from the kit, not a sheet value
+       with a spread.
+     - Not built yet (clenza:predict:gain). Our design spans 15.3 dB (ss_hot) to 18.1 dB
+       (ff_cold) on the schematic, so the gain row holds at every corner.
+   * - R4
+     - The start-up budget leaves out the gate-bias source charging both Cc and its
+       decoupling: with a 4 uA gate-bias branch and 1 pF decoupling the stand-in settles at
+       1356 ns at ss_hot, against 572 ns with a stiff gate bias.
+     - medium
+     - The start-up budget gets a term (2 Cc + decoupling) x Vb / I for the gate-bias source. We
+       removed the gate-bias decoupling capacitor from the first cut for this reason.
+     - Not built yet: the enable bench (lna:spec:ton_us).
+   * - R5
+     - The stand-in draws 143.7 uA at ff_hot against 100.0 uA at ff_cold and 98.6 uA at
+       ss_hot, and the plan holds the current budget at ss_hot and ff_cold only.
+     - low
+     - Already handled: the dc bench runs at every corner and ff_hot is our worst (201.8 uA on
+       the schematic).
+     - idd_ua of the dc bench in ``signoff run signoff/lna.toml``.
+   * - R6
+     - Wide bodies cost gain and S11: RL at 1.41 um loses 0.20 dB of gain at ss_hot against
+       0.35 um, and Rb at 1.41 um 0.12 dB of S11.
+     - low
+     - Already handled: RL is drawn 0.69 um wide and Rb 0.35 um.
+     - The rf bench on the extraction in ``signoff run signoff/lna.toml``.
+   * - R7
+     - The FET corner's poly width enters res_high_po: at ss_hot R is 1.135 of nominal at
+       0.35 um and 1.166 at 1.41 um, so resistors in a ratio drift apart when drawn at
+       different widths.
+     - low
+     - RL and RBIAS, whose ratio sets the gain, are both 0.69 um. RD (1.41 um) and RTR
+       (0.35 um), which set the tail mirror's degeneration, are not yet, and stay open.
+     - ``tests/test_netlist.py::test_gain_resistors_share_a_width`` passes;
+       ``test_mirror_resistors_share_a_width`` fails and is listed
+       (clenza:misses:tail_resistor_widths).
+   * - R8
+     - Through the kit's libs.tech/ngspice library res_high_po reads 0.000 of 4kTR too.
+     - low
+     - Every deck loads libs.tech/combined, as signoff does.
+     - ``tests/test_models.py::test_every_resistor_of_the_netlist_is_noisy`` (combined, at
+       least 0.98) and ``test_ngspice_library_has_noiseless_resistors`` (libs.tech/ngspice,
+       which must read low).
+
+Cases of the second review
+--------------------------
+
+The plan's second review read the plan and the specification without simulating. Each case is
+kept here in our words with what we ran or decided.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - S1
+     - A pfet input pair is off until its input node rises near the core rail, so only its
+       tail (about 80 uA) charges each 100 pF coupling capacitor: 100 pF x 0.6 V / 80 uA =
+       0.75 us, which with 0.3 us of bias start-up breaks the 1 us turn-on row.
+     - high
+     - Already handled for the chosen type. The study ran the turn-on at ss_hot for both types
+       before layout: with bias from sources the nfet settles at 0.475 us (hand figure C V / I =
+       100 pF x 0.270 V / 53.3 uA = 0.51 us), the pfet at 1.323 us (hand 1.28 us), so the pfet
+       was not chosen. The block's own bias brings the nfet to 1.002 us in the same run, because
+       the gate-bias replica charges both Cc with 6 uA; its start-up drive must be made stiffer,
+       and the charging terms go into the start-up budget and the sizer's constraints.
+     - The turn-on runs of ``python3 tests/cases/lna/study/run_study.py`` (doc/lna.md). The
+       enable bench is not built yet (lna:spec:ton_us); the sizer's turn-on constraint comes
+       with the sizer (clenza:sizer).
+   * - S2
+     - The sequencer raises ready with the OTA release at 400 ns, while the LNA gain may settle
+       only at 1 us and the OTA common mode is held only 2 us after release, and no row looks
+       at ready.
+     - high
+     - Not built yet. The rule stands in the sequencer's pending row: ready rises after a
+       second count that ends at least 2 us after the release and 1 us after the LNA enable,
+       and the start-up bench checks the gain and the OTA common mode at ready.
+     - Not built yet (clenza:sequencer, lna:spec:release_margin_ns,
+       lna:spec:ota_cm_error_mv).
+   * - S3
+     - A slow die at -40 C and 1.14 V, or slow devices with low resistors, lie inside the
+       operating range but outside the four locked corners, and the plan runs only the dc
+       bench there, which cannot show a missed RF or turn-on row.
+     - medium
+     - Five crossings are corners of signoff/lna.toml (ss_cold, ff_hot_low_vdd, ss_hot_res_low,
+       ff_cold_res_high, ff_hot_res_high), so every row, the rf and dc benches among them,
+       is held to the locked limits there in every sign-off run. The enable and start-up
+       benches will run there as soon as they exist.
+     - ``signoff run signoff/lna.toml`` (spec at nine corners). The enable and start-up rows
+       are not built yet (lna:spec:ton_us, clenza:crossings).
+   * - S4
+     - The sequencer's clock has no stated range: a count of 4 at an assumed 10 MHz releases
+       the OTA at 200 ns with a 20 MHz clock, and a 32 kHz clock gives no CMFB phase change
+       within 2 us of release; at 1 MHz the early-release fault passes.
+     - high
+     - Not built yet. The rule stands in the sequencer's pending row: the datasheet states the
+       lowest and highest clock frequency, the count is set for the highest, and the start-up
+       bench and the early-release fault run at both ends.
+     - Not built yet (clenza:sequencer, clenza:fault:early_release).

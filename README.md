@@ -22,7 +22,8 @@ The machine must have these tools:
 | the sky130A PDK under `$PDK_ROOT` | models, Magic's device generators and the DRC decks |
 | python3 (3.11 or newer) with venv | the `clenza` package and its tests, installed into .venv |
 
-`make` stops with one line naming whatever is missing. CI runs `.ci/run`, which installs the
+`make` stops with one line naming whatever is missing. `make guard-ring` runs the project's own
+layout check on build/gds/lna.gds: a closed tap ring around the input pair, tied to vss. CI runs `.ci/run`, which installs the
 system packages it needs, runs `make test` with an empty home folder and prints the pending list.
 
 ## Sign-off
@@ -40,7 +41,8 @@ signoff/pending, the one list of what is not met or not built yet, each row with
 | clenza/templates/ | jinja2 templates of the netlist and the dc bench |
 | design/lna/sizing.toml | the LNA's sizing, hand-written for the first cut |
 | netlist/lna.spice | the schematic that `clenza netlist` writes from the sizing |
-| tests/cases/lna/ | the rf and dc benches and the input-device study |
+| tests/cases/lna/ | the rf and dc benches, and the input-device study in study/ |
+| tests/cases/models/ | decks that show how ngspice treats the kit's resistors |
 | tests/faults/ | deliberate test bug patches for the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the LNA datasheet and study, and the design review table |
+| doc/ | the LNA datasheet and input-device study (lna.md) and the design review table (design_review.rst) |
