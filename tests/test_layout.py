@@ -161,6 +161,23 @@ def test_halves_that_differ_are_refused():
         floorplan.plan(changed)
 
 
+def test_netlist_junctions_match_the_drawn_strips():
+    # the template writes ad, as, pd and ps from its own idea of which net takes the inner strips
+    _, rows, _ = layout.plan(SIZING)
+    _, instances = schematic.read(SIZING)
+    by_name = {one.name: one for one in instances if "fet" in one.model}
+    placed = [one for row in rows for one in row.placements if one.name in by_name]
+    assert len(placed) == len(by_name)
+    for one in placed:
+        instance = by_name[one.name]
+        finger = instance.value("w") / instance.value("nf")
+        strips = [one.nets[pin.terminal] for pin in one.device.pins if pin.terminal in "ds"]
+        for net, area, perimeter in ((instance.nodes[0], "ad", "pd"), (instance.nodes[2], "as", "ps")):
+            count = strips.count(net)
+            assert instance.value(area) == pytest.approx(count * 0.29 * finger, rel=1e-3), (one.name, area)
+            assert instance.value(perimeter) == pytest.approx(count * 2 * (finger + 0.29), rel=1e-3), (one.name, perimeter)
+
+
 # the built GDS
 
 def _read_gds():

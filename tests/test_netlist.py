@@ -116,3 +116,41 @@ def test_lvt_devices_are_at_least_035_um_long(tmp_path, length, passes):
     else:
         with pytest.raises(sizing.SizingError, match=re.escape("device.m2.l: nfet_01v8_lvt is drawn at 0.35 um")):
             netlist.render(path)
+
+
+def instance_values(text, name):
+    """key=value pairs of one instance, its continuation lines included."""
+    joined = re.sub(r"\n\+", " ", text)
+    line = re.search(rf"^{re.escape(name)} .*$", joined, re.M)
+    assert line, f"{name} not in the netlist"
+    return {key: float(value) for key, value in re.findall(r"(\w+)=(\S+)", line[0])}
+
+
+# strips of 0.29 um: (drain, source) counts for nf fingers
+@pytest.mark.parametrize("section, name, nf, strips", [
+    ("device.m1", "XM1P_0", 2, (1, 2)),
+    ("device.m1", "XM1P_0", 3, (2, 2)),
+    ("device.m1", "XM1P_0", 4, (2, 3)),
+    ("device.mt", "XMTN_0", 2, (1, 2)),
+    ("device.m2", "XM2P_0", 2, (2, 1)),
+    ("device.m2", "XM2P_0", 1, (1, 1)),
+    ("device.mbk", "XMBK_0", 2, (2, 1)),
+])
+def test_junctions_follow_the_drawn_strips(tmp_path, section, name, nf, strips):
+    values = instance_values(netlist.render(edited(tmp_path, section, "nf", nf)), name)
+    finger = values["w"] / values["nf"]
+    drain, source = strips
+    assert values["nf"] == nf
+    assert values["ad"] == pytest.approx(drain * 0.29 * finger, rel=1e-3)
+    assert values["as"] == pytest.approx(source * 0.29 * finger, rel=1e-3)
+    assert values["pd"] == pytest.approx(drain * 2 * (finger + 0.29), rel=1e-3)
+    assert values["ps"] == pytest.approx(source * 2 * (finger + 0.29), rel=1e-3)
+
+
+def test_every_transistor_has_junctions():
+    text = netlist.render(SIZING)
+    names = re.findall(r"^(X\S+) .* sky130_fd_pr__[np]fet", text, re.M)
+    assert len(names) >= 20
+    for name in names:
+        values = instance_values(text, name)
+        assert all(values.get(key, 0) > 0 for key in ("ad", "as", "pd", "ps")), name

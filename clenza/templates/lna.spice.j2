@@ -1,9 +1,18 @@
 * lna: 433 MHz capacitor cross-coupled common-gate LNA, nfet_01v8_lvt input pair
 * Written by clenza netlist from {{ source }}; do not edit.
-{%- macro fet(name, role, d, g, s, b) %}
+{#- Junctions as Magic's generator draws them: nf + 1 diffusion strips of 0.29 um, each of area
+    0.29 w and perimeter 2 (w + 0.29), alternating between the terminals. The drain takes the even
+    strips, the two outer ones among them, unless the layout puts it on the odd, inner ones
+    (inner = "d"). They go on a continuation line so that each instance line still ends in nf. #}
+{%- macro fet(name, role, d, g, s, b, inner="s") %}
 {%- set dev = devices[role] %}
+{%- set outer_strips = dev.nf // 2 + 1 %}
+{%- set inner_strips = (dev.nf + 1) // 2 %}
+{%- set drain_strips = inner_strips if inner == "d" else outer_strips %}
+{%- set source_strips = outer_strips if inner == "d" else inner_strips %}
 {%- for k in range(dev.count) %}
 X{{ name }}{% if dev.count > 1 %}_{{ k }}{% endif %} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ dev.model }} w={{ fmt(dev.w * dev.nf) }} l={{ fmt(dev.l) }} nf={{ dev.nf }}
++ ad={{ fmt(drain_strips * 0.29 * dev.w) }} as={{ fmt(source_strips * 0.29 * dev.w) }} pd={{ fmt(drain_strips * 2 * (dev.w + 0.29)) }} ps={{ fmt(source_strips * 2 * (dev.w + 0.29)) }}
 {%- endfor %}
 {%- endmacro %}
 {%- macro res(name, role, a, b) %}
@@ -44,9 +53,9 @@ X{{ name }} {{ top }} {{ bottom }} sky130_fd_pr__cap_mim_m3_1 w={{ fmt(c.w) }} l
 {% for side, here, there in (("P", "inp", "inn"), ("N", "inn", "inp")) %}
 {%- set s = side | lower %}
 * {{ here }} half
-{{- fet("M1" ~ side, "m1", "d1" ~ s, "g" ~ s, here, "vss") }}
+{{- fet("M1" ~ side, "m1", "d1" ~ s, "g" ~ s, here, "vss", inner="d") }}
 {{- fet("M2" ~ side, "m2", "out" ~ s, "vcore", "d1" ~ s, "vss") }}
-{{- fet("MT" ~ side, "mt", here, "ntr", "t" ~ s, "vss") }}
+{{- fet("MT" ~ side, "mt", here, "ntr", "t" ~ s, "vss", inner="d") }}
 {{- res("RD" ~ side, "rd", "t" ~ s, "vss") }}
 {{- res("RL" ~ side, "rl", "vcore", "out" ~ s) }}
 {{- res("RB" ~ side, "rb", "g" ~ s, "vb") }}

@@ -18,7 +18,7 @@ cln outn 0 100f
 em1pd m1pd 0 xdut.d1p 0 1
 em1pg m1pg 0 xdut.gp 0 1
 em1ps m1ps 0 inp 0 1
-xm1p m1pd m1pg m1ps 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2
+xm1p m1pd m1pg m1ps 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2
 em2pd m2pd 0 outp 0 1
 em2pg m2pg 0 xdut.vcore 0 1
 em2ps m2ps 0 xdut.d1p 0 1
@@ -26,11 +26,11 @@ xm2p m2pd m2pg m2ps 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.35 nf=2
 emtpd mtpd 0 inp 0 1
 emtpg mtpg 0 xdut.ntr 0 1
 emtps mtps 0 xdut.tp 0 1
-xmtp mtpd mtpg mtps 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2
+xmtp mtpd mtpg mtps 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2
 em1nd m1nd 0 xdut.d1n 0 1
 em1ng m1ng 0 xdut.gn 0 1
 em1ns m1ns 0 inn 0 1
-xm1n m1nd m1ng m1ns 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2
+xm1n m1nd m1ng m1ns 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2
 em2nd m2nd 0 outn 0 1
 em2ng m2ng 0 xdut.vcore 0 1
 em2ns m2ns 0 xdut.d1n 0 1
@@ -38,7 +38,7 @@ xm2n m2nd m2ng m2ns 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.35 nf=2
 emtnd mtnd 0 inn 0 1
 emtng mtng 0 xdut.ntr 0 1
 emtns mtns 0 xdut.tn 0 1
-xmtn mtnd mtng mtns 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2
+xmtn mtnd mtng mtns 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2
 
 .control
 set width=200
