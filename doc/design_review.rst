@@ -25,7 +25,9 @@ Findings of the plan's review
        not close; a re-biased nfet stage gave 5.07 dB.
      - high
      - The input type is chosen from worked ngspice points at tt, ss_hot and ff_hot with real
-       devices and saturated tails (doc/lna.md, Input-device choice). NF_AT_SS_HOT
+       devices and saturated tails (doc/lna.md, Input-device choice). The NF row still misses at
+       ss_hot on the extraction, 5.17 dB, and stays pending with its best figure after 13
+       recorded attempts (doc/lna.md, Noise figure at ss_hot).
      - The worked points (``python3 tests/cases/lna/study/run_study.py``); the rf bench at ss_hot
        in ``signoff run signoff/lna.toml``. The sizer's printed worst-corner NF is not built yet
        (clenza:sizer).
@@ -36,7 +38,8 @@ Findings of the plan's review
      - The cascode gates sit on the core rail vcore, the tails are L = 1 um current sources with
        their own finger width, and every core device is held 50 mV above Vdsat at every corner.
      - The dc bench prints sat_margin_mv at every corner in ``signoff run signoff/lna.toml``,
-       and a [[goal]] holds it to 50 mV. The sizer's unit test with a case just past 50 mV is
+       where the project's own row sat_margin_mv holds it to 50 mV (least 55.0 mV, at
+       ff_hot_res_high); ``tests/test_benches.py`` compares the bench's figure with the devices. The sizer's unit test with a case just past 50 mV is
        not built yet (clenza:sizer).
    * - 3
      - The half-width copy of a 36 um design still passed S11 at every corner (worst -10.2 dB)
