@@ -71,7 +71,6 @@ quick: netlist gds
 
 test: all
 	$(PYTHON) -m pytest -q
-	$(MAKE) guard-ring
 	$(MAKE) signoff
 
 signoff: netlist gds

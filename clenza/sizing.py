@@ -11,12 +11,11 @@ DEVICE_ROLES = ("m1", "m2", "mt", "mtr", "mvb", "mbn", "mbk", "mbp", "mpt", "mpv
 RESISTOR_ROLES = ("rl", "rb", "rd", "rtr", "rbias", "rvb")
 RESISTOR_KINDS = ("xhigh_po", "high_po")
 CAPACITOR_ROLES = ("cc", "cdec")
+LVT_MIN_LENGTH = 0.35
 
 
 class SizingError(ValueError):
     pass
-
-LVT_MIN_LENGTH = 0.35
 
 
 def _number(table, key, where, integer=False):

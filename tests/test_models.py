@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from clenza.layout import schematic
+
 DECK = Path(__file__).resolve().parent / "cases/models/res_noise.sp"
 
 
@@ -46,11 +48,15 @@ def corners():
     return [(corner["name"], corner["process"], corner["temp"]) for corner in tomllib.loads(text)["corner"]]
 
 
+def netlist_instances():
+    _, instances = schematic.parse((Path(__file__).resolve().parents[1] / "netlist/lna.spice").read_text())
+    return instances
+
+
 def transistor_sizes():
-    netlist = (Path(__file__).resolve().parents[1] / "netlist/lna.spice").read_text()
-    sizes = set(re.findall(r"^X\S+ \S+ \S+ \S+ \S+ (sky130_fd_pr__[np]fet\S+) w=(\S+) l=(\S+) nf=(\d+)$",
-                           netlist, re.M))
-    assert len(sizes) >= 10, "the netlist's transistor lines were not read"
+    sizes = {(f"sky130_fd_pr__{one.model}", f"{one.value('w'):g}", f"{one.value('l'):g}", int(one.value("nf")))
+             for one in netlist_instances() if re.fullmatch(r"[np]fet_01v8(_lvt)?", one.model)}
+    assert len(sizes) >= 10, "the netlist's transistors were not read"
     return sorted(sizes)
 
 
@@ -92,9 +98,9 @@ def test_refused_size_is_reported(tmp_path):
 
 
 def resistor_cells():
-    netlist = (Path(__file__).resolve().parents[1] / "netlist/lna.spice").read_text()
-    cells = sorted(set(re.findall(r"^XR\S+ \S+ \S+ \S+ (sky130_fd_pr__res_\S+) l=(\S+)$", netlist, re.M)))
-    assert len(cells) >= 3, "the netlist's resistor lines were not read"
+    cells = sorted({(f"sky130_fd_pr__{one.model}", f"{one.value('l'):g}")
+                    for one in netlist_instances() if one.model.startswith("res_")})
+    assert len(cells) >= 3, "the netlist's resistors were not read"
     return cells
 
 

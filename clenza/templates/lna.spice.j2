@@ -3,7 +3,7 @@
 {#- Junctions as Magic's generator draws them: nf + 1 diffusion strips of 0.29 um, each of area
     0.29 w and perimeter 2 (w + 0.29), alternating between the terminals. The drain takes the even
     strips, the two outer ones among them, unless the layout puts it on the odd, inner ones
-    (inner = "d"). They go on a continuation line so that each instance line still ends in nf. #}
+    (inner = "d"). #}
 {%- macro fet(name, role, d, g, s, b, inner="s") %}
 {%- set dev = devices[role] %}
 {%- set outer_strips = dev.nf // 2 + 1 %}

@@ -228,8 +228,8 @@ the ac gain, and the run's end must lie within 0.2 dB of it.
 With bias from sources the nfet settles well inside the 1 us limit. The pfet cannot meet it,
 because its input swing is about three times larger. The block's own bias brings the nfet to the
 limit. Its gate-bias replica feeds 6.0 uA through Rb into the two cross-coupling capacitors (about
-2 pF each), and by hand the gates take 2 x 2 pF x 0.87 V / 6.0 uA = 0.58 us to reach their bias
-before the input nodes start to charge. To hold the ton row with margin, the gate bias needs a
+2 pF each), and the hand figure for the gates to reach their bias is
+2 x 2 pF x 0.87 V / 6.0 uA = 0.58 us, before the input nodes start to charge. To hold the ton row with margin, the gate bias needs a
 stiffer drive at start-up. The pfet replica can sink only its 3.0 uA. The rising inputs then drag
 the gate bias up through the coupling capacitors, and the input nodes overshoot to 1.05 V before
 they settle.
