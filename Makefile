@@ -9,9 +9,9 @@ SIZING := design/lna/sizing.toml
 TEMPLATES := $(wildcard clenza/templates/*.j2)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all venv netlist layout gds guard-ring quick test signoff clean
+.PHONY: all venv tables netlist layout gds guard-ring quick test signoff clean
 
-all: venv netlist gds quick
+all: venv tables netlist gds quick
 
 # tools the flow needs; a missing one stops make with one line
 ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
@@ -39,6 +39,12 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/python -m pip install --quiet --upgrade pip
 	$(VENV)/bin/python -m pip install --quiet -e '.[test]'
 	touch $@
+
+# corner lookup tables of the kit's transistors, two ngspice processes at once
+tables: build/tables/done
+
+build/tables/done: signoff/corners.limits.toml $(SIZING) clenza/tables.py clenza/spice.py clenza/corners.py clenza/templates/table.sp.j2 | $(VENV)/.installed
+	$(PYTHON) -m clenza tables
 
 # schematic netlist and the dc bench, whose replicas follow the sizing
 netlist: netlist/lna.spice

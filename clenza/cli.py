@@ -2,7 +2,7 @@
 import argparse
 import sys
 
-from clenza import netlist, sizing
+from clenza import corners, netlist, sizing
 
 
 def main(argv=None):
@@ -16,7 +16,24 @@ def main(argv=None):
     lay.add_argument("sizing")
     lay.add_argument("out")
     lay.add_argument("--gds", default="build/gds/lna.gds")
+    tab = commands.add_parser("tables", help="build the corner lookup tables with ngspice")
+    tab.add_argument("--out", default="build/tables")
+    tab.add_argument("--corners", default="signoff/corners.limits.toml")
+    tab.add_argument("--sizing", default="design/lna/sizing.toml", help="gives each device's finger width")
+    tab.add_argument("--device", action="append", help="one device only (repeatable)")
+    tab.add_argument("--corner", action="append", help="one corner only (repeatable)")
+    tab.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default 2)")
+    pro = commands.add_parser("probe", help="operating point of one exact instance at every corner")
+    pro.add_argument("device")
+    pro.add_argument("length", type=float, metavar="L")
+    pro.add_argument("width", type=float, metavar="W")
+    pro.add_argument("fingers", type=int, metavar="NF")
+    pro.add_argument("--corners", default="signoff/corners.limits.toml")
+    pro.add_argument("--out", default="build/probe")
     args = parser.parse_args(argv)
+
+    if args.command in ("tables", "probe"):
+        return _simulate(args)
 
     try:
         if args.command == "netlist":
@@ -34,6 +51,21 @@ def main(argv=None):
         print(f"clenza {args.command}: {error}", file=sys.stderr)
         return 2
     return 0
+
+
+def _simulate(args):
+    from clenza import probe, spice, tables
+    try:
+        if args.command == "tables":
+            folder = tables.build(args.out, args.corners, args.sizing, args.device, args.corner, args.jobs)
+            print(f"clenza tables: wrote {folder}")
+            return 0
+        rows = probe.run(args.device, args.length, args.width, args.fingers, args.corners, args.out)
+        print(probe.report(rows))
+        return 0 if probe.accepted_everywhere(rows) else 1
+    except (corners.CornerError, tables.TableError, probe.ProbeError, spice.SpiceError) as error:
+        print(f"clenza {args.command}: {error}", file=sys.stderr)
+        return 2
 
 
 if __name__ == "__main__":

@@ -4,7 +4,8 @@ Design review findings
 This table keeps every finding against the plan with the case that shows it, how serious it is,
 what we did about it and the test or run that covers it. Findings 1 to 9 are the plan's own
 review (Design review of the plan, sections 1 to 9). Finding 10 came up while the first cut was
-tuned, and findings R1 onward are from the design review of the change that finding 10 caused.
+tuned and finding 11 while the tables were built. Findings R1 onward are from the design review
+of the change that finding 10 caused.
 Findings T1 onward are from the design review of the tails at L 0.35 um.
 S1 to S4 are the cases of the plan's second review. Where the covering test is not built yet, the
 row says so and the item stands in signoff/pending.
@@ -82,26 +83,34 @@ Findings of the plan's review
        than two w = 5, nf = 1 devices. The kit's spinit and signoff set hsa, where those sizes
        are accepted.
      - medium
-     - Every deck of the project runs with hsa, as sign-off does. The hand sizing keeps 3 um or
-       wider fingers at L = 1 um, so a deck run without hsa still sees the same circuit. The
-       table unit of two fingers and the instance probe come with the tables.
+     - Every deck of the project runs with hsa, as sign-off does, the tables and probes through
+       spicelib with its compatibility mode set to hsa. The table unit is two fingers of the
+       finger width that the netlist writes for the device's widest role. ``clenza probe`` runs
+       one operating point of an exact instance at every corner and reports ngspice's refusal.
+       The plan's example, L = 1 um with W = 4 and nf = 4, is accepted at every corner in hsa;
+       quarter-micron fingers (W = 1, nf = 4) are refused for want of a model bin.
      - ``tests/test_models.py::test_every_transistor_size_has_a_model`` (every size of the
        netlist at every corner, with and without hsa) and ``test_refused_size_is_reported``
-       (refused without hsa, accepted with it). ``clenza probe`` is not built yet
-       (clenza:tables).
+       (refused without hsa, accepted with it); ``tests/test_probe.py`` (W = 5, nf = 1 and
+       W = 4, nf = 4 accepted, W = 1, nf = 4 refused with ngspice's message, and stand-in runs
+       for a parameter-check refusal at one corner). The sizer that must avoid a refused
+       instance is not built yet (clenza:sizer).
    * - 8
      - The table grid stopped at Vsb 0.4 V and 1.25 V, short of the cascode source and the fast
        corners' 1.26 V.
      - medium
      - The grid of the plan (Vsb to 0.75 V, 1.26 V on both axes, a pfet_01v8 table), with an
-       error for any off-grid lookup.
-     - Not built yet (clenza:tables).
+       error for any off-grid lookup that names the device, the corner and the axis.
+     - ``tests/test_tables.py``: a lookup just past each edge of every axis raises, one on each
+       edge answers, and every table of every corner is built by ``make tables``.
    * - 9
      - With gmb and the corner temperature in the model, the matched pair term is 0.86 gamma/alpha
        at tt and 23.5 % higher at 85 C, so a 1 % hand check against 1 + gamma/alpha fails.
      - medium
      - Two hand checks, one on the reduced circuit at T0 with gmb = 0, one with gmb and T.
-     - Not built yet (clenza:equations, clenza:predict:nf).
+     - The equations are in clenza.noise with T0 = 290 K named and the (T / T0) factor as a
+       function of its own (``tests/test_noise.py``). The model and its two hand checks are not
+       built yet (clenza:predict:nf).
 
 Findings of this project
 ------------------------
@@ -128,6 +137,17 @@ Findings of this project
        res_xhigh_po; the change had its own design review (R1 onward).
      - ``tests/test_models.py::test_res_xhigh_po_body_is_noiseless_and_turns_negative``;
        ``tests/test_netlist.py`` refuses a resistor kind the kit lacks.
+   * - 11
+     - The BSIM4 instance's own cgs, cgd and cgg leave out the overlap capacitance. For
+       nfet_01v8_lvt at ss_hot (L 0.35 um, two 4 um fingers, Vgs 0.6 V, Vds 0.3 V) it reports
+       Cgd 0.17 fF where the terminal currents give 2.17 fF, and Cgg 13.1 fF against 17.0 fF.
+       Tables built on those parameters would put the Miller capacitance and fT off by that much.
+     - medium
+     - The table deck measures cgs, cgd, cgb, csb and cdb from the terminal currents of an ac run
+       at 433.92 MHz with one terminal driven, and cgg is their sum at the gate.
+     - ``tests/test_tables_charge.py``: cgs, cgd and cgg of both lvt devices at ss_hot against
+       the gate current of a 10 mV ramp in a transient run, and csb and cdb against the
+       instance's junction and intrinsic body capacitances, each within 2 %.
 
 Design review of the change to res_high_po
 ------------------------------------------

@@ -1,0 +1,327 @@
+"""Corner tables: the grid, the build's refusals, reading table.txt, and lookups on the built tables."""
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from clenza import corners, tables
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILT = ROOT / "build/tables"
+CORNERS = ROOT / "signoff/corners.limits.toml"
+SIZING = ROOT / "design/lna/sizing.toml"
+PARAMETER_COUNT = len(tables.PARAMETERS)
+
+
+def built():
+    assert (BUILT / "done").is_file(), "no tables in build/tables; run make tables"
+    return BUILT
+
+
+# the grid
+
+def test_grid_is_the_plans():
+    assert tables.LENGTHS["nfet_01v8_lvt"] == (0.35, 0.5, 1.0, 2.0)
+    assert tables.LENGTHS["pfet_01v8_lvt"] == (0.35, 0.5, 1.0, 2.0)
+    assert tables.LENGTHS["pfet_01v8"] == (0.25, 0.5)
+    assert tables.GATE.size == 43 and tables.GATE[0] == 0 and tables.GATE[-1] == pytest.approx(1.26)
+    assert list(tables.DRAIN) == [0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.9, 1.26]
+    assert list(tables.BODY) == [0, 0.25, 0.5, 0.75]
+
+
+def test_unit_finger_is_the_widest_roles():
+    fingers = tables.unit_fingers(SIZING)
+    assert fingers == {"nfet_01v8_lvt": 4.0, "pfet_01v8_lvt": 2.0, "pfet_01v8": 5.0}
+
+
+def test_unit_finger_of_an_unused_device_is_five_um(tmp_path):
+    sizing = tmp_path / "sizing.toml"
+    sizing.write_text('[device.m1]\nmodel = "nfet_01v8_lvt"\nw = 3.0\nl = 0.35\nnf = 2\ncount = 4\n'
+                      '[device.m2]\nmodel = "nfet_01v8_lvt"\nw = 6.0\nl = 0.35\nnf = 1\ncount = 1\n')
+    fingers = tables.unit_fingers(sizing)
+    assert fingers["nfet_01v8_lvt"] == 3.0
+    assert fingers["pfet_01v8"] == tables.DEFAULT_FINGER
+
+
+@pytest.mark.parametrize("text", ['[device.m1]\nmodel = "nfet_01v8_lvt"\nw = 3.0\n', "[device\n"])
+def test_garbled_sizing_stops_the_tables(tmp_path, text):
+    sizing = tmp_path / "sizing.toml"
+    sizing.write_text(text)
+    with pytest.raises(tables.TableError, match="sizing"):
+        tables.unit_fingers(sizing)
+
+
+# corners
+
+def test_corners_come_from_the_locked_file():
+    names = [corner["name"] for corner in corners.load(CORNERS)]
+    assert names == ["tt", "ss_hot", "ff_cold", "ff_hot"]
+
+
+@pytest.mark.parametrize("text, says", [
+    ("# no corners here\n", "no \\[\\[corner\\]\\]"),
+    ('[[corner]]\nname = "x"\nprocess = "nokit"\nvdd = 1.2\ntemp = 27\n', "process"),
+    ('[[corner]]\nname = "x"\nprocess = "tt"\ntemp = 27\n', "vdd"),
+    ('[[corner]]\nname = "x"\nprocess = "tt"\nvdd = 1.2\ntemp = "hot"\n', "temp"),
+    ('[[corner]]\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n', "no name"),
+    ('[[corner]]\nname = "x"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n' * 2, "named twice"),
+    ("[[corner]\n", "not a TOML file"),
+])
+def test_bad_corner_file_raises(tmp_path, text, says):
+    path = tmp_path / "corners.toml"
+    path.write_text(text)
+    with pytest.raises(corners.CornerError, match=says):
+        corners.load(path)
+
+
+def test_missing_corner_file_raises(tmp_path):
+    with pytest.raises(corners.CornerError, match="no such file"):
+        corners.load(tmp_path / "nothing.toml")
+
+
+# what one ngspice process prints
+
+def table_lines(device="nfet_01v8_lvt", skip=None):
+    sign = -1 if device.startswith("pfet") else 1
+    lines = []
+    for body in tables.BODY:
+        for drain in tables.DRAIN:
+            for gate in tables.GATE:
+                if skip == (body, drain, gate):
+                    continue
+                values = " ".join(f"{1e-6 * (k + 1):g}" for k in range(PARAMETER_COUNT + 2))
+                place = f"{-sign * body:g} {sign * drain:g} {sign * gate:g}"
+                lines.append(f"point {place} {values}")
+                lines += [f"{name} {place} 1e-15" for name in tables.CAPACITANCES]
+        for gate in tables.GATE:
+            lines.append(f"zero {-sign * body:g} {sign * gate:g} 1e-4")
+    return lines + ["done"]
+
+
+def parse(tmp_path, lines, device="nfet_01v8_lvt"):
+    path = tmp_path / "table.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return tables.parse(path, device, {"name": "tt"}, 0.35)
+
+
+@pytest.mark.parametrize("device", ["nfet_01v8_lvt", "pfet_01v8_lvt"])
+def test_complete_output_parses(tmp_path, device):
+    table = parse(tmp_path, table_lines(device), device)
+    assert table["id"].shape == (4, 8, 43)
+    assert np.isfinite(table["sid"]).all() and np.isfinite(table["gd0"]).all()
+    assert table["cgg"] == pytest.approx(np.full((4, 8, 43), 3e-15), rel=1e-9, abs=0)
+
+
+def test_missing_point_raises(tmp_path):
+    with pytest.raises(tables.TableError, match="6 bias points missing"):
+        parse(tmp_path, table_lines(skip=(0.5, 0.3, tables.GATE[7])))
+
+
+def test_missing_capacitance_raises(tmp_path):
+    lines = [line for line in table_lines() if not line.startswith("cgd -0.25 0.3 0.6 ")]
+    with pytest.raises(tables.TableError, match="1 bias points missing"):
+        parse(tmp_path, lines)
+
+
+def test_missing_end_line_raises(tmp_path):
+    with pytest.raises(tables.TableError, match="stopped early"):
+        parse(tmp_path, table_lines()[:-1])
+
+
+@pytest.mark.parametrize("bad", [
+    "point 0 0.3 0.6 1e-6",                       # a field left empty by ngspice
+    "point 0 0.3 0.6 " + "abc " * (PARAMETER_COUNT + 2),
+    "point 0 0.3 0.6 " + "nan " * (PARAMETER_COUNT + 2),
+    "warning: something",
+    "zero 0 0.33",
+    "cgs 0 0.3 0.6",
+])
+def test_unparsable_line_raises_with_its_place(tmp_path, bad):
+    lines = table_lines()
+    lines.insert(5, bad)
+    with pytest.raises(tables.TableError, match=r"table.txt:6"):
+        parse(tmp_path, lines)
+
+
+def test_point_off_the_grid_raises(tmp_path):
+    lines = table_lines()
+    fields = lines[0].split()
+    fields[2] = "0.07"
+    lines[0] = " ".join(fields)
+    with pytest.raises(tables.TableError, match="Vds 0.07 is not on the grid"):
+        parse(tmp_path, lines)
+
+
+def test_point_twice_raises(tmp_path):
+    lines = table_lines()
+    lines.insert(1, lines[0])
+    with pytest.raises(tables.TableError, match="twice"):
+        parse(tmp_path, lines)
+
+
+# the build's refusals, with a stand-in ngspice
+
+def fake_ngspice(tmp_path, monkeypatch, body):
+    """An ngspice on PATH that runs body (Python) in the deck's folder."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(f"#!{sys.executable}\nimport os, sys\n{body}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{Path(shutil.which('make')).parent}")
+    return script
+
+
+def build_one(tmp_path, **options):
+    arguments = dict(corners_path=CORNERS, sizing_path=SIZING, devices=["nfet_01v8_lvt"], corner_names=["tt"])
+    arguments.update(options)
+    return tables.build(tmp_path / "tables", **arguments)
+
+
+def test_crashing_ngspice_stops_the_build_and_leaves_no_table(tmp_path, monkeypatch):
+    (tmp_path / "tables").mkdir()
+    (tmp_path / "tables/old").write_text("the previous build")
+    fake_ngspice(tmp_path, monkeypatch, "os.kill(os.getpid(), 11)")
+    with pytest.raises(tables.TableError, match="nfet_01v8_lvt at tt, L .* exit code"):
+        build_one(tmp_path)
+    assert (tmp_path / "tables/old").is_file(), "the previous build was touched"
+    assert not list(tmp_path.rglob("*.npz"))
+
+
+def test_unparsable_output_stops_the_build(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "open('table.txt', 'w').write('point 0 0.05 0 1e-6 oops\\n')")
+    with pytest.raises(tables.TableError, match="unparsable line .*table.txt:1"):
+        build_one(tmp_path)
+    assert not (tmp_path / "tables").exists()
+    assert not list(tmp_path.rglob("*.npz"))
+
+
+def test_missing_ngspice_stops_the_build(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(tables.TableError, match="ngspice is not on PATH"):
+        build_one(tmp_path)
+
+
+def test_device_the_kit_lacks_stops_the_build(tmp_path):
+    with pytest.raises(tables.TableError, match="nokit: not a transistor of the kit"):
+        build_one(tmp_path, devices=["nokit"])
+
+
+def test_corner_file_without_a_corner_stops_the_build(tmp_path):
+    path = tmp_path / "corners.toml"
+    path.write_text("# empty\n")
+    with pytest.raises(corners.CornerError, match="no \\[\\[corner\\]\\]"):
+        build_one(tmp_path, corners_path=path)
+    assert not (tmp_path / "tables").exists()
+
+
+def test_unknown_corner_name_stops_the_build(tmp_path):
+    with pytest.raises(corners.CornerError, match="no corner 'nokit'"):
+        build_one(tmp_path, corner_names=["nokit"])
+
+
+# lookups on the built tables
+
+@pytest.fixture(scope="module")
+def nfet():
+    return tables.load("nfet_01v8_lvt", "ss_hot", built(), CORNERS)
+
+
+@pytest.mark.tools
+def test_every_table_is_built():
+    for corner in corners.load(CORNERS):
+        for device in tables.LENGTHS:
+            table = tables.load(device, corner["name"], built(), CORNERS)
+            assert np.isfinite(table.values("id")).all(), f"{device} at {corner['name']}"
+            assert table.metadata["corner"]["name"] == corner["name"]
+
+
+@pytest.mark.tools
+def test_lookup_on_the_grid_is_the_stored_value(nfet):
+    grid = nfet.values("gm")
+    index = (0, 20, 3, 0)
+    point = [nfet.grid(axis)[k] for axis, k in zip(tables.AXES, index)]
+    assert nfet.lookup("gm", *point) == pytest.approx(grid[index], rel=1e-9, abs=0)
+    assert nfet.lookup("gm", *point) * nfet.unit_width == pytest.approx(nfet.data["gm"][index], rel=1e-9, abs=0)
+
+
+@pytest.mark.tools
+def test_lookup_between_points_lies_between_them(nfet):
+    below = nfet.lookup("id", 0.35, 0.6, 0.3)
+    above = nfet.lookup("id", 0.35, 0.63, 0.3)
+    between = nfet.lookup("id", 0.35, 0.615, 0.3)
+    assert below < between < above
+
+
+@pytest.mark.tools
+def test_gamma_uses_the_corners_temperature(nfet):
+    index = (0, 20, 3, 0)
+    expected = nfet.data["sid"][index] / (4 * tables.BOLTZMANN * (85 + 273.15) * nfet.data["gd0"][index])
+    assert nfet.values("gamma")[index] == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("axis, value", [
+    ("length", 0.349), ("length", 2.001), ("vgs", -0.001), ("vgs", 1.261),
+    ("vds", 0.049), ("vds", 1.261), ("vsb", -0.001), ("vsb", 0.751),
+])
+def test_lookup_just_past_each_edge_raises(nfet, axis, value):
+    point = dict(length=0.5, vgs=0.6, vds=0.3, vsb=0.25)
+    point[axis] = value
+    with pytest.raises(tables.TableError, match=f"nfet_01v8_lvt at ss_hot: {axis} "):
+        nfet.lookup("gm", **point)
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("axis, value", [
+    ("length", 0.35), ("length", 2.0), ("vgs", 0.0), ("vgs", 1.26),
+    ("vds", 0.05), ("vds", 1.26), ("vsb", 0.0), ("vsb", 0.75),
+])
+def test_lookup_on_each_edge_answers(nfet, axis, value):
+    point = dict(length=0.5, vgs=0.6, vds=0.3, vsb=0.25)
+    point[axis] = value
+    assert np.isfinite(nfet.lookup("gm", **point))
+
+
+@pytest.mark.tools
+def test_lookup_of_an_array_checks_every_point(nfet):
+    assert nfet.lookup("gm", 0.35, [0.5, 0.6], 0.3).shape == (2,)
+    with pytest.raises(tables.TableError, match="vgs 1.3"):
+        nfet.lookup("gm", 0.35, [0.5, 1.3], 0.3)
+    with pytest.raises(tables.TableError, match="vgs is NaN"):
+        nfet.lookup("gm", 0.35, float("nan"), 0.3)
+    with pytest.raises(tables.TableError, match="no quantity"):
+        nfet.lookup("nokit", 0.35, 0.6, 0.3)
+
+
+@pytest.mark.tools
+def test_missing_table_raises(tmp_path):
+    with pytest.raises(tables.TableError, match="no table"):
+        tables.load("nfet_01v8_lvt", "tt", tmp_path, CORNERS)
+
+
+@pytest.mark.tools
+def test_truncated_table_raises(tmp_path):
+    source = built() / "tt/nfet_01v8_lvt.npz"
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt/nfet_01v8_lvt.npz").write_bytes(source.read_bytes()[: source.stat().st_size // 2])
+    with pytest.raises(tables.TableError, match="not a complete table"):
+        tables.load("nfet_01v8_lvt", "tt", tmp_path, CORNERS)
+
+
+@pytest.mark.tools
+def test_table_from_another_corner_raises(tmp_path):
+    (tmp_path / "tt").mkdir()
+    shutil.copy(built() / "ss_hot/nfet_01v8_lvt.npz", tmp_path / "tt/nfet_01v8_lvt.npz")
+    with pytest.raises(tables.TableError, match="built for another corner"):
+        tables.load("nfet_01v8_lvt", "tt", tmp_path, CORNERS)
+
+
+@pytest.mark.tools
+def test_table_of_another_device_raises(tmp_path):
+    (tmp_path / "tt").mkdir()
+    shutil.copy(built() / "tt/pfet_01v8_lvt.npz", tmp_path / "tt/nfet_01v8_lvt.npz")
+    with pytest.raises(tables.TableError, match="holds 'pfet_01v8_lvt'"):
+        tables.load("nfet_01v8_lvt", "tt", tmp_path, CORNERS)

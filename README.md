@@ -9,7 +9,7 @@ through layout and sign-off. The first block is a 433 MHz differential common-ga
 
 Two commands do everything on a fresh machine:
 
-    make          # virtual environment, LNA netlist, GDS, and the rf and dc benches at tt
+    make          # virtual environment, corner tables, LNA netlist, GDS, and the rf and dc benches at tt
     make test     # the above, the unit tests, and the whole sign-off of the LNA
 
 The machine must have these tools:
@@ -22,9 +22,26 @@ The machine must have these tools:
 | the sky130A PDK under `$PDK_ROOT` | models, Magic's device generators and the DRC decks |
 | python3 (3.11 or newer) with venv | the `clenza` package and its tests, installed into .venv |
 
+The Python packages come from PyPI into .venv. ngspice runs go through spicelib, with the
+compatibility mode set to hsa as in the kit's own spinit and in sign-off (spicelib's default is
+kiltpsa).
+
 `make` stops with one line naming whatever is missing. `make guard-ring` runs the project's own
 layout check on build/gds/lna.gds: a closed tap ring around the input pair, tied to vss. CI runs `.ci/run`, which installs the
 system packages it needs, runs `make test` with an empty home folder and prints the pending list.
+
+## Tables and probes
+
+`make tables` (`clenza tables`) sweeps nfet_01v8_lvt, pfet_01v8_lvt and pfet_01v8 at every corner
+of signoff/corners.limits.toml and writes build/tables/CORNER/DEVICE.npz, with the channel noise
+from which gamma and alpha follow. It runs one single-threaded ngspice process per device, corner
+and length, two at a time, in its own folder under build/tables/runs, and takes about a minute and
+a half. A failed build leaves the previous tables in place and its runs in build/tables.failed.
+doc/tables.md says what the tables show.
+
+`clenza probe DEVICE L W NF` runs one operating point of exactly that instance (W the total width,
+as the netlist writes it) at every corner and prints whether ngspice accepts it, with ngspice's
+own message where it refuses. It exits 1 when any corner refuses.
 
 ## Sign-off
 
@@ -37,12 +54,14 @@ signoff/pending, the one list of what is not met or not built yet, each row with
 
 | path | contents |
 |---|---|
-| clenza/ | the Python package: sizing reader, netlist writer, layout generator, own checks |
-| clenza/templates/ | jinja2 templates of the netlist and the dc bench |
+| clenza/ | the Python package: corners, ngspice runner, tables, probes, noise equations, sizing reader, netlist writer, layout generator, own checks |
+| clenza/templates/ | jinja2 templates of the netlist, the dc bench and the table deck |
 | design/lna/sizing.toml | the LNA's sizing, hand-written for the first cut |
 | netlist/lna.spice | the schematic that `clenza netlist` writes from the sizing |
 | tests/cases/lna/ | the rf and dc benches, and the input-device study in study/ |
 | tests/cases/models/ | decks that show how ngspice treats the kit's resistors |
+| tests/cases/tables/ | decks of the second measurement of the tables' noise and conductances |
+| bench/ | the timing of the whole table build |
 | tests/faults/ | deliberate test bug patches for the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the LNA datasheet and input-device study (lna.md) and the design review table (design_review.rst) |
+| doc/ | the LNA datasheet and input-device study (lna.md), what the tables show (tables.md, with plots in tables/) and the design review table (design_review.rst) |
