@@ -38,26 +38,15 @@ def test_quarter_um_fingers_are_refused_with_ngspices_message(tmp_path, capsys):
 
 # a stand-in ngspice for the runs that go wrong
 
-def fake_ngspice(tmp_path, monkeypatch, body):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    script = folder / "ngspice"
-    script.write_text(f"#!{sys.executable}\nimport os, sys\n{body}\n")
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", str(folder))
-    return tmp_path / "runs"
-
-
-def test_parameter_check_refusal_is_reported(tmp_path, monkeypatch):
-    folder = fake_ngspice(tmp_path, monkeypatch,
-                          "print('Fatal: Pclm = -0.866939 is not positive.'); sys.exit(1)")
+def test_parameter_check_refusal_is_reported(tmp_path, fake_ngspice):
+    folder = fake_ngspice("print('Fatal: Pclm = -0.866939 is not positive.'); sys.exit(1)")
     rows = probe.probe("nfet_01v8_lvt", 1.0, 4.0, 4, CORNERS[:2], folder)
     assert not probe.accepted_everywhere(rows)
     assert all("Pclm = -0.866939 is not positive" in row["message"] for row in rows)
 
 
-def test_refused_at_one_corner_only_is_refused(tmp_path, monkeypatch):
-    folder = fake_ngspice(tmp_path, monkeypatch, (
+def test_refused_at_one_corner_only_is_refused(tmp_path, fake_ngspice):
+    folder = fake_ngspice((
         "if open(sys.argv[-1]).read().split('\\n')[1].endswith(' ss'):\n"
         "    print('could not find a valid modelname'); sys.exit(1)\n"
         "open('probe.txt', 'w').write('probe 1e-5\\n')"))
@@ -75,8 +64,8 @@ def test_refused_at_one_corner_only_is_refused(tmp_path, monkeypatch):
     ("open('probe.txt', 'w').write('probe 1e-5\\nprobe 2e-5\\n')", "expected one line"),
     ("open('probe.txt', 'w').write('probe nan\\n')", "not finite"),
 ])
-def test_run_that_goes_wrong_is_an_error(tmp_path, monkeypatch, body, says):
-    folder = fake_ngspice(tmp_path, monkeypatch, body)
+def test_run_that_goes_wrong_is_an_error(tmp_path, fake_ngspice, body, says):
+    folder = fake_ngspice(body)
     with pytest.raises(probe.ProbeError, match=says):
         probe.probe("nfet_01v8_lvt", 1.0, 5.0, 1, CORNERS[:1], folder)
 

@@ -1,6 +1,5 @@
 """Corner tables: the grid, the build's refusals, reading table.txt, and lookups on the built tables."""
 import shutil
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -163,35 +162,24 @@ def test_point_twice_raises(tmp_path):
 
 # the build's refusals, with a stand-in ngspice
 
-def fake_ngspice(tmp_path, monkeypatch, body):
-    """An ngspice on PATH that runs body (Python) in the deck's folder."""
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    script = folder / "ngspice"
-    script.write_text(f"#!{sys.executable}\nimport os, sys\n{body}\n")
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}:{Path(shutil.which('make')).parent}")
-    return script
-
-
 def build_one(tmp_path, **options):
     arguments = dict(corners_path=CORNERS, sizing_path=SIZING, devices=["nfet_01v8_lvt"], corner_names=["tt"])
     arguments.update(options)
     return tables.build(tmp_path / "tables", **arguments)
 
 
-def test_crashing_ngspice_stops_the_build_and_leaves_no_table(tmp_path, monkeypatch):
+def test_crashing_ngspice_stops_the_build_and_leaves_no_table(tmp_path, fake_ngspice):
     (tmp_path / "tables").mkdir()
     (tmp_path / "tables/old").write_text("the previous build")
-    fake_ngspice(tmp_path, monkeypatch, "os.kill(os.getpid(), 11)")
+    fake_ngspice("os.kill(os.getpid(), 11)")
     with pytest.raises(tables.TableError, match="nfet_01v8_lvt at tt, L .* exit code"):
         build_one(tmp_path)
     assert (tmp_path / "tables/old").is_file(), "the previous build was touched"
     assert not list(tmp_path.rglob("*.npz"))
 
 
-def test_unparsable_output_stops_the_build(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, "open('table.txt', 'w').write('point 0 0.05 0 1e-6 oops\\n')")
+def test_unparsable_output_stops_the_build(tmp_path, fake_ngspice):
+    fake_ngspice("open('table.txt', 'w').write('point 0 0.05 0 1e-6 oops\\n')")
     with pytest.raises(tables.TableError, match="unparsable line .*table.txt:1"):
         build_one(tmp_path)
     assert not (tmp_path / "tables").exists()
