@@ -1,0 +1,68 @@
+* lna iip3 bench: two-tone input IP3 from a transient run, and the SFDR with the noise figure
+xdut inp inn outp outn en ibias vdd 0 lna
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vota vdd ibias 0
+
+* Two tones of -40 dBm each, available from the 1000 ohm differential source (a^2 / 2000 W for a
+* per-side amplitude a). They and their third-order products at 433.2 and 434.4 MHz lie in the
+* band on a 400 kHz grid, so a 2.5 us window holds whole periods of all four. Close tones read the
+* worst figure, because the bias network follows the beat (0.2 dB better at 1 MHz, 7 dB better at
+* 4 MHz), and the level is low because the figure still moves 0.8 dB from -40 to -30 dBm.
+.param ptone=-40 atone={sqrt(2 * 10**(ptone / 10))} fone=433.6e6 ftwo=434.0e6
+.csparam ptone={ptone}
+.csparam fone={fone}
+.csparam ftwo={ftwo}
+vt1 sp t2 dc 0 ac 0.5 sin(0 {atone} {fone})
+vt2 t2 0 dc 0 sin(0 {atone} {ftwo})
+esn sn 0 sp 0 -1
+rsp sp ap 500 noisy=0
+rsn sn an 500 noisy=0
+ccp ap inp 100p
+ccn an inn 100p
+clp outp 0 100f
+cln outn 0 100f
+
+.control
+set width=200
+
+* noise figure at the band centre against the 1000 ohm source at 290 K, as in the rf bench
+noise v(outp, outn) vt1 lin 1 433.92e6 433.92e6 1
+setplot noise1
+let h2 = (onoise_spectrum / inoise_spectrum)^2 / 4
+let nf_db = 10 * log10(1 + onoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 1000 * h2))
+print nf_db
+set nf = "$&nf_db"
+
+* 1 us to settle, then the window on a 100 ps grid; KLU, which the noise run cannot use, is four
+* times faster than the default solver on the extracted netlist
+option klu
+tran 100p 3.5u 1u 100p
+linearize v(outp) v(outn)
+let y = v(outp) - v(outn)
+let t = time
+
+* amplitudes over the window's first 25000 points
+let w = y[0,24999]
+let tw = t[0,24999]
+let freqs = vector(4)
+let freqs[0] = 2 * fone - ftwo
+let freqs[1] = fone
+let freqs[2] = ftwo
+let freqs[3] = 2 * ftwo - fone
+let amp = vector(4)
+let k = 0
+while k < 4
+  let phase = 2 * pi * freqs[k] * tw
+  let amp[k] = 2 * sqrt(mean(w * cos(phase))^2 + mean(w * sin(phase))^2)
+  let k = k + 1
+end
+
+* each product against its neighbouring tone; the worse side is the figure
+let iip3_low_dbm = ptone + (db(amp[1]) - db(amp[0])) / 2
+let iip3_high_dbm = ptone + (db(amp[2]) - db(amp[3])) / 2
+let iip3_dbm = min(iip3_low_dbm, iip3_high_dbm)
+let sfdr_db = 2 * (iip3_dbm - (-174 + 10 * log10(200e3) + $nf)) / 3 - 10
+print iip3_low_dbm iip3_high_dbm iip3_dbm sfdr_db
+.endc
+.end
