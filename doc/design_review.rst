@@ -7,7 +7,8 @@ review (Design review of the plan, sections 1 to 9). Finding 10 came up while th
 tuned and finding 11 while the tables were built. Findings R1 onward are from the design review
 of the change that finding 10 caused.
 Findings T1 onward are from the design review of the tails at L 0.35 um.
-S1 to S4 are the cases of the plan's second review. Where the covering test is not built yet, the
+S1 to S4 are the cases of the plan's second review. Findings I1 onward are from the design review
+of the iip3 bench's change of tones and window. Where the covering test is not built yet, the
 row says so and the item stands in signoff/pending.
 
 Findings of the plan's review
@@ -27,9 +28,9 @@ Findings of the plan's review
        not close; a re-biased nfet stage gave 5.07 dB.
      - high
      - The input type is chosen from worked ngspice points at tt, ss_hot and ff_hot with real
-       devices and saturated tails (doc/lna.md, Input-device choice). The NF row still misses at
+       devices and saturated tails (LNA, Input-device choice). The NF row still misses at
        ss_hot on the extraction, 5.17 dB, and stays pending with its best figure after 13
-       recorded attempts (doc/lna.md, Noise figure at ss_hot).
+       recorded attempts (LNA, Noise figure at ss_hot).
      - The worked points (``python3 tests/cases/lna/study/run_study.py``); the rf bench at ss_hot
        in ``signoff run signoff/lna.toml``. The sizer's printed worst-corner NF is not built yet
        (clenza:sizer).
@@ -176,7 +177,7 @@ recommended the change.
      - Our benches, study decks and figures use res_high_po only; the plan's first-look tables
        are not ours to rerun, so we rely on our own worked points.
      - ``tests/test_models.py::test_every_resistor_of_the_netlist_is_noisy``; the worked points
-       in doc/lna.md.
+       in LNA, Input-device choice.
    * - R2
      - A 3 kohm tail degeneration adds 0.074 to F - 1 at ss_hot and the gate-bias resistor
        0.027, and the plan's budget has no column for either.
@@ -314,7 +315,7 @@ kept here in our words with what we ran or decided.
        was not chosen. The block's own bias brings the nfet to 1.002 us in the same run, because
        the gate-bias replica charges both Cc with 6 uA; its start-up drive must be made stiffer,
        and the charging terms go into the start-up budget and the sizer's constraints.
-     - The turn-on runs of ``python3 tests/cases/lna/study/run_study.py`` (doc/lna.md). The
+     - The turn-on runs of ``python3 tests/cases/lna/study/run_study.py`` (LNA, Turn-on at ss_hot). The
        enable bench is not built yet (lna:spec:ton_us); the sizer's turn-on constraint comes
        with the sizer (clenza:sizer).
    * - S2
@@ -347,3 +348,70 @@ kept here in our words with what we ran or decided.
        lowest and highest clock frequency, the count is set for the highest, and the start-up
        bench and the early-release fault run at both ends.
      - Not built yet (clenza:sequencer, clenza:fault:early_release).
+
+Findings of the iip3 bench review
+---------------------------------
+
+The plan's iip3 bench drives 433.42 and 434.42 MHz and reads an FFT of a 1 us window. The bench
+as built drives 433.6 and 434.0 MHz at -40 dBm each and reads single-bin DFTs over a 2.5 us window
+after 1 us of settling (LNA, Linearity). The reviewer had the specification, the plan and
+the change, and worked its cases with numpy models and a plain common-gate stage of its own in
+ngspice, never on the project's netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - I1
+     - In a 1 us rectangular window the FFT bins fall at whole MHz, so 433.42 and 434.42 MHz
+       leak 27 to 37 dB above products 46 dB below the tones, and a true -17 dBm reads about
+       -33 dBm at every corner; Hann and Blackman-Harris windows are worse.
+     - high
+     - Fixed by the change: all four frequencies on a 400 kHz grid, whose 2.5 us window holds
+       whole periods of each.
+     - ``tests/test_iip3.py``: a cubic stage of known IIP3 reads within 0.08 dB.
+   * - I2
+     - linearize returns 25001 points over the 2.5 us window, and a mean over all of them
+       raises the floor at the product bins to -89 dBc, which is 0.5 dB of IIP3 at -70 dBc.
+     - medium
+     - Already handled: the DFT runs over the first 25000 points. The deck now also prints no
+       figure when the window holds any other count.
+     - ``tests/test_iip3.py::test_window_of_the_wrong_length_prints_no_figure`` (windows 0.1 us
+       short and long).
+   * - I3
+     - A design near the -5 dBm stretch limit has products at -70 dBc at -40 dBm per tone,
+       where the 100 ps transient's floor (-95 dBc in the reviewer's stage) is worth 0.25 dB,
+       so a -4.8 dBm design may read below -5 dBm.
+     - low
+     - None now: the block reads -15.8 to -21.5 dBm, with its products 49 dB above that floor.
+       A design that reads above -12 dBm must be re-run at -30 dBm per tone.
+     - The level rows of ``python3 tests/cases/lna/study/iip3_study.py``.
+   * - I4
+     - A cubic fitted to the stage has no memory, while the two-tone figure at 0.4 MHz has the
+       bias network's, so a tight hand check could fail or a loose one prove nothing; and
+       ngspice reads ``x^3`` in a B source as abs(x)^3, which makes no third-order product.
+     - medium
+     - The one-tone fit of the LNA at tt reads -16.32 dBm against the bench's -16.87 dBm on the
+       schematic, and the test holds them within 1 dB, which still catches a factor of 2 in
+       power (3 dB) or a product read as a tone. The stand-in cubic is written x*x*x, and its
+       test fails if the bench sees no product.
+     - ``tests/test_iip3.py::test_lna_two_tone_iip3_agrees_with_its_one_tone_fit`` and
+       ``test_cubic_block_matches_the_hand_figures``.
+   * - I5
+     - In a model whose memory makes closer tones worse, a 0.2 MHz spacing (one channel)
+       reads 0.5 to 0.8 dB below 0.4 MHz, and would need a 5 us window, about the whole time
+       budget of a corner.
+     - low
+     - Not seen in the block: on the schematic at tt, 0.2 MHz reads -16.69 dBm against
+       -16.87 dBm at 0.4 MHz and -16.64 dBm at 1 MHz, so the bench keeps 0.4 MHz, and the
+       datasheet states the spacing with the figure. The sweep was not run at ss_hot.
+     - The spacing rows of ``python3 tests/cases/lna/study/iip3_study.py``.
+
+The reviewer found no fault in the settling time (1 us reads within 0.06 dB of steady state for
+bias time constants up to 500 ns), in the time budget (about 110 s a corner) or in taking the NF
+at the band centre only (it moves by 0.001 dB over the band).

@@ -45,13 +45,16 @@ def schematic():
     return f".lib {library} tt\n.include {ROOT / 'netlist/lna.spice'}\n"
 
 
-def run_bench(tmp_path, block, step=None, deck=DECK):
+def run_bench(tmp_path, block, step=None, deck=DECK, tran=None):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     text = deck.read_text().replace("{vdd}", "1.2").replace(".end\n", block + ".end\n")
     if step:
         assert "tran 100p 3.5u 1u 100p\n" in text
         text = text.replace("tran 100p 3.5u 1u 100p\n", f"tran 100p 3.5u 1u {step}\n")
+    if tran:
+        assert "tran 100p 3.5u 1u 100p\n" in text
+        text = text.replace("tran 100p 3.5u 1u 100p\n", tran + "\n")
     (tmp_path / "iip3.sp").write_text(text)
     run = subprocess.run(["ngspice", "-b", "iip3.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
     return {name: value for name, value in FIGURE.findall(run.stdout)}, run.stdout + run.stderr
@@ -122,6 +125,13 @@ def test_dead_block_prints_no_figure(tmp_path):
     for name in ("iip3_dbm", "sfdr_db"):
         value = figures.get(name)
         assert value is None or not math.isfinite(float(value)), f"{name} = {value} from a dead block"
+
+
+@pytest.mark.parametrize("tran", ["tran 100p 3.4u 1u 100p", "tran 100p 3.6u 1u 100p"])
+def test_window_of_the_wrong_length_prints_no_figure(tmp_path, tran):
+    figures, log = run_bench(tmp_path, stub(), tran=tran)
+    assert "not 25001; no figures" in log
+    assert not {"iip3_dbm", "iip3_low_dbm", "iip3_high_dbm", "sfdr_db"} & set(figures)
 
 
 def test_one_tone_fit_of_the_cubic_block(tmp_path):

@@ -42,27 +42,32 @@ linearize v(outp) v(outn)
 let y = v(outp) - v(outn)
 let t = time
 
-* amplitudes over the window's first 25000 points
-let w = y[0,24999]
-let tw = t[0,24999]
-let freqs = vector(4)
-let freqs[0] = 2 * fone - ftwo
-let freqs[1] = fone
-let freqs[2] = ftwo
-let freqs[3] = 2 * ftwo - fone
-let amp = vector(4)
-let k = 0
-while k < 4
-  let phase = 2 * pi * freqs[k] * tw
-  let amp[k] = 2 * sqrt(mean(w * cos(phase))^2 + mean(w * sin(phase))^2)
-  let k = k + 1
-end
+* amplitudes over the window's first 25000 points; linearize gives one more, at the window's end
+let points = length(y)
+if points <> 25001
+  echo "iip3 bench: the window holds $&points points, not 25001; no figures"
+else
+  let w = y[0,24999]
+  let tw = t[0,24999]
+  let freqs = vector(4)
+  let freqs[0] = 2 * fone - ftwo
+  let freqs[1] = fone
+  let freqs[2] = ftwo
+  let freqs[3] = 2 * ftwo - fone
+  let amp = vector(4)
+  let k = 0
+  while k < 4
+    let phase = 2 * pi * freqs[k] * tw
+    let amp[k] = 2 * sqrt(mean(w * cos(phase))^2 + mean(w * sin(phase))^2)
+    let k = k + 1
+  end
 
-* each product against its neighbouring tone; the worse side is the figure
-let iip3_low_dbm = ptone + (db(amp[1]) - db(amp[0])) / 2
-let iip3_high_dbm = ptone + (db(amp[2]) - db(amp[3])) / 2
-let iip3_dbm = min(iip3_low_dbm, iip3_high_dbm)
-let sfdr_db = 2 * (iip3_dbm - (-174 + 10 * log10(200e3) + $nf)) / 3 - 10
-print iip3_low_dbm iip3_high_dbm iip3_dbm sfdr_db
+  * each product against its neighbouring tone; the worse side is the figure
+  let iip3_low_dbm = ptone + (db(amp[1]) - db(amp[0])) / 2
+  let iip3_high_dbm = ptone + (db(amp[2]) - db(amp[3])) / 2
+  let iip3_dbm = min(iip3_low_dbm, iip3_high_dbm)
+  let sfdr_db = 2 * (iip3_dbm - (-174 + 10 * log10(200e3) + $nf)) / 3 - 10
+  print iip3_low_dbm iip3_high_dbm iip3_dbm sfdr_db
+end
 .endc
 .end

@@ -27,6 +27,7 @@ POINTS = [
     ("level -45 dBm", 0.4e6, -45, 1e-6, 100e-12),
     ("level -35 dBm", 0.4e6, -35, 1e-6, 100e-12),
     ("level -30 dBm", 0.4e6, -30, 1e-6, 100e-12),
+    ("spacing 0.2 MHz", 0.2e6, -40, 1e-6, 100e-12),
     ("spacing 1 MHz", 1e6, -40, 1e-6, 100e-12),
     ("spacing 2 MHz", 2e6, -40, 1e-6, 100e-12),
     ("spacing 4 MHz", 4e6, -40, 1e-6, 100e-12),
@@ -42,7 +43,7 @@ def deck(spacing, level, settle, step):
     window = 1 / spacing
     for old, new in ((".param ptone=-40 ", f".param ptone={level} "), ("fone=433.6e6 ftwo=434.0e6", f"fone={first:.6e} ftwo={second:.6e}"),
                      (TRAN, f"tran 100p {settle + window:.6e} {settle:.6e} {step:.3e}"),
-                     (WINDOW, f"[0,{round(window / 100e-12) - 1}]")):
+                     (WINDOW, f"[0,{round(window / 100e-12) - 1}]"), ("25001", f"{round(window / 100e-12) + 1}")):
         if old not in text:
             sys.exit(f"{COMMAND}: {DECK.relative_to(ROOT)} no longer holds '{old}'")
         text = text.replace(old, new)

@@ -58,7 +58,7 @@ signoff/pending, the one list of what is not met or not built yet, each row with
 | clenza/templates/ | jinja2 templates of the netlist, the dc bench and the table deck |
 | design/lna/sizing.toml | the LNA's sizing, hand-written for the first cut |
 | netlist/lna.spice | the schematic that `clenza netlist` writes from the sizing |
-| tests/cases/lna/ | the rf and dc benches, and the input-device study in study/ |
+| tests/cases/lna/ | the rf, dc and iip3 benches, the one-tone deck that checks iip3, and the input-device and iip3 studies in study/ |
 | tests/cases/models/ | decks that show how ngspice treats the kit's resistors |
 | tests/cases/tables/ | decks of the second measurement of the tables' noise and conductances |
 | bench/ | the timing of the whole table build |

@@ -46,7 +46,11 @@ passed, and every row that failed stands in signoff/pending. Mismatch rows are 3
 | area (stretch) | at most 40000 um2 | 14609 um2 | bounding box | | met |
 | enable to settled gain | at most 1 us | | | | not measured, no enable bench yet |
 | OTA release margin, OTA common mode at 2 us | at least 0 ns, at most 20 mV | | | | not measured, no start-up bench yet |
-| IIP3 and SFDR (stretch) | at least -5 dBm, at least 60 dB | | | | not measured, no iip3 bench yet |
+| IIP3, two tones (stretch) | at least -5 dBm | -21.47 dBm | ss_cold | -15.83 dBm | missed |
+| SFDR (stretch) | at least 60 dB | 53.77 dB | ss_cold | 57.15 dB | missed |
+
+The IIP3 and SFDR rows come from `signoff sim signoff/lna.toml iip3` at all nine corners on the
+same sizing (commit 3c23ef6, the extraction with wire resistance); see Linearity below.
 
 The same run at each corner, for the rf and dc rows (from the corner runs of the same sizing,
 `signoff sim signoff/lna.toml rf|dc --corner C --samples 0`, which agree with the sign-off run
@@ -125,13 +129,86 @@ tails are set by headroom at 1.14 V rather than by noise. A wider input pair rea
 and a 45 um cross-coupling capacitor gained only 0.04 dB while it slows the gate-bias charge at
 turn-on. The tails now run at L 0.35 um rather than the plan's 1 um, for about a third of the
 junction and overlap capacitance at the input node at the same Vdsat; this change had its own
-design review (doc/design_review.rst, T1 onward).
+design review (Design review findings, Design review of the tails at L 0.35 um).
 
 What is left is mostly local to the devices: the coupling of each device's own stubs and Magic's
 resistance per terminal. Closing the last 0.17 dB probably needs a different budget rather than
 more tuning: a lower-noise pair (the table of the input-device study shows the pfet pair cannot
 hold its margins at ff_hot), or layout with the cascode stacked on the input device's drain
 strips so that d1 has almost no wiring.
+
+## Linearity
+
+The stretch rows ask for an IIP3 of at least -5 dBm and an SFDR of at least 60 dB. The block
+reaches -15.8 to -21.5 dBm and 53.8 to 57.1 dB, so both miss at every corner. They gate nothing,
+and signoff keeps no pending row for a stretch row.
+
+| corner | IIP3 (dBm) | lower product (dBm) | upper product (dBm) | NF at 433.92 MHz (dB) | SFDR (dB) |
+|---|---|---|---|---|---|
+| tt | -17.36 | -17.22 | -17.36 | 4.22 | 56.27 |
+| ss_hot | -17.87 | -17.68 | -17.87 | 5.17 | 55.30 |
+| ff_cold | -17.03 | -16.92 | -17.03 | 3.25 | 57.15 |
+| ff_hot | -17.02 | -16.83 | -17.02 | 4.54 | 56.29 |
+| ss_cold | -21.47 | -21.07 | -21.47 | 3.86 | 53.77 |
+| ff_hot_low_vdd | -17.06 | -16.90 | -17.06 | 4.68 | 56.17 |
+| ss_hot_res_low | -15.83 | -15.76 | -15.83 | 5.01 | 56.77 |
+| ff_cold_res_high | -19.69 | -19.46 | -19.69 | 3.33 | 55.31 |
+| ff_hot_res_high | -18.44 | -17.77 | -18.44 | 4.64 | 55.27 |
+
+The figures come from `signoff sim signoff/lna.toml iip3` at commit 3c23ef6 on the extraction
+with wire resistance. The IIP3 is the lower of the two sides, each product against its
+neighbouring tone; the SFDR uses B = 200 kHz, SNRmin = 10 dB and the bench's own NF at the band
+centre.
+
+### The bench
+
+tests/cases/lna/iip3.sp drives two tones of -40 dBm each (power available from the 1000 ohm
+source) at 433.6 and 434.0 MHz through the usual 500 ohm sources and 100 pF couplings, with
+100 fF on each output. The tones and their third-order products at 433.2 and 434.4 MHz all lie in
+the band on a 400 kHz grid. The transient settles for 1 us and then records a 2.5 us window on a
+100 ps grid, which holds whole periods of all four frequencies, so a single-bin DFT at each one
+reads its amplitude without leakage. The DFT runs in the deck's control section, so no post
+script is needed. The transient uses the KLU solver, which is about four times faster than the
+default on the extracted netlist (3 ms a time point with one thread); the noise run cannot use
+KLU and runs first. A corner takes two to three minutes of one core.
+
+The plan asked for tones at 433.42 and 434.42 MHz in a 1 us window. Those tones do not complete
+whole periods in 1 us, and in such a window they leak 27 to 37 dB above products 46 dB below the
+tones, so the tones moved to a common grid (Design review findings, Findings of the iip3 bench
+review). The choices were studied on the schematic at tt
+with `python3 tests/cases/lna/study/iip3_study.py` (tests/cases/lna/study/iip3_results.txt),
+changing one setting at a time from the bench's:
+
+| setting | IIP3 (dBm) |
+|---|---|
+| the bench (0.4 MHz spacing, -40 dBm, 1 us settling, 100 ps steps) | -16.87 |
+| 20 ps steps | -16.87 |
+| 0.5 us or 2.5 us settling | -16.79, -16.86 |
+| -45, -35 or -30 dBm per tone | -16.76, -17.15, -17.68 |
+| 0.2, 1, 2, 4 or 8 MHz spacing | -16.69, -16.64, -13.15, -9.59, -7.09 |
+
+The figure depends strongly on the tone spacing, so some node of the block follows the beat
+between the tones and mixes it back into the products. The slow nodes are the gate bias behind
+the cross-coupling capacitors and the tail gates; which of them carries the beat has not been
+isolated yet. Tones a few MHz apart would overstate the IIP3 by 4 to 9 dB, while the interferers
+of a wake-up receiver can lie anywhere in the band. Of the spacings run, 0.4 MHz reads the worst
+figure at tt; the spacing was not swept at other corners. At -40 dBm the figure is within 0.11 dB of
+the -45 dBm figure, while -30 dBm already reads 0.8 dB low.
+
+### Checks of the bench
+
+tests/test_iip3.py runs the bench on stand-in blocks built from behavioural sources, whose
+figures are known by hand. A memoryless cubic stage, y = 4 x - 21.33 x^3, has an IIP3 of
+-9.03 dBm, and the bench reads -9.09 dBm (the 100 ps steps cost 0.05 dB; 10 ps steps read it
+within 0.01 dB). A cubic four times stronger reads 6 dB lower, the noise figure of two noisy
+500 ohm terminations at 27 C reads 10 log10(1 + 300.15/290) and the SFDR follows its formula.
+A cubic stage followed by a tank tuned beyond either product makes that side the worse one, and
+the bench picks it in both orders. A stage whose outputs never move prints no figure.
+
+On the LNA itself the test compares the bench with a cubic fitted to the one-tone compression
+(tests/cases/lna/tone.sp: the gain at 434 MHz at -60 and -30 dBm). On the schematic at tt the fit
+gives -16.32 dBm against the bench's -16.87 dBm, and the test holds the two within 1 dB. They
+differ because one tone moves the bias only by its rectified DC, not at a beat frequency.
 
 ## Input-device choice
 
