@@ -7,7 +7,6 @@ from pathlib import Path
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
-MODELS = "sky130A/libs.tech/combined/continuous/models_fet.spice"
 
 
 class SpiceError(RuntimeError):

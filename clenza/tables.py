@@ -4,7 +4,6 @@ import math
 import os
 import shutil
 import sys
-import tomllib
 import zipfile
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
@@ -14,7 +13,7 @@ import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
 from clenza import corners as corner_file
-from clenza import spice
+from clenza import sizing, spice
 
 BOLTZMANN = 1.380649e-23
 FOLDER = Path("build/tables")
@@ -62,18 +61,14 @@ class TableError(RuntimeError):
 def unit_fingers(sizing_path=SIZING):
     """Finger width for each device's table: that of its widest role in the sizing file."""
     try:
-        data = tomllib.loads(Path(sizing_path).read_text())
-    except (FileNotFoundError, tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise TableError(f"{sizing_path}: cannot read the sizing ({error})") from None
+        devices = sizing.load(sizing_path)["devices"]
+    except sizing.SizingError as error:
+        raise TableError(f"cannot read the sizing: {error}") from None
     widest = {}
-    for role, device in data.get("device", {}).items():
-        try:
-            model, finger = device["model"], float(device["w"])
-            total = finger * int(device["nf"]) * int(device["count"])
-        except (KeyError, TypeError, ValueError):
-            raise TableError(f"{sizing_path}: device.{role} lacks model, w, nf or count") from None
-        if model in LENGTHS and total > widest.get(model, (0, 0))[0]:
-            widest[model] = (total, finger)
+    for device in devices.values():
+        total = device["w"] * device["nf"] * device["count"]
+        if device["model"] in LENGTHS and total > widest.get(device["model"], (0, 0))[0]:
+            widest[device["model"]] = (total, float(device["w"]))
     return {device: widest.get(device, (0, DEFAULT_FINGER))[1] for device in LENGTHS}
 
 

@@ -1,5 +1,5 @@
-"""The iip3 bench on stand-in blocks whose IIP3, noise figure and SFDR are known by hand, and on the
-LNA's schematic against a cubic fitted to its one-tone compression."""
+"""The iip3 bench on stand-in blocks whose IIP3, noise figure and SFDR follow in closed form, and on
+the LNA's schematic against a cubic fitted to its one-tone compression."""
 import math
 import os
 import re
@@ -45,18 +45,16 @@ def schematic():
     return f".lib {library} tt\n.include {ROOT / 'netlist/lna.spice'}\n"
 
 
-def run_bench(tmp_path, block, step=None, deck=DECK, tran=None):
+def run_bench(tmp_path, block, deck=DECK, tran=None):
+    """The deck with `block` as its lna, and optionally another tran line in place of the bench's."""
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     text = deck.read_text().replace("{vdd}", "1.2").replace(".end\n", block + ".end\n")
-    if step:
-        assert "tran 100p 3.5u 1u 100p\n" in text
-        text = text.replace("tran 100p 3.5u 1u 100p\n", f"tran 100p 3.5u 1u {step}\n")
     if tran:
         assert "tran 100p 3.5u 1u 100p\n" in text
         text = text.replace("tran 100p 3.5u 1u 100p\n", tran + "\n")
-    (tmp_path / "iip3.sp").write_text(text)
-    run = subprocess.run(["ngspice", "-b", "iip3.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    (tmp_path / deck.name).write_text(text)
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
     return {name: value for name, value in FIGURE.findall(run.stdout)}, run.stdout + run.stderr
 
 
@@ -104,7 +102,7 @@ def test_the_worse_product_sets_the_figure(tmp_path, side):
     # The tank sits 0.8 MHz beyond the product on that side, where its skirt is steep. Its slope
     # makes the 100 ps steps of the flat LNA's run err by tenths of a dB here, so this run takes 10 ps.
     tank = TONES[side] + (-0.8e6 if side == "low" else 0.8e6)
-    figures, log = run_bench(tmp_path, stub(tank=tank), step="10p")
+    figures, log = run_bench(tmp_path, stub(tank=tank), tran="tran 100p 3.5u 1u 10p")
     expected = expected_iip3(tank)
     other = "high" if side == "low" else "low"
     assert expected[side] < expected[other] - 0.2
@@ -144,8 +142,9 @@ def test_one_tone_fit_of_the_cubic_block(tmp_path):
 
 def test_lna_two_tone_iip3_agrees_with_its_one_tone_fit(tmp_path):
     """At tt on the schematic: the bench's figure against the cubic fitted to the one-tone compression.
-    The two differ by the bias network's response to the 400 kHz beat (0.55 dB when this was
-    written); a factor of 2 in power, or a product read as a tone, is 3 dB or more."""
+    They differ because one tone moves the bias only by its rectified DC, not at the 400 kHz beat
+    (0.55 dB when this was written); a factor of 2 in power, or a product read as a tone, is 3 dB
+    or more."""
     for name in ("two", "one"):
         (tmp_path / name).mkdir()
     bench, log = run_bench(tmp_path / "two", schematic())

@@ -37,11 +37,10 @@ def test_unit_finger_is_the_widest_roles():
 
 def test_unit_finger_of_an_unused_device_is_five_um(tmp_path):
     sizing = tmp_path / "sizing.toml"
-    sizing.write_text('[device.m1]\nmodel = "nfet_01v8_lvt"\nw = 3.0\nl = 0.35\nnf = 2\ncount = 4\n'
-                      '[device.m2]\nmodel = "nfet_01v8_lvt"\nw = 6.0\nl = 0.35\nnf = 1\ncount = 1\n')
+    sizing.write_text(SIZING.read_text().replace('"pfet_01v8_lvt"', '"nfet_01v8"'))
     fingers = tables.unit_fingers(sizing)
-    assert fingers["nfet_01v8_lvt"] == 3.0
-    assert fingers["pfet_01v8"] == tables.DEFAULT_FINGER
+    assert fingers["nfet_01v8_lvt"] == 4.0
+    assert fingers["pfet_01v8_lvt"] == tables.DEFAULT_FINGER
 
 
 @pytest.mark.parametrize("text", ['[device.m1]\nmodel = "nfet_01v8_lvt"\nw = 3.0\n', "[device\n"])
@@ -300,16 +299,10 @@ def test_truncated_table_raises(tmp_path):
 
 
 @pytest.mark.tools
-def test_table_from_another_corner_raises(tmp_path):
+@pytest.mark.parametrize("source, says", [("ss_hot/nfet_01v8_lvt.npz", "built for another corner"),
+                                          ("tt/pfet_01v8_lvt.npz", "holds 'pfet_01v8_lvt'")])
+def test_table_of_another_corner_or_device_raises(tmp_path, source, says):
     (tmp_path / "tt").mkdir()
-    shutil.copy(built() / "ss_hot/nfet_01v8_lvt.npz", tmp_path / "tt/nfet_01v8_lvt.npz")
-    with pytest.raises(tables.TableError, match="built for another corner"):
-        tables.load("nfet_01v8_lvt", "tt", tmp_path, CORNERS)
-
-
-@pytest.mark.tools
-def test_table_of_another_device_raises(tmp_path):
-    (tmp_path / "tt").mkdir()
-    shutil.copy(built() / "tt/pfet_01v8_lvt.npz", tmp_path / "tt/nfet_01v8_lvt.npz")
-    with pytest.raises(tables.TableError, match="holds 'pfet_01v8_lvt'"):
+    shutil.copy(built() / source, tmp_path / "tt/nfet_01v8_lvt.npz")
+    with pytest.raises(tables.TableError, match=says):
         tables.load("nfet_01v8_lvt", "tt", tmp_path, CORNERS)

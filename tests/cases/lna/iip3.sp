@@ -6,9 +6,9 @@ vota vdd ibias 0
 
 * Two tones of -40 dBm each, available from the 1000 ohm differential source (a^2 / 2000 W for a
 * per-side amplitude a). They and their third-order products at 433.2 and 434.4 MHz lie in the
-* band on a 400 kHz grid, so a 2.5 us window holds whole periods of all four. Close tones read the
-* worst figure, because the bias network follows the beat (0.2 dB better at 1 MHz, 7 dB better at
-* 4 MHz), and the level is low because the figure still moves 0.8 dB from -40 to -30 dBm.
+* band on a 400 kHz grid, so a 2.5 us window holds whole periods of all four. The figure moves
+* with the spacing, because some bias node follows the beat (0.2 dB better at 0.2 and 1 MHz, 7 dB
+* better at 4 MHz), and the level is low because it still moves 0.8 dB from -40 to -30 dBm.
 .param ptone=-40 atone={sqrt(2 * 10**(ptone / 10))} fone=433.6e6 ftwo=434.0e6
 .csparam ptone={ptone}
 .csparam fone={fone}

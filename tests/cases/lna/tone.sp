@@ -40,7 +40,7 @@ end
 
 * y = a1 x + a3 x^3 gives a gain a1 (1 + 3 a3 A^2 / (4 a1)) and an IIP3 amplitude^2 of 4 |a1 / a3| / 3
 let compression = gains[1] / gains[0] - 1
-let iip3_fit_dbm = -30 - 10 * log10(abs(compression))
+let iip3_fit_dbm = levels[1] - 10 * log10(abs(compression))
 print compression iip3_fit_dbm
 .endc
 .end

@@ -198,7 +198,7 @@ the -45 dBm figure, while -30 dBm already reads 0.8 dB low.
 ### Checks of the bench
 
 tests/test_iip3.py runs the bench on stand-in blocks built from behavioural sources, whose
-figures are known by hand. A memoryless cubic stage, y = 4 x - 21.33 x^3, has an IIP3 of
+figures follow in closed form. A memoryless cubic stage, y = 4 x - 21.33 x^3, has an IIP3 of
 -9.03 dBm, and the bench reads -9.09 dBm (the 100 ps steps cost 0.05 dB; 10 ps steps read it
 within 0.01 dB). A cubic four times stronger reads 6 dB lower, the noise figure of two noisy
 500 ohm terminations at 27 C reads 10 log10(1 + 300.15/290) and the SFDR follows its formula.
