@@ -9,7 +9,7 @@ SIZING := design/lna/sizing.toml
 TEMPLATES := $(wildcard clenza/templates/*.j2)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all venv tables netlist layout gds guard-ring quick test signoff clean
+.PHONY: all venv tables netlist layout gds guard-ring antenna quick test signoff clean
 
 all: venv tables netlist gds quick
 
@@ -70,6 +70,10 @@ build/gds/lna.gds: build/lna/lna.tcl
 guard-ring: build/gds/lna.gds
 	$(PYTHON) -m clenza.checks.guard_ring build/gds/lna.gds
 
+# Magic's antenna check of the LNA, which the sign-off does not run
+antenna: build/gds/lna.gds
+	$(PYTHON) -m clenza.checks.antenna build/gds/lna.gds
+
 # rf and dc benches at tt on the extracted layout
 quick: netlist gds
 	signoff sim signoff/lna.toml rf --corner tt
@@ -77,6 +81,7 @@ quick: netlist gds
 
 test: all
 	$(PYTHON) -m pytest -q
+	$(MAKE) antenna
 	$(MAKE) signoff
 
 signoff: netlist gds
