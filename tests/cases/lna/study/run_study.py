@@ -61,7 +61,24 @@ def corner_header(corner, vdd, temp):
     # The corner files carry their own supply and temperature; they must agree with the locked file.
     if f".param vdd={vdd:.2f}" not in text or f".temp {temp}" not in text:
         raise SystemExit(f"corners/{corner}.spice disagrees with signoff/corners.limits.toml (vdd {vdd}, temp {temp})")
-    return text + ".option seed=1\n"
+    return kit_paths(corner, text) + ".option seed=1\n"
+
+
+def kit_paths(corner, text):
+    """The corner file with $PDK_ROOT replaced by the environment's, every included file present."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SystemExit(f"{COMMAND}: PDK_ROOT is not set")
+    included = re.findall(r"^\.include (\S+)$", text, re.M)
+    outside = [name for name in included if not name.startswith("$PDK_ROOT/")]
+    if not included or outside:
+        raise SystemExit(f"corners/{corner}.spice must include the kit as $PDK_ROOT/...: {outside or 'no .include'}")
+    text = text.replace("$PDK_ROOT/", root.rstrip("/") + "/")
+    for name in included:
+        path = Path(name.replace("$PDK_ROOT", root.rstrip("/")))
+        if not path.is_file():
+            raise SystemExit(f"corners/{corner}.spice: no {path} (PDK_ROOT {root})")
+    return text
 
 
 # Study netlist
