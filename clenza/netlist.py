@@ -3,7 +3,7 @@ from pathlib import Path
 
 import jinja2
 
-from clenza import sizing
+from clenza import sizing, stack
 
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -12,13 +12,30 @@ def fmt(value):
     return f"{value:.4g}"
 
 
-# core devices whose saturation margin the dc bench reads: name, role, drain, gate, source
+# Core devices whose saturation margin the dc bench reads: name, role, drain, gate, source. A node
+# in brackets is the replica's own; the others copy a node of the block. The input and cascode
+# replicas form one series pair with its own cascode node, because the extraction names no slice's.
 REPLICAS = [(f"{role}{side}", role, drain.format(s=side), gate.format(s=side), source.format(s=side))
-            for side, there in (("p", "n"), ("n", "p"))
+            for side in ("p", "n")
             for role, drain, gate, source in (
-                ("m1", "xdut.d1{s}", "xdut.g{s}", "in{s}"),
-                ("m2", "out{s}", "xdut.vcore", "xdut.d1{s}"),
+                ("m1", "[d1{s}]", "xdut.g{s}", "in{s}"),
+                ("m2", "out{s}", "xdut.vcore", "[d1{s}]"),
                 ("mt", "in{s}", "xdut.ntr", "xdut.t{s}"))]
+
+
+def replicas():
+    """Each replica with its own terminal nodes and the block's nodes that they copy."""
+    found = []
+    for name, role, *terminals in REPLICAS:
+        nodes, copies = [], []
+        for terminal, node in zip("dgs", terminals):
+            if node.startswith("["):
+                nodes.append(f"r{node[1:-1]}")
+            else:
+                nodes.append(f"{name}{terminal}")
+                copies.append((nodes[-1], node))
+        found.append(dict(name=name, role=role, nodes=nodes, copies=copies))
+    return found
 
 
 def render(sizing_path, template_name="lna.spice.j2"):
@@ -26,7 +43,7 @@ def render(sizing_path, template_name="lna.spice.j2"):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     template = environment.get_template(template_name)
-    return template.render(fmt=fmt, replicas=REPLICAS, **design)
+    return template.render(fmt=fmt, replicas=replicas(), stacked=stack.junctions, **design)
 
 
 def write(sizing_path, out_path, template_name="lna.spice.j2"):

@@ -3,6 +3,8 @@ import math
 import tomllib
 from pathlib import Path
 
+from clenza import stack
+
 RESISTOR_WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
 DEVICE_MODELS = ("nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8")
 
@@ -31,6 +33,22 @@ def _number(table, key, where, integer=False):
     return value
 
 
+def _check_slices(input_device, cascode):
+    """The input and cascode fingers stand in one diffusion, one slice each."""
+    for role, device in (("m1", input_device), ("m2", cascode)):
+        if device["nf"] != 1:
+            raise SizingError(f"device.{role}.nf: a stacked slice has one finger ({device['nf']!r})")
+    if cascode["w"] != input_device["w"]:
+        raise SizingError(f"device.m2.w: the cascode finger takes the input finger's width "
+                          f"{input_device['w']!r} ({cascode['w']!r})")
+    if cascode["count"] != input_device["count"]:
+        raise SizingError(f"device.m2.count: one cascode finger for each input finger, "
+                          f"{input_device['count']!r} ({cascode['count']!r})")
+    if input_device["count"] % (2 * stack.UNITS):
+        raise SizingError(f"device.m1.count: the slices are drawn as {stack.UNITS} units a side of an "
+                          f"even count, so a multiple of {2 * stack.UNITS} ({input_device['count']!r})")
+
+
 def load(path):
     path = Path(path)
     try:
@@ -56,6 +74,7 @@ def load(path):
         if model.endswith("_lvt") and devices[role]["l"] < LVT_MIN_LENGTH:
             raise SizingError(f"{where}.l: {model} is drawn at {LVT_MIN_LENGTH} um or longer "
                               f"({devices[role]['l']!r})")
+    _check_slices(devices["m1"], devices["m2"])
     for role in RESISTOR_ROLES:
         table = data.get("resistor", {}).get(role)
         where = f"resistor.{role}"

@@ -50,22 +50,42 @@ XMPV_1 vb pb vcore vcore sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2
 XMVB vb vb vbs vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.35 nf=2
 + ad=1.392 as=0.696 pd=10.76 ps=5.38
 XRVB vbs vss vss sky130_fd_pr__res_high_po_0p35 l=41
-XMOTA ibias_ota nb vss vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=1 nf=1
-+ ad=1.087 as=1.087 pd=8.08 ps=8.08
+XMOTA ibias_ota nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2.88 l=1 nf=1
++ ad=0.8352 as=0.8352 pd=6.34 ps=6.34
 
 * inp half
-XM1P_0 d1p gp inp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2
-+ ad=1.16 as=2.32 pd=8.58 ps=17.16
-XM1P_1 d1p gp inp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2
-+ ad=1.16 as=2.32 pd=8.58 ps=17.16
-XM1P_2 d1p gp inp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2
-+ ad=1.16 as=2.32 pd=8.58 ps=17.16
-XM1P_3 d1p gp inp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2
-+ ad=1.16 as=2.32 pd=8.58 ps=17.16
-XM2P_0 outp vcore d1p vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.35 nf=2
-+ ad=2.61 as=1.305 pd=19.16 ps=9.58
-XM2P_1 outp vcore d1p vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.35 nf=2
-+ ad=2.61 as=1.305 pd=19.16 ps=9.58
+XM1P_0 d1p_0 gp inp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1
++ ad=0.42 as=1.16 pd=4.21 ps=8.58
+XM2P_0 outp vcore d1p_0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1
++ ad=0.58 as=0.42 pd=4.29 ps=4.21
+XM1P_1 d1p_1 gp inp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1
++ ad=0.42 as=0.58 pd=4.21 ps=4.29
+XM2P_1 outp vcore d1p_1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1
++ ad=0.58 as=0.42 pd=4.29 ps=4.21
+XM1P_2 d1p_2 gp inp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1
++ ad=0.42 as=0.58 pd=4.21 ps=4.29
+XM2P_2 outp vcore d1p_2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1
++ ad=0.58 as=0.42 pd=4.29 ps=4.21
+XM1P_3 d1p_3 gp inp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1
++ ad=0.42 as=1.16 pd=4.21 ps=8.58
+XM2P_3 outp vcore d1p_3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1
++ ad=0.58 as=0.42 pd=4.29 ps=4.21
+XM1P_4 d1p_4 gp inp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1
++ ad=0.42 as=1.16 pd=4.21 ps=8.58
+XM2P_4 outp vcore d1p_4 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1
++ ad=0.58 as=0.42 pd=4.29 ps=4.21
+XM1P_5 d1p_5 gp inp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1
++ ad=0.42 as=0.58 pd=4.21 ps=4.29
+XM2P_5 outp vcore d1p_5 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1
++ ad=0.58 as=0.42 pd=4.29 ps=4.21
+XM1P_6 d1p_6 gp inp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1
++ ad=0.42 as=0.58 pd=4.21 ps=4.29
+XM2P_6 outp vcore d1p_6 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1
++ ad=0.58 as=0.42 pd=4.29 ps=4.21
+XM1P_7 d1p_7 gp inp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1
++ ad=0.42 as=1.16 pd=4.21 ps=8.58
+XM2P_7 outp vcore d1p_7 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1
++ ad=0.58 as=0.42 pd=4.29 ps=4.21
 XMTP_0 inp ntr tp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2
 + ad=0.87 as=1.74 pd=6.58 ps=13.16
 XMTP_1 inp ntr tp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2
@@ -75,23 +95,43 @@ XMTP_2 inp ntr tp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2
 XMTP_3 inp ntr tp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2
 + ad=0.87 as=1.74 pd=6.58 ps=13.16
 XRDP tp vss vss sky130_fd_pr__res_high_po_1p41 l=4.59
-XRLP vcore outp vss sky130_fd_pr__res_high_po_0p69 l=12
+XRLP vcore outp vss sky130_fd_pr__res_high_po_0p69 l=11.6
 XRBP gp vb vss sky130_fd_pr__res_high_po_0p35 l=24.73
 XCCP gp inn sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * inn half
-XM1N_0 d1n gn inn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2
-+ ad=1.16 as=2.32 pd=8.58 ps=17.16
-XM1N_1 d1n gn inn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2
-+ ad=1.16 as=2.32 pd=8.58 ps=17.16
-XM1N_2 d1n gn inn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2
-+ ad=1.16 as=2.32 pd=8.58 ps=17.16
-XM1N_3 d1n gn inn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2
-+ ad=1.16 as=2.32 pd=8.58 ps=17.16
-XM2N_0 outn vcore d1n vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.35 nf=2
-+ ad=2.61 as=1.305 pd=19.16 ps=9.58
-XM2N_1 outn vcore d1n vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.35 nf=2
-+ ad=2.61 as=1.305 pd=19.16 ps=9.58
+XM1N_0 d1n_0 gn inn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1
++ ad=0.42 as=1.16 pd=4.21 ps=8.58
+XM2N_0 outn vcore d1n_0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1
++ ad=0.58 as=0.42 pd=4.29 ps=4.21
+XM1N_1 d1n_1 gn inn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1
++ ad=0.42 as=0.58 pd=4.21 ps=4.29
+XM2N_1 outn vcore d1n_1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1
++ ad=0.58 as=0.42 pd=4.29 ps=4.21
+XM1N_2 d1n_2 gn inn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1
++ ad=0.42 as=0.58 pd=4.21 ps=4.29
+XM2N_2 outn vcore d1n_2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1
++ ad=0.58 as=0.42 pd=4.29 ps=4.21
+XM1N_3 d1n_3 gn inn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1
++ ad=0.42 as=1.16 pd=4.21 ps=8.58
+XM2N_3 outn vcore d1n_3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1
++ ad=0.58 as=0.42 pd=4.29 ps=4.21
+XM1N_4 d1n_4 gn inn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1
++ ad=0.42 as=1.16 pd=4.21 ps=8.58
+XM2N_4 outn vcore d1n_4 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1
++ ad=0.58 as=0.42 pd=4.29 ps=4.21
+XM1N_5 d1n_5 gn inn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1
++ ad=0.42 as=0.58 pd=4.21 ps=4.29
+XM2N_5 outn vcore d1n_5 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1
++ ad=0.58 as=0.42 pd=4.29 ps=4.21
+XM1N_6 d1n_6 gn inn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1
++ ad=0.42 as=0.58 pd=4.21 ps=4.29
+XM2N_6 outn vcore d1n_6 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1
++ ad=0.58 as=0.42 pd=4.29 ps=4.21
+XM1N_7 d1n_7 gn inn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1
++ ad=0.42 as=1.16 pd=4.21 ps=8.58
+XM2N_7 outn vcore d1n_7 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1
++ ad=0.58 as=0.42 pd=4.29 ps=4.21
 XMTN_0 inn ntr tn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2
 + ad=0.87 as=1.74 pd=6.58 ps=13.16
 XMTN_1 inn ntr tn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2
@@ -101,7 +141,7 @@ XMTN_2 inn ntr tn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2
 XMTN_3 inn ntr tn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2
 + ad=0.87 as=1.74 pd=6.58 ps=13.16
 XRDN tn vss vss sky130_fd_pr__res_high_po_1p41 l=4.59
-XRLN vcore outn vss sky130_fd_pr__res_high_po_0p69 l=12
+XRLN vcore outn vss sky130_fd_pr__res_high_po_0p69 l=11.6
 XRBN gn vb vss sky130_fd_pr__res_high_po_0p35 l=24.73
 XCCN gn inp sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 

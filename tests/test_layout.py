@@ -7,8 +7,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from clenza import cli, layout
-from clenza.layout import devices, floorplan, schematic
+from clenza import cli, layout, sizing, stack
+from clenza.layout import devices, floorplan, routing, schematic
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "design/lna/sizing.toml"
@@ -49,17 +49,28 @@ def test_tcl_places_every_instance_and_the_dummies(tmp_path):
     assert result.returncode == 0, result.stderr
     text = (tmp_path / "lna.tcl").read_text()
     _, instances = schematic.read(SIZING)
-    assert sorted(placed(text)) == sorted([one.name for one in instances] + ["DUMMY_L", "DUMMY_R"])
+    stacked = [one.name for one in instances if re.fullmatch(r"XM[12][PN]_\d+", one.name)]
+    units = [f"UNIT_{side}{number}" for side in "PN" for number in range(2)]
+    assert len(stacked) == 32
+    others = [one.name for one in instances if one.name not in stacked]
+    assert sorted(placed(text)) == sorted(others + units + ["DUMMY_L", "DUMMY_R"])
     assert f"gds write {tmp_path / 'lna.gds'}" in text
 
-    # devices come from the kit's generators; the script itself paints only wiring and the ring
+    # devices come from the kit's generators, but for the stacked slices, which are painted in cells
+    # of their own; elsewhere the script paints only wiring and the ring
     lines = text.splitlines()
     assert all(line.split()[2].startswith("sky130::sky130_fd_pr__") for line in lines if line.startswith("prototype "))
-    painted = {line.split()[1] for line in lines if line.startswith("rect ")}
-    assert painted <= {"m1", "m2", "m3", "m4", "li", "mcon", "psd", "psc", "nsd", "nsc", "nwell"}
+    cell, painted = None, {}
+    for line in lines:
+        if line.startswith("load "):
+            cell = line.split()[1]
+        elif line.startswith("rect "):
+            painted.setdefault(cell.startswith("lna_stack_"), set()).add(line.split()[1])
+    assert painted[False] <= {"m1", "m2", "m3", "m4", "li", "mcon", "psd", "psc", "nsd", "nsc", "nwell"}
+    assert painted[True] == {"ndiff", "poly", "nfetlvt", "ndc", "pc", "li", "mcon", "m1"}
 
 
-@pytest.mark.parametrize("section, count, change", [("device.m1", 3, -2), ("device.m1", 5, 2), ("device.mbk", 2, -2)])
+@pytest.mark.parametrize("section, count, change", [("device.mt", 3, -2), ("device.mt", 5, 2), ("device.mbk", 2, -2)])
 def test_tcl_follows_a_count(tmp_path, section, count, change):
     counts = []
     for folder, sizing_path in ((tmp_path / "before", SIZING), (tmp_path / "after", edited(tmp_path, section, "count", count))):
@@ -156,8 +167,38 @@ def test_interleave_is_abba():
 def test_halves_that_differ_are_refused():
     _, instances = schematic.read(SIZING)
     changed = [schematic.Instance(one.name, one.nodes, one.model, {**one.values, "l": 0.5})
-               if one.name == "XM2N_1" else one for one in instances]
-    with pytest.raises(schematic.LayoutError, match="XM2P_1 and XM2N_1 differ"):
+               if one.name == "XMTN_1" else one for one in instances]
+    with pytest.raises(schematic.LayoutError, match="XMTP_1 and XMTN_1 differ"):
+        floorplan.plan(changed)
+
+
+@pytest.mark.parametrize("name, change, says", [
+    ("XM2N_1", {"l": 0.5}, "XM2N_1: every stacked finger must be one nfet_01v8_lvt finger"),
+    ("XM1P_3", {"nf": 2}, "XM1P_3: every stacked finger must be one nfet_01v8_lvt finger"),
+])
+def test_stacked_fingers_that_differ_are_refused(name, change, says):
+    _, instances = schematic.read(SIZING)
+    changed = [schematic.Instance(one.name, one.nodes, one.model, {**one.values, **change})
+               if one.name == name else one for one in instances]
+    with pytest.raises(schematic.LayoutError, match=re.escape(says)):
+        floorplan.plan(changed)
+
+
+@pytest.mark.parametrize("name, position, node, says", [
+    ("XM2P_5", 2, "d1p_4", "each slice needs its own cascode node"),
+    ("XM1N_2", 0, "inn", "each slice needs its own cascode node"),
+    ("XM1P_0", 1, "gn", "the side's slices must share their other nets"),
+])
+def test_slices_without_their_own_node_are_refused(name, position, node, says):
+    _, instances = schematic.read(SIZING)
+    changed = []
+    for one in instances:
+        if one.name == name:
+            nodes = list(one.nodes)
+            nodes[position] = node
+            one = schematic.Instance(one.name, tuple(nodes), one.model, one.values)
+        changed.append(one)
+    with pytest.raises(schematic.LayoutError, match=re.escape(says)):
         floorplan.plan(changed)
 
 
@@ -167,7 +208,20 @@ def test_netlist_junctions_match_the_drawn_strips():
     _, instances = schematic.read(SIZING)
     by_name = {one.name: one for one in instances if "fet" in one.model}
     placed = [one for row in rows for one in row.placements if one.name in by_name]
-    assert len(placed) == len(by_name)
+    units = [one for row in rows for one in row.placements if one.members]
+    assert len(placed) + sum(len(one.members) for one in units) == len(by_name)
+
+    # a unit's strips against the sums of its slices' junctions
+    for unit in units:
+        members = [by_name[name] for name in unit.members]
+        finger = members[0].value("w")
+        strips = [pin.terminal for pin in unit.device.pins if pin.terminal in ("in", "out")]
+        inputs = [one for one in members if one.name.startswith("XM1")]
+        cascodes = [one for one in members if one.name.startswith("XM2")]
+        assert sum(one.value("as") for one in inputs) == pytest.approx(strips.count("in") * 0.29 * finger)
+        assert sum(one.value("ad") for one in cascodes) == pytest.approx(strips.count("out") * 0.29 * finger)
+        assert sum(one.value("ad") for one in inputs) + sum(one.value("as") for one in cascodes) == \
+            pytest.approx(len(inputs) * 0.21 * finger)
     for one in placed:
         instance = by_name[one.name]
         finger = instance.value("w") / instance.value("nf")
@@ -331,5 +385,45 @@ def test_every_port_and_net_is_labelled_on_metal_in_the_top_cell():
     ports, instances = schematic.read(SIZING)
     assert list(ports) == PORTS
     nets = set(ports) | {node for one in instances for node in one.nodes}
+    # the cascode nodes are bare diffusion between two gates, with no metal to label
+    nets = {net for net in nets if not re.fullmatch(r"d1[pn]_\d+", net)}
     missing = sorted(net for net in nets if not any(labels.get(net, [])))
     assert not missing, f"not labelled on metal in lna: {missing}"
+
+
+@pytest.mark.layout
+def test_cascode_nodes_are_bare_narrow_strips():
+    gds = _read_gds()
+    cells = [cell for cell in gds.each_cell() if cell.name.startswith("lna_stack_")]
+    assert len(cells) == 1
+    cell = cells[0]
+    diff, poly = _region(gds, cell, (65, 20)), _region(gds, cell, (66, 20))
+    licon, li, metal = _region(gds, cell, (66, 44)), _region(gds, cell, (67, 20)), _region(gds, cell, M1)
+    assert diff.count() == 1
+    strips = list((diff - poly).each())
+    contacted = [one for one in strips if not (db.Region(one) & licon).is_empty()]
+    bare = [one for one in strips if (db.Region(one) & licon).is_empty()]
+    slices = sizing.load(SIZING)["devices"]["m1"]["count"] // stack.UNITS
+    assert len(bare) == slices and len(contacted) == slices + 1
+    for one in bare:
+        box = one.bbox().to_dtype(gds.dbu)
+        assert box.width() == pytest.approx(0.21, abs=1e-6)
+        assert (db.Region(one) & (li + metal)).is_empty()
+
+
+@pytest.mark.parametrize("first, second", [("gp", "inp"), ("inp", "gp"), ("inn", "gn")])
+def test_a_gate_track_never_runs_beside_its_own_input(first, second):
+    lines = {first: 0, second: 1, "vss": 2, "outp": 3}
+    moved = routing._separate(lines, 4)
+    assert sorted(moved.values()) == [0, 1, 2, 3]
+    assert abs(moved[first] - moved[second]) > 1
+    assert routing._separate({"vss": 0, "outp": 1}, 2) == {"vss": 0, "outp": 1}
+
+
+def test_the_pair_channel_keeps_gates_and_inputs_apart():
+    _, _, routed = layout.plan(SIZING)
+    for gate, here in (("gp", "inp"), ("gn", "inn")):
+        for y, low, high in routed.tracks[gate]:
+            for y2, low2, high2 in routed.tracks[here]:
+                if low < high2 and low2 < high:
+                    assert abs(y - y2) > routing.TRACK_PITCH + 1e-6, (gate, here, y, y2)

@@ -45,10 +45,70 @@ def test_netlist_has_no_multiplier_and_every_port():
     assert ".subckt lna inp inn outp outn en ibias_ota vdd vss" in text
 
 
+def edited_slices(tmp_path, **fields):
+    """A copy of the sizing file with the same fields set on the input device and the cascode."""
+    text = SIZING.read_text()
+    for role in ("m1", "m2"):
+        head = f"[device.{role}]\n"
+        start = text.index(head) + len(head)
+        end = text.index("\n[", start)
+        body = text[start:end]
+        for key, value in fields.items():
+            body = re.sub(rf"^{key} = .*$", f"{key} = {value}", body, count=1, flags=re.M)
+        text = text[:start] + body + text[end:]
+    path = tmp_path / "sizing.toml"
+    path.write_text(text)
+    return path
+
+
 def test_instance_count_follows_sizing(tmp_path):
-    path = edited(tmp_path, "device.m1", "count", 3)
-    names = re.findall(r"^XM1P_\d+ ", netlist.render(path), re.M)
-    assert len(names) == 3
+    path = edited(tmp_path, "device.mbk", "count", 3)
+    assert len(re.findall(r"^XMBK_\d+ ", netlist.render(path), re.M)) == 3
+    path = edited_slices(tmp_path, count=12)
+    assert len(re.findall(r"^XM1P_\d+ ", netlist.render(path), re.M)) == 12
+    assert len(re.findall(r"^XM2N_\d+ ", netlist.render(path), re.M)) == 12
+
+
+def slice_nodes(text, side):
+    """{slice: (input drain, cascode source)} of one side."""
+    drains = {int(index): nodes.split()[0] for index, nodes in re.findall(rf"^XM1{side}_(\d+) (.*)$", text, re.M)}
+    sources = {int(index): nodes.split()[2] for index, nodes in re.findall(rf"^XM2{side}_(\d+) (.*)$", text, re.M)}
+    assert drains.keys() == sources.keys()
+    return {index: (drains[index], sources[index]) for index in drains}
+
+
+@pytest.mark.parametrize("count", [4, 8, 12])
+def test_every_slice_has_its_own_cascode_node(tmp_path, count):
+    text = netlist.render(edited_slices(tmp_path, count=count))
+    seen = set()
+    for side in "PN":
+        nodes = slice_nodes(text, side)
+        assert sorted(nodes) == list(range(count))
+        for index, (drain, source) in nodes.items():
+            assert drain == source == f"d1{side.lower()}_{index}", (side, index)
+            assert drain not in seen
+            seen.add(drain)
+    assert sum(1 for line in text.splitlines() if re.search(r"\bd1[pn]_\d+\b", line)) == 4 * count
+
+
+@pytest.mark.parametrize("field, value, says", [
+    ("nf", 2, "device.m1.nf: a stacked slice has one finger"),
+    ("count", 6, "device.m1.count: the slices are drawn as 2 units a side of an even count"),
+    ("count", 2, "device.m1.count: the slices are drawn as 2 units a side of an even count"),
+])
+def test_slices_that_cannot_be_drawn_are_refused(tmp_path, field, value, says):
+    with pytest.raises(sizing.SizingError, match=re.escape(says)):
+        netlist.render(edited_slices(tmp_path, **{field: value}))
+
+
+@pytest.mark.parametrize("key, value, says", [
+    ("w", 4.5, "device.m2.w: the cascode finger takes the input finger's width"),
+    ("count", 4, "device.m2.count: one cascode finger for each input finger"),
+    ("nf", 2, "device.m2.nf: a stacked slice has one finger"),
+])
+def test_cascode_that_differs_from_its_input_finger_is_refused(tmp_path, key, value, says):
+    with pytest.raises(sizing.SizingError, match=re.escape(says)):
+        netlist.render(edited(tmp_path, "device.m2", key, value))
 
 
 def test_only_header_and_inverter_on_ungated_rail():
@@ -64,6 +124,7 @@ def test_only_header_and_inverter_on_ungated_rail():
     ("device.m2", "w", None, "device.m2.w: missing"),
     ("device.mt", "w", '"wide"', "device.mt.w: not a number"),
     ("device.m1", "nf", 2.5, "device.m1.nf: must be a whole number"),
+    ("device.m1", "count", 0, "device.m1.count: must be positive"),
     ("resistor.rl", "w", 0.7, "resistor.rl.w"),
     ("resistor.rb", "kind", '"nokit_po"', "resistor.rb.kind"),
     ("capacitor.cc", "w", -32.0, "capacitor.cc.w: must be positive"),
@@ -110,11 +171,11 @@ def test_mirror_resistors_share_a_width():
 
 @pytest.mark.parametrize("length, passes", [(0.35, True), (0.345, False)])
 def test_lvt_devices_are_at_least_035_um_long(tmp_path, length, passes):
-    path = edited(tmp_path, "device.m2", "l", length)
+    path = edited(tmp_path, "device.mt", "l", length)
     if passes:
         netlist.render(path)
     else:
-        with pytest.raises(sizing.SizingError, match=re.escape("device.m2.l: nfet_01v8_lvt is drawn at 0.35 um")):
+        with pytest.raises(sizing.SizingError, match=re.escape("device.mt.l: nfet_01v8_lvt is drawn at 0.35 um")):
             netlist.render(path)
 
 
@@ -128,13 +189,11 @@ def instance_values(text, name):
 
 # strips of 0.29 um: (drain, source) counts for nf fingers
 @pytest.mark.parametrize("section, name, nf, strips", [
-    ("device.m1", "XM1P_0", 2, (1, 2)),
-    ("device.m1", "XM1P_0", 3, (2, 2)),
-    ("device.m1", "XM1P_0", 4, (2, 3)),
     ("device.mt", "XMTN_0", 2, (1, 2)),
-    ("device.m2", "XM2P_0", 2, (2, 1)),
-    ("device.m2", "XM2P_0", 1, (1, 1)),
+    ("device.mt", "XMTN_0", 3, (2, 2)),
+    ("device.mt", "XMTN_0", 4, (2, 3)),
     ("device.mbk", "XMBK_0", 2, (2, 1)),
+    ("device.mbk", "XMBK_0", 1, (1, 1)),
 ])
 def test_junctions_follow_the_drawn_strips(tmp_path, section, name, nf, strips):
     values = instance_values(netlist.render(edited(tmp_path, section, "nf", nf)), name)
@@ -154,3 +213,20 @@ def test_every_transistor_has_junctions():
     for name in names:
         values = instance_values(text, name)
         assert all(values.get(key, 0) > 0 for key in ("ad", "as", "pd", "ps")), name
+
+
+# Worked by hand for four slices a side in two units of two, 4 um fingers: the input strips at a
+# unit's ends belong to one slice (0.29 x 4 um), the output strip between two slices is shared, and
+# the uncontacted 0.21 um cascode node is split between its two devices.
+def test_slice_junctions_by_hand(tmp_path):
+    text = netlist.render(edited_slices(tmp_path, count=4, w=4.0))
+    for index in range(4):
+        input_device = instance_values(text, f"XM1P_{index}")
+        cascode = instance_values(text, f"XM2P_{index}")
+        assert input_device["as"] == pytest.approx(1.16) and input_device["ps"] == pytest.approx(8.58)
+        assert input_device["ad"] == pytest.approx(0.42) and input_device["pd"] == pytest.approx(4.21)
+        assert cascode["as"] == pytest.approx(0.42) and cascode["ps"] == pytest.approx(4.21)
+        assert cascode["ad"] == pytest.approx(0.58) and cascode["pd"] == pytest.approx(4.29)
+    text = netlist.render(edited_slices(tmp_path, count=8, w=4.0))
+    shared = [instance_values(text, f"XM1N_{index}")["as"] for index in range(8)]
+    assert shared == pytest.approx([1.16, 0.58, 0.58, 1.16, 1.16, 0.58, 0.58, 1.16])

@@ -8,6 +8,7 @@ import math
 import re
 
 from clenza.layout.schematic import LayoutError
+from clenza.stack import CONTACTED, SHARED
 
 GRID = 0.005
 MIM_MAX = 30.0
@@ -44,12 +45,15 @@ class Pin:
 
 @dataclasses.dataclass
 class Device:
+    """A device cell: from a kit generator, or painted from body when generator is empty."""
+
     generator: str
     options: list
     terminals: tuple
     extent: tuple
     pins: list
     paint: list
+    body: list = dataclasses.field(default_factory=list)
 
     @property
     def key(self):
@@ -171,3 +175,83 @@ def of(instance, guard=True):
     if model.startswith("cap_mim"):
         return capacitor(model, instance.value("w"), instance.value("l"))
     raise LayoutError(f"{instance.name}: no generator is known for {model}")
+
+
+# rule values of the stacked unit (sky130 periphery rules)
+LICON = 0.17
+DIFF_AROUND_LICON = 0.06
+LI_AROUND_LICON = 0.08
+POLY_AROUND_LICON = 0.08
+M1_AROUND_MCON = (0.03, 0.06)
+GATE_PAD = 0.3
+PAD_PITCH = 0.5
+GATE_STUB = 0.6
+BAR = 0.23
+VIA_FROM_EDGE = 0.18
+
+
+def stacked(model, w, l, count):
+    """A unit of count stacked slices painted from the kit's layers, centred on its diffusion.
+
+    The input gates are contacted at both ends on bars at GATE_PAD beyond the diffusion, the
+    cascode gates on bars one PAD_PITCH further out, and both bars run to stubs on the left.
+    """
+    if model not in ("nfet_01v8_lvt", "nfet_01v8"):
+        raise LayoutError(f"stacked slices are drawn for an nfet input only, not {model}")
+    if count < 2 or count % 2:
+        raise LayoutError(f"a stacked unit holds an even number of slices, not {count}")
+    gate_layer = "nfetlvt" if model.endswith("_lvt") else "nfet"
+
+    strips, gates, x = [("in", CONTACTED / 2)], [], CONTACTED
+    for index in range(count):
+        first, second = ("g1", "g2") if index % 2 == 0 else ("g2", "g1")
+        gates.append((first, x + l / 2))
+        x += l + SHARED
+        gates.append((second, x + l / 2))
+        x += l
+        strips.append(("out" if index % 2 == 0 else "in", x + CONTACTED / 2))
+        x += CONTACTED
+    centre = x / 2
+    strips = [(terminal, snap(at - centre)) for terminal, at in strips]
+    gates = [(terminal, snap(at - centre)) for terminal, at in gates]
+    left, half = -centre, w / 2
+
+    pad_y = {"g1": half + GATE_PAD, "g2": half + GATE_PAD + PAD_PITCH}
+    stub_x = {"g1": left - GATE_STUB, "g2": left - 2 * GATE_STUB}
+    body = [Rect("ndiff", left, -half, centre, half)]
+
+    # gates with a contact at each end
+    for terminal, at in gates:
+        top = pad_y[terminal] + LICON / 2 + POLY_AROUND_LICON
+        body.append(Rect("poly", at - l / 2, -top, at + l / 2, top))
+    for terminal, at in gates:
+        for y in (-pad_y[terminal], pad_y[terminal]):
+            contact = (at - l / 2 + POLY_AROUND_LICON, y - LICON / 2, at + l / 2 - POLY_AROUND_LICON, y + LICON / 2)
+            body += [Rect("pc", *contact), Rect("li", at - l / 2, contact[1], at + l / 2, contact[3]),
+                     Rect("mcon", *contact),
+                     Rect("m1", contact[0] - M1_AROUND_MCON[1], y - BAR / 2, contact[2] + M1_AROUND_MCON[1], y + BAR / 2)]
+
+    # source and drain strips, contacted along their length
+    reach = half - DIFF_AROUND_LICON
+    for _, at in strips:
+        contact = (at - LICON / 2, -reach, at + LICON / 2, reach)
+        body += [Rect("ndc", *contact), Rect("li", contact[0], -half - 0.02, contact[2], half + 0.02),
+                 Rect("mcon", *contact),
+                 Rect("m1", contact[0] - M1_AROUND_MCON[0], -half, contact[2] + M1_AROUND_MCON[0], half)]
+
+    # gate bars out to their stubs
+    pins = []
+    for terminal in ("g1", "g2"):
+        last = max(at for name, at in gates if name == terminal) + l / 2 - POLY_AROUND_LICON + M1_AROUND_MCON[1]
+        for y in (-pad_y[terminal], pad_y[terminal]):
+            body.append(Rect("m1", stub_x[terminal] - 0.18, y - BAR / 2, last, y + BAR / 2))
+        pins.append(Pin(terminal, stub_x[terminal], (-pad_y[terminal], pad_y[terminal])))
+    pins += [Pin(terminal, at, (half - VIA_FROM_EDGE,)) for terminal, at in strips]
+
+    # channels last, so that the contacts' diffusion does not paint over them
+    body += [Rect(gate_layer, at - l / 2, -half, at + l / 2, half) for _, at in gates]
+
+    reach_y = pad_y["g2"] + BAR / 2 + 0.2
+    extent = tuple(map(snap, (stub_x["g2"] - 0.35, -reach_y, centre + 0.2, reach_y)))
+    options = [("w", snap(w)), ("l", snap(l)), ("slices", count), ("gate", gate_layer)]
+    return Device("", options, ("in", "out", "g1", "g2", "b"), extent, pins, [], body)

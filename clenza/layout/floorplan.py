@@ -6,6 +6,7 @@ shared and sits in the middle of the row for its kind. Sizes and counts come fro
 import dataclasses
 import re
 
+from clenza import stack
 from clenza.layout import devices
 from clenza.layout.devices import Pin, Rect
 from clenza.layout.schematic import LayoutError
@@ -35,16 +36,17 @@ ROWS = (
     RowSpec("capacitors", sides=("cc",), shared="capacitor", gap=1.0),
     RowSpec("tails", sides=("mt", "rd")),
     RowSpec("pair", sides=("m1",)),
-    RowSpec("cascodes", sides=("m2", "rl")),
+    RowSpec("loads", sides=("rl",)),
     RowSpec("resistors", sides=("rb",), shared="resistor"),
     RowSpec("nfets", shared="nfet"),
     RowSpec("pfets", shared="pfet", gap=1.4),
 )
 
-# Capacitance on the cascode node (drain of m1, source of m2) and on the input (drain of mt) costs
-# noise figure at 433 MHz, and on the output (second end of rl) gain. Those terminals take the inner
-# diffusion strips of a transistor, or the upper end of a resistor, whose stub is the shortest.
-INNER = {"m1": "d", "m2": "s", "mt": "d", "rl": "b"}
+# Capacitance on the input (drain of mt) costs noise figure at 433 MHz, and on the output (second
+# end of rl) gain. Those terminals take the inner diffusion strips of a transistor, or the upper end
+# of a resistor, whose stub is the shortest.
+INNER = {"mt": "d", "rl": "b"}
+STACKED = ("m1", "m2")
 
 PAIR_GAP = 0.5
 RING_MARGIN = 0.6
@@ -64,6 +66,7 @@ class Placement:
     cell: str = "lna"
     role: str = ""
     side: str = ""
+    members: list = dataclasses.field(default_factory=list)
 
     @property
     def extent(self):
@@ -205,31 +208,72 @@ def _ring_rects(x0, y0, x1, y1, kind):
     return rects
 
 
-def pair_row(found):
-    """Input pair, ABBA, with a dummy at each end, inside one closed tap ring on the body net."""
-    twins = _twins(found, "m1")
-    if not twins:
-        raise LayoutError("the netlist has no input pair (role m1)")
-    a_side = [p for p, _ in twins]
-    b_side = [n for _, n in twins]
-    pattern = twins[0][0]
-    body = pattern.nets["b"]
-    pfet = pattern.device.generator.endswith(("pfet_01v8", "pfet_01v8_lvt"))
-    for one in a_side + b_side:
-        if one.nets["b"] != body:
-            raise LayoutError(f"{one.name}: the input pair must share one body net for its ring")
+def _units(found, side):
+    """The side's stacked units: placements of equal painted cells, each over its own slices."""
+    slices = {}
+    for (role, side_, index), instance in found:
+        if role in STACKED and side_ == side:
+            slices.setdefault(index, {})[role] = instance
+    if not slices or any(set(pair) != set(STACKED) for pair in slices.values()):
+        raise LayoutError(f"side {side}: every slice needs an input device and a cascode (roles m1 and m2)")
+    order = [slices[index] for index in sorted(slices)]
+    count = len(order)
+    if count % stack.UNITS or (count // stack.UNITS) % 2:
+        raise LayoutError(f"side {side}: {count} slices cannot make {stack.UNITS} units of an even count")
 
-    sequence = [None] + [a_side.pop(0) if kind == "A" else b_side.pop(0) for kind in interleave(len(twins), len(twins))] + [None]
-    placements, width = [], _width(twins[0][0])
-    total = len(sequence) * width + (len(sequence) - 1) * PAIR_GAP
+    first = order[0]
+    model, size = first["m1"].model, (first["m1"].value("w"), first["m1"].value("l"))
+    _, gate, here, body = first["m1"].nodes
+    output, cascode_gate = first["m2"].nodes[0], first["m2"].nodes[1]
+    nodes = set()
+    for pair in order:
+        d1, gate_, here_, body_ = pair["m1"].nodes
+        out, cascode_gate_, source, body2 = pair["m2"].nodes
+        for one in pair.values():
+            if one.model != model or (one.value("w"), one.value("l")) != size or one.value("nf") != 1:
+                raise LayoutError(f"{one.name}: every stacked finger must be one {model} finger of w {size[0]} l {size[1]}")
+        if (gate_, here_, body_, out, cascode_gate_, body2) != (gate, here, body, output, cascode_gate, body):
+            raise LayoutError(f"{pair['m1'].name}, {pair['m2'].name}: the side's slices must share their other nets")
+        if source != d1 or d1 in nodes or d1 in (gate, here, output, cascode_gate, body):
+            raise LayoutError(f"{pair['m1'].name}, {pair['m2'].name}: each slice needs its own cascode node")
+        nodes.add(d1)
+
+    per_unit = count // stack.UNITS
+    device = devices.stacked(model, size[0], size[1], per_unit)
+    nets = {"in": here, "out": output, "g1": gate, "g2": cascode_gate, "b": body}
+    units = []
+    for number in range(stack.UNITS):
+        members = order[number * per_unit:(number + 1) * per_unit]
+        names = [pair[role].name for pair in members for role in STACKED]
+        units.append(Placement(f"UNIT_{side}{number}", device, dict(nets), role="slices", side=side, members=names))
+    return units, device, model, body
+
+
+def pair_row(found):
+    """Stacked units ABBA, with a dummy at each end, inside one closed tap ring on the body net."""
+    a_side, device, model, body = _units(found, "P")
+    b_side, twin, _, other_body = _units(found, "N")
+    if twin.key != device.key:
+        raise LayoutError("the P and N slices differ, so the halves cannot mirror")
+    if other_body != body:
+        raise LayoutError("the input pair must share one body net for its ring")
+    size = dict(device.options)
+    dummy = devices.mos(model, size["w"], size["l"], 2, guard=False)
+
+    sequence = [None] + [a_side.pop(0) if kind == "A" else b_side.pop(0) for kind in interleave(len(a_side), len(b_side))] + [None]
+    placements = []
+    widths = [_width(one) if one else dummy.extent[2] - dummy.extent[0] for one in sequence]
+    total = sum(widths) + (len(sequence) - 1) * PAIR_GAP
+    left = -total / 2
     for position, one in enumerate(sequence):
         if one is None:
             side = "L" if position == 0 else "R"
-            one = Placement(f"DUMMY_{side}", twins[0][0].device, {t: body for t in twins[0][0].device.terminals}, role="dummy")
+            one = Placement(f"DUMMY_{side}", dummy, {t: body for t in dummy.terminals}, role="dummy")
         one.cell = "lna_pair"
-        left = -total / 2 + position * (width + PAIR_GAP)
+        width = widths[position]
         _put(one, left, left + width / 2 > 0)
         placements.append(one)
+        left += width + PAIR_GAP
 
     x0 = min(one.extent[0] for one in placements) - RING_MARGIN - RING_HALF
     x1 = max(one.extent[2] for one in placements) + RING_MARGIN + RING_HALF
@@ -238,7 +282,7 @@ def pair_row(found):
         one.y += lift
     y0 = min(one.extent[1] for one in placements) - RING_MARGIN - RING_HALF
     y1 = max(one.extent[3] for one in placements) + RING_MARGIN + RING_HALF
-    ring = _ring_rects(x0, y0, x1, y1, "n" if pfet else "p")
+    ring = _ring_rects(x0, y0, x1, y1, "p")
     pins = [(body, Pin("ring", x, (y1,))) for x in (x0, x1)]
     return Row("pair", placements, ring, pins)
 
@@ -248,12 +292,12 @@ def plan(instances):
     found = []
     for one in instances:
         role, side, index = classify(one)
-        # the input pair has the shared ring instead of rings of its own
-        found.append(((role, side, index), _placement(one, role, side, guard=role != "m1")))
+        # the stacked slices are drawn as units in the pair row, not one by one
+        found.append(((role, side, index), one if role in STACKED else _placement(one, role, side)))
     rows = []
     for spec in ROWS:
         rows.append(pair_row(found) if spec.name == "pair" else device_row(spec, found))
-    placed = [one.name for row in rows for one in row.placements]
+    placed = [name for row in rows for one in row.placements for name in [one.name] + one.members]
     missing = [one.name for _, one in found if one.name not in placed]
     if missing:
         raise LayoutError(f"no row for {', '.join(missing)}")

@@ -22,6 +22,10 @@ SPINE_PITCH = 1.0
 SPINE_CLEAR = 0.4
 CLEAR = 1.0
 
+# Nets whose tracks must not run side by side: coupling from an input node to its own side's gate
+# cancels part of the cross-coupling and costs noise figure.
+APART = ({"gp", "inp"}, {"gn", "inn"})
+
 
 @dataclasses.dataclass(frozen=True)
 class Via:
@@ -69,6 +73,23 @@ def _pack(intervals):
     return lines, len(ends)
 
 
+def _separate(lines, count):
+    """The lines reordered so that no two nets of an APART pair lie on neighbouring lines."""
+    groups = [{net for net, line in lines.items() if line == index} for index in range(count)]
+
+    def clash(one, other):
+        return any(len(pair & one) == 1 and len(pair & other) == 1 and pair <= one | other for pair in APART)
+
+    order = []
+    left = list(range(count))
+    while left:
+        pick = next((index for index in left if not order or not clash(groups[order[-1]], groups[index])), left[0])
+        order.append(pick)
+        left.remove(pick)
+    position = {old: new for new, old in enumerate(order)}
+    return {net: position[line] for net, line in lines.items()}
+
+
 def route(rows):
     """Stack the rows with their channels and wire every net; rows are moved in y."""
     pins = [list(row.pins()) for row in rows]
@@ -94,6 +115,7 @@ def route(rows):
                 spans[net].append(spines[net])
         intervals = {net: (snap(min(x) - TRACK_END), snap(max(x) + TRACK_END)) for net, x in spans.items()}
         lines, count = _pack(intervals)
+        lines = _separate(lines, count)
         layouts.append((intervals, lines, count))
 
     # rows and channels from the bottom up

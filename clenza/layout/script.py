@@ -71,11 +71,21 @@ def text(rows, routed, ports, source, gds_path):
 
     lines.append("# device cells, one for each size")
     lines.append("load lna")
+    painted = []
     for one in placements:
         if one.device.key not in keys:
             keys[one.device.key] = len(keys) + 1
+            if not one.device.generator:
+                painted.append(one.device)
+                continue
             options = " ".join(f"{name} {value}" for name, value in one.device.options)
             lines.append(f"prototype {keys[one.device.key]} {one.device.generator} {options}")
+
+    # cells that no generator draws, painted from the kit's layers
+    for device in painted:
+        name = f"lna_stack_{keys[device.key]}"
+        lines += ["", f"load {name}"] + [_rect(rect) for rect in device.body]
+        lines.append(f"set cell({keys[device.key]}) {name}")
 
     lines += ["", "# input pair and its dummies", "load lna_pair"]
     for one in placements:

@@ -15,12 +15,12 @@ cln outn 0 100f
 
 * Replicas of one instance of each core device sit at the same terminal voltages as the block's
 * own, so that their vdsat can be read on the extracted netlist, whose devices are renamed.
-{%- for name, role, d, g, s in replicas %}
-{%- set dev = devices[role] %}
-e{{ name }}d {{ name }}d 0 {{ d }} 0 1
-e{{ name }}g {{ name }}g 0 {{ g }} 0 1
-e{{ name }}s {{ name }}s 0 {{ s }} 0 1
-x{{ name }} {{ name }}d {{ name }}g {{ name }}s 0 sky130_fd_pr__{{ dev.model }} w={{ fmt(dev.w * dev.nf) }} l={{ fmt(dev.l) }} nf={{ dev.nf }}
+{%- for replica in replicas %}
+{%- set dev = devices[replica.role] %}
+{%- for node, copied in replica.copies %}
+e{{ node }} {{ node }} 0 {{ copied }} 0 1
+{%- endfor %}
+x{{ replica.name }} {{ replica.nodes | join(" ") }} 0 sky130_fd_pr__{{ dev.model }} w={{ fmt(dev.w * dev.nf) }} l={{ fmt(dev.l) }} nf={{ dev.nf }}
 {%- endfor %}
 
 .control
@@ -28,13 +28,13 @@ set width=200
 op
 let idd_ua = -i(vdd) * 1e6
 let iota_ua = i(vota) * 1e6
-{%- for name, role, d, g, s in replicas %}
-let m_{{ name }} = v({{ name }}d) - v({{ name }}s) - @m.x{{ name }}.msky130_fd_pr__{{ devices[role].model }}[vdsat]
+{%- for replica in replicas %}
+let m_{{ replica.name }} = v({{ replica.nodes[0] }}) - v({{ replica.nodes[2] }}) - @m.x{{ replica.name }}.msky130_fd_pr__{{ devices[replica.role].model }}[vdsat]
 {%- endfor %}
-let least = m_{{ replicas[0][0] }}
-{%- for name, role, d, g, s in replicas[1:] %}
-if m_{{ name }} < least
-  let least = m_{{ name }}
+let least = m_{{ replicas[0].name }}
+{%- for replica in replicas[1:] %}
+if m_{{ replica.name }} < least
+  let least = m_{{ replica.name }}
 end
 {%- endfor %}
 let sat_margin_mv = 1000 * least

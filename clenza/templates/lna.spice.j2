@@ -15,6 +15,18 @@ X{{ name }}{% if dev.count > 1 %}_{{ k }}{% endif %} {{ d }} {{ g }} {{ s }} {{ 
 + ad={{ fmt(drain_strips * 0.29 * dev.w) }} as={{ fmt(source_strips * 0.29 * dev.w) }} pd={{ fmt(drain_strips * 2 * (dev.w + 0.29)) }} ps={{ fmt(source_strips * 2 * (dev.w + 0.29)) }}
 {%- endfor %}
 {%- endmacro %}
+{#- Stacked slices: each input finger and its cascode finger with their own cascode node. #}
+{%- macro slices(side, here) %}
+{%- set m1 = devices["m1"] %}
+{%- set m2 = devices["m2"] %}
+{%- set s = side | lower %}
+{%- for source, drain, cascode_source, cascode_drain in stacked(m1.w, m1.count) %}
+XM1{{ side }}_{{ loop.index0 }} d1{{ s }}_{{ loop.index0 }} g{{ s }} {{ here }} vss sky130_fd_pr__{{ m1.model }} w={{ fmt(m1.w) }} l={{ fmt(m1.l) }} nf=1
++ ad={{ fmt(drain.area) }} as={{ fmt(source.area) }} pd={{ fmt(drain.perimeter) }} ps={{ fmt(source.perimeter) }}
+XM2{{ side }}_{{ loop.index0 }} out{{ s }} vcore d1{{ s }}_{{ loop.index0 }} vss sky130_fd_pr__{{ m2.model }} w={{ fmt(m2.w) }} l={{ fmt(m2.l) }} nf=1
++ ad={{ fmt(cascode_drain.area) }} as={{ fmt(cascode_source.area) }} pd={{ fmt(cascode_drain.perimeter) }} ps={{ fmt(cascode_source.perimeter) }}
+{%- endfor %}
+{%- endmacro %}
 {%- macro res(name, role, a, b) %}
 {%- set r = resistors[role] %}
 X{{ name }} {{ a }} {{ b }} vss sky130_fd_pr__res_{{ r.kind }}_{{ r.tag }} l={{ fmt(r.l) }}
@@ -53,8 +65,7 @@ X{{ name }} {{ top }} {{ bottom }} sky130_fd_pr__cap_mim_m3_1 w={{ fmt(c.w) }} l
 {% for side, here, there in (("P", "inp", "inn"), ("N", "inn", "inp")) %}
 {%- set s = side | lower %}
 * {{ here }} half
-{{- fet("M1" ~ side, "m1", "d1" ~ s, "g" ~ s, here, "vss", inner="d") }}
-{{- fet("M2" ~ side, "m2", "out" ~ s, "vcore", "d1" ~ s, "vss") }}
+{{- slices(side, here) }}
 {{- fet("MT" ~ side, "mt", here, "ntr", "t" ~ s, "vss", inner="d") }}
 {{- res("RD" ~ side, "rd", "t" ~ s, "vss") }}
 {{- res("RL" ~ side, "rl", "vcore", "out" ~ s) }}

@@ -15,26 +15,22 @@ cln outn 0 100f
 
 * Replicas of one instance of each core device sit at the same terminal voltages as the block's
 * own, so that their vdsat can be read on the extracted netlist, whose devices are renamed.
-em1pd m1pd 0 xdut.d1p 0 1
 em1pg m1pg 0 xdut.gp 0 1
 em1ps m1ps 0 inp 0 1
-xm1p m1pd m1pg m1ps 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2
+xm1p rd1p m1pg m1ps 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1
 em2pd m2pd 0 outp 0 1
 em2pg m2pg 0 xdut.vcore 0 1
-em2ps m2ps 0 xdut.d1p 0 1
-xm2p m2pd m2pg m2ps 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.35 nf=2
+xm2p m2pd m2pg rd1p 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1
 emtpd mtpd 0 inp 0 1
 emtpg mtpg 0 xdut.ntr 0 1
 emtps mtps 0 xdut.tp 0 1
 xmtp mtpd mtpg mtps 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2
-em1nd m1nd 0 xdut.d1n 0 1
 em1ng m1ng 0 xdut.gn 0 1
 em1ns m1ns 0 inn 0 1
-xm1n m1nd m1ng m1ns 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2
+xm1n rd1n m1ng m1ns 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1
 em2nd m2nd 0 outn 0 1
 em2ng m2ng 0 xdut.vcore 0 1
-em2ns m2ns 0 xdut.d1n 0 1
-xm2n m2nd m2ng m2ns 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.35 nf=2
+xm2n m2nd m2ng rd1n 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1
 emtnd mtnd 0 inn 0 1
 emtng mtng 0 xdut.ntr 0 1
 emtns mtns 0 xdut.tn 0 1
@@ -45,11 +41,11 @@ set width=200
 op
 let idd_ua = -i(vdd) * 1e6
 let iota_ua = i(vota) * 1e6
-let m_m1p = v(m1pd) - v(m1ps) - @m.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let m_m2p = v(m2pd) - v(m2ps) - @m.xm2p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m_m1p = v(rd1p) - v(m1ps) - @m.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m_m2p = v(m2pd) - v(rd1p) - @m.xm2p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let m_mtp = v(mtpd) - v(mtps) - @m.xmtp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let m_m1n = v(m1nd) - v(m1ns) - @m.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let m_m2n = v(m2nd) - v(m2ns) - @m.xm2n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m_m1n = v(rd1n) - v(m1ns) - @m.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m_m2n = v(m2nd) - v(rd1n) - @m.xm2n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let m_mtn = v(mtnd) - v(mtns) - @m.xmtn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let least = m_m1p
 if m_m2p < least
