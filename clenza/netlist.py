@@ -40,6 +40,7 @@ def replicas():
 
 def render(sizing_path, template_name="lna.spice.j2"):
     design = sizing.load(sizing_path)
+    sizing.check_slices(design)
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     template = environment.get_template(template_name)

@@ -33,8 +33,9 @@ def _number(table, key, where, integer=False):
     return value
 
 
-def _check_slices(input_device, cascode):
-    """The input and cascode fingers stand in one diffusion, one slice each."""
+def check_slices(design):
+    """The input and cascode fingers stand in one diffusion, one slice each, as the layout draws them."""
+    input_device, cascode = design["devices"]["m1"], design["devices"]["m2"]
     for role, device in (("m1", input_device), ("m2", cascode)):
         if device["nf"] != 1:
             raise SizingError(f"device.{role}.nf: a stacked slice has one finger ({device['nf']!r})")
@@ -70,11 +71,14 @@ def load(path):
         devices[role] = dict(model=model, w=_number(table, "w", where), l=_number(table, "l", where),
                              nf=_number(table, "nf", where, integer=True),
                              count=_number(table, "count", where, integer=True))
+        # Magic draws a finger centred on its cell, so a width off the 0.01 um grid is rounded and
+        # its diffusion can miss the contacts that the layout places
+        if abs(devices[role]["w"] * 100 - round(devices[role]["w"] * 100)) > 1e-6:
+            raise SizingError(f"{where}.w: finger widths are drawn on a 0.01 um grid ({devices[role]['w']!r})")
         # the tables and the model cover the lvt devices from 0.35 um only
         if model.endswith("_lvt") and devices[role]["l"] < LVT_MIN_LENGTH:
             raise SizingError(f"{where}.l: {model} is drawn at {LVT_MIN_LENGTH} um or longer "
                               f"({devices[role]['l']!r})")
-    _check_slices(devices["m1"], devices["m2"])
     for role in RESISTOR_ROLES:
         table = data.get("resistor", {}).get(role)
         where = f"resistor.{role}"

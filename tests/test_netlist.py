@@ -230,3 +230,13 @@ def test_slice_junctions_by_hand(tmp_path):
     text = netlist.render(edited_slices(tmp_path, count=8, w=4.0))
     shared = [instance_values(text, f"XM1N_{index}")["as"] for index in range(8)]
     assert shared == pytest.approx([1.16, 0.58, 0.58, 1.16, 1.16, 0.58, 0.58, 1.16])
+
+
+@pytest.mark.parametrize("width, passes", [(2.88, True), (2.89, True), (2.885, False), (2.8801, False)])
+def test_finger_widths_are_on_the_drawing_grid(tmp_path, width, passes):
+    path = edited(tmp_path, "device.mota", "w", width)
+    if passes:
+        netlist.render(path)
+    else:
+        with pytest.raises(sizing.SizingError, match=re.escape("device.mota.w: finger widths are drawn on a 0.01 um grid")):
+            netlist.render(path)
