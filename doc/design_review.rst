@@ -6,9 +6,10 @@ what we did about it and the test or run that covers it. Findings 1 to 9 are the
 review (Design review of the plan, sections 1 to 9). Finding 10 came up while the first cut was
 tuned and finding 11 while the tables were built. Findings R1 onward are from the design review
 of the change that finding 10 caused.
-Findings T1 onward are from the design review of the tails at L 0.35 um.
+Findings L1 onward are from the design review of the tails at L 0.35 um.
 S1 to S4 are the cases of the plan's second review. Findings I1 onward are from the design review
-of the iip3 bench's change of tones and window. Where the covering test is not built yet, the
+of the iip3 bench's change of tones and window. T1 to T5 are the findings of the plan's third
+review, and C1 onward those of the design review of the stacked cascode. Where the covering test is not built yet, the
 row says so and the item stands in signoff/pending.
 
 Findings of the plan's review
@@ -251,7 +252,7 @@ with the gain in NF.
      - Severity
      - Fix or reason for none
      - Test or run
-   * - T1
+   * - L1
      - At ff_hot with res low and 83 uA, the stand-in tail has Vdsat 122 mV and a 102 mV
        degeneration drop, so an input node at 0.25 V leaves 26 mV of margin; the drain needs at
        least 0.274 V. L 1 um is no better (Vdsat 3 to 6 mV lower).
@@ -260,7 +261,7 @@ with the gain in NF.
        above Vdsat at all nine corners; the least margin is 55.0 mV (ff_hot_res_high, the
        cascode) and the tails' least is 56.4 mV (ss_hot_res_low).
      - The sat_margin_mv row at nine corners in ``signoff run signoff/lna.toml``.
-   * - T2
+   * - L2
      - The tail current rises by 9 % (tt) to 21 % (ff_hot, res low) as Vds goes from 0.15 to
        0.3 V, nearly as much as at L 1 um (4 to 20 %), so Idd and Rin follow the input-node
        voltage rather than the mirror ratio.
@@ -268,20 +269,20 @@ with the gain in NF.
      - The model must take the tail current from the tables at the real Vds.
      - idd_ua and rezin figures at nine corners in sign-off; the prediction test is not built
        yet (clenza:predict:rezin).
-   * - T3
+   * - L3
      - The tail's output resistance falls to 21.5 kohm at ff_hot with res low (25.5 kohm at
        L 1 um), which moves Re(Zin) by about 2.3 %.
      - low
      - None needed.
      - rezin_p_ohm and rezin_n_ohm of the rf bench.
-   * - T4
+   * - L4
      - Over 30 mismatch samples the stand-in tail current varies by 2.8 % per side (1.2 % at
        L 1 um), mostly from the single 3 um reference, which moves Re(Zin) by at most about
        5 %.
      - low
      - None needed now; the reference can be widened to two fingers.
      - The 30-sample rows s11_p_db and s11_n_db (worst -11.98 dB at tt).
-   * - T5
+   * - L5
      - Without a bypass on the tail gate line, the reference's noise, mirrored 8 times, raises
        the tail share of F - 1 from 0.28 to 0.61 at ss_hot.
      - high without a bypass
@@ -415,3 +416,126 @@ ngspice, never on the project's netlist.
 The reviewer found no fault in the settling time (1 us reads within 0.06 dB of steady state for
 bias time constants up to 500 ns), in the time budget (about 110 s a corner) or in taking the NF
 at the band centre only (it moves by 0.001 dB over the band).
+
+Findings of the plan's third review
+-----------------------------------
+
+The plan's third review (Review of the third version) worked the layout noise budget, the stacked
+cascode, the extracted-block prediction, the start-up budget, the sequencer's second count and
+clock range, and the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - T1
+     - With the cascode stacked on the input finger, every slice has its own uncontacted cascode
+       node, so a netlist that joins all of them in one node d1p cannot pass LVS; a cascode
+       finger narrower than its input finger cannot share one straight strip.
+     - high
+     - Fixed. The netlist writes every slice as its own series pair with its own node (d1p_0
+       to d1p_7), the sizing reader holds the cascode finger to the input finger's width and
+       count, and the layout draws the slices as painted units.
+     - LVS in ``signoff run signoff/lna.toml`` (the circuits match uniquely, 69 devices);
+       ``tests/test_netlist.py`` (every slice has its own cascode node, for 4, 8 and 12 slices)
+       and ``tests/test_layout.py`` (bare 0.21 um strips, slices without their own node refused).
+   * - T2
+     - The start-up terms of the nfet first cut add to 1.26 us before the gate-bias charge, and a
+       pfet stand-in settled only at 1.13 us with ideal bias.
+     - high
+     - Not built yet. The budget is the enable transient itself, and the sizer holds a turn-on
+       estimate of each input type to 0.8 us.
+     - Not built yet (lna:spec:ton_us, clenza:sizer).
+   * - T3
+     - At 4 MHz one cycle is 250 ns, so a one-cycle early release can land after the 300 ns bias
+       settling and the planted fault passes.
+     - medium
+     - Not built yet. The early-release fault releases on the wake edge; a one-cycle copy runs at
+       16 MHz only.
+     - Not built yet (clenza:fault:early_release, clenza:sequencer).
+   * - T4
+     - At 4 MHz the CMFB gets 8 updates in the 2 us window, and a stand-in with an update ratio of
+       1/6 kept 46.5 mV of a 200 mV start.
+     - medium
+     - Not built yet. 4 MHz is the CMFB's design case, and the start-up bench reads the error
+       exactly 2 us after release at 4 and 16 MHz.
+     - Not built yet (ota:spec:*, lna:spec:ota_cm_error_mv).
+   * - T5
+     - A point predicted at 4.75 dB on the schematic passes a 0.25 dB guard and misses after the
+       layout's 0.3 dB. The first cut was such a point (4.69 dB schematic, 5.17 dB extracted),
+       and so is the stacked layout (4.78 dB and 5.12 dB).
+     - medium
+     - Not built yet. The sizer holds NF on the prediction that includes the per-slice layout
+       estimate.
+     - Not built yet (clenza:sizer, clenza:predict:nf).
+
+Design review of the stacked cascode
+------------------------------------
+
+Before the stacked slices were drawn, one reviewer with only the README, the LNA document, the
+locked limits, the netlist and the planned change (eight slices a side of 4 um input and 4 um
+cascode fingers, 0.21 um uncontacted cascode nodes, gates contacted at both ends) worked the plan
+at ss_hot and the fast corners. It ran schematic variants through ``signoff sim --schematic`` and
+one painted unit through Magic, the KLayout deck and netgen, in a clone of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - C1
+     - The 32 um cascode's Vgs falls by 31 mV and its Vdsat by 20 mV, so its saturation margin
+       drops to 41.7 mV at ff_hot_res_high and 45.4 mV at ff_hot on the schematic (42.7 mV on the
+       first stacked extraction).
+     - high
+     - Fixed. RL went from 12 to 11.6 um, which lifts the outputs; the least margin is 56.9 mV at
+       ff_hot_res_high on the extraction. It costs 0.02 dB of NF at ss_hot and 0.12 dB of gain.
+     - The sat_margin_mv row at nine corners in ``signoff run signoff/lna.toml``.
+   * - C2
+     - The wider cascode adds 11 fF of gate capacitance to each cascode node, so the schematic NF
+       at ss_hot rises from 4.69 to 4.76 dB, and the expected 4.91 dB on the extraction is not
+       reached (the reviewer's estimate was 5.0 dB).
+     - high
+     - Still open. The stacked layout reads 5.115 dB at ss_hot; the attempts and what is left are
+       in the LNA document (Noise figure at ss_hot).
+     - The rf bench at ss_hot in ``signoff run signoff/lna.toml``; lna:spec:nf_db stays pending.
+   * - C3
+     - The output junctions grow, and the schematic gain at ss_cold falls from 14.12 to 13.51 dB;
+       by hand about 12.3 dB on the extraction.
+     - medium
+     - Reduced. The units put the input node on their end strips, so the output takes only
+       shared inner strips (4.64 um2 a side against 5.22 um2 before). The extracted gain at
+       ss_cold is 12.40 dB.
+     - The gain_db row at nine corners and the mismatch gain rows at tt (worst 12.40 dB).
+   * - C4
+     - The dc bench's replicas copy the node d1p, which no longer exists, and the extraction names
+       no slice's cascode node.
+     - medium
+     - Fixed. The input and cascode replicas form one series pair with a cascode node of its own.
+     - ``tests/test_benches.py`` compares the bench's margin with the block's own devices at tt;
+       the dc bench at nine corners in sign-off.
+   * - C5
+     - A stacked dummy has its gates on vss and a floating cascode node, so its devices are not
+       shorted dummies and LVS counts them.
+     - medium
+     - Already handled. The dummies at the ends of the pair are the generator's two-finger
+       devices with every terminal on vss.
+     - LVS in ``signoff run signoff/lna.toml``.
+   * - C6
+     - The OTA sink follows the bias generator: 1.31 uA at ss_cold to 2.89 uA at ff_hot, 10.5 % of
+       sigma over 30 samples at tt, 1.73 uA with the pin at 0.5 V, and a 2.88 um finger beside
+       MBN's 3 um fingers.
+     - low
+     - None now. The plan gives 2 uA at tt, which holds within 5 %; no row bounds iota, so the
+       OTA issue must size its bias for this spread at its own pin voltage.
+     - ``tests/test_ota_bias.py`` (the dc bench at tt on the extraction); the datasheet lists
+       iota at nine corners.

@@ -26,9 +26,11 @@ The Python packages come from PyPI into .venv. ngspice runs go through spicelib,
 compatibility mode set to hsa as in the kit's own spinit and in sign-off (spicelib's default is
 kiltpsa).
 
-`make` stops with one line naming whatever is missing. `make guard-ring` runs the project's own
-layout check on build/gds/lna.gds: a closed tap ring around the input pair, tied to vss. CI runs `.ci/run`, which installs the
-system packages it needs, runs `make test` with an empty home folder and prints the pending list.
+`make` stops with one line naming whatever is missing. Two own layout checks run on
+build/gds/lna.gds: `make guard-ring` finds a closed tap ring around the input pair, tied to vss,
+and `make antenna` runs Magic's antenna check with the kit's rules, which sign-off does not run.
+CI runs `.ci/run`, which installs the system packages it needs, runs `make test` (with both
+checks) with an empty home folder and PDK_ROOT from the machine, and prints the pending list.
 
 ## Tables and probes
 
@@ -54,7 +56,7 @@ signoff/pending, the one list of what is not met or not built yet, each row with
 
 | path | contents |
 |---|---|
-| clenza/ | the Python package: corners, ngspice runner, tables, probes, noise equations, sizing reader, netlist writer, layout generator, own checks |
+| clenza/ | the Python package: corners, ngspice runner, tables, probes, noise equations, sizing reader, stacked slices, netlist writer, layout generator, own checks (guard ring, antennas) |
 | clenza/templates/ | jinja2 templates of the netlist, the dc bench and the table deck |
 | design/lna/sizing.toml | the LNA's sizing, hand-written for the first cut |
 | netlist/lna.spice | the schematic that `clenza netlist` writes from the sizing |
