@@ -427,3 +427,9 @@ def test_the_pair_channel_keeps_gates_and_inputs_apart():
             for y2, low2, high2 in routed.tracks[here]:
                 if low < high2 and low2 < high:
                     assert abs(y - y2) > routing.TRACK_PITCH + 1e-6, (gate, here, y, y2)
+
+
+@pytest.mark.parametrize("model", ["nfet_01v8", "pfet_01v8_lvt"])
+def test_stacked_slices_of_another_device_are_refused(model):
+    with pytest.raises(schematic.LayoutError, match=re.escape(f"nfet_01v8_lvt input only, not {model}")):
+        devices.stacked(model, 4.0, 0.35, 4)

@@ -196,11 +196,13 @@ def stacked(model, w, l, count):
     The input gates are contacted at both ends on bars at GATE_PAD beyond the diffusion, the
     cascode gates on bars one PAD_PITCH further out, and both bars run to stubs on the left.
     """
-    if model not in ("nfet_01v8_lvt", "nfet_01v8"):
-        raise LayoutError(f"stacked slices are drawn for an nfet input only, not {model}")
+    # Magic's poly.7 rule holds a plain nfet's diffusion 0.25 um past its gate, so only the lvt
+    # device, which that rule does not list, can share a 0.21 um node
+    if model != "nfet_01v8_lvt":
+        raise LayoutError(f"stacked slices are drawn for an nfet_01v8_lvt input only, not {model}")
     if count < 2 or count % 2:
         raise LayoutError(f"a stacked unit holds an even number of slices, not {count}")
-    gate_layer = "nfetlvt" if model.endswith("_lvt") else "nfet"
+    gate_layer = "nfetlvt"
 
     strips, gates, x = [("in", CONTACTED / 2)], [], CONTACTED
     for index in range(count):
@@ -235,7 +237,7 @@ def stacked(model, w, l, count):
     reach = half - DIFF_AROUND_LICON
     for _, at in strips:
         contact = (at - LICON / 2, -reach, at + LICON / 2, reach)
-        body += [Rect("ndc", *contact), Rect("li", contact[0], -half - 0.02, contact[2], half + 0.02),
+        body += [Rect("ndc", *contact), Rect("li", contact[0], -reach - LI_AROUND_LICON, contact[2], reach + LI_AROUND_LICON),
                  Rect("mcon", *contact),
                  Rect("m1", contact[0] - M1_AROUND_MCON[0], -half, contact[2] + M1_AROUND_MCON[0], half)]
 
