@@ -27,6 +27,21 @@ MET3 = (70, 20)
 CAPM = (89, 44)
 VIA3 = (70, 44)
 MET4 = (71, 20)
+VIA4 = (71, 44)
+MET5 = (72, 20)
+CAPM2 = (97, 44)
+INDUCTOR = (82, 24)
+VPP = (82, 64)
+
+# metal layers above met1 with the via that lands on each from below, and the marker layers that
+# the kit's KLayout LVS deck cuts out of each (resistor, fuse, inductor, vpp capacitor, MIM top plate)
+METALS = {"met2": (MET2, VIA), "met3": (MET3, VIA2), "met4": (MET4, VIA3), "met5": (MET5, VIA4)}
+MARKERS = {
+    "met2": [(69, 13), (69, 17), INDUCTOR, VPP],
+    "met3": [(70, 13), (70, 17), INDUCTOR, VPP, CAPM],
+    "met4": [(71, 13), (71, 17), VPP, CAPM2],
+    "met5": [(72, 13), VPP],
+}
 
 # ring frame in um: outer box and width; the pair sits at x 0..5.5, y 0..2
 RING = (-2.0, -2.0, 7.5, 4.0)
@@ -270,6 +285,94 @@ def test_label_up_the_via_stack_passes(tmp_path):
     assert run(write(layout, tmp_path)) == 0
 
 
+def tie_up_to(layout, level, marker=None):
+    """Take the ring's met2 strap up a via stack to the metal named level, which runs down to the label.
+
+    marker, when given, is painted across that last strap between the stack and the label.
+    """
+    top = layout.cell("lna")
+    names = list(METALS)
+    for name in names[1:names.index(level) + 1]:
+        metal, via = METALS[name]
+        paint(layout, top, via, [box(0.1, -3.9, 0.4, -3.6)])
+        paint(layout, top, metal, [box(0, -4, 0.5, -3.5)])
+    metal, _ = METALS[level]
+    paint(layout, top, metal, [box(0, -12, 0.5, -3.5)])
+    label(layout, top, (metal[0], 5), "vss", 0.25, -11.5)
+    if marker is not None:
+        paint(layout, top, marker, [box(-1, -8, 1.5, -7.5)])
+    return layout
+
+
+@pytest.mark.parametrize("level", list(METALS))
+def test_ring_tied_through_upper_metal_passes(tmp_path, level):
+    layout = tie_up_to(make_layout(net="other"), level)
+    assert run(write(layout, tmp_path)) == 0
+
+
+@pytest.mark.parametrize("level, marker", [(level, marker) for level in MARKERS for marker in MARKERS[level]])
+def test_marker_across_the_tie_fails(tmp_path, capsys, level, marker):
+    layout = tie_up_to(make_layout(net="other"), level, marker)
+    assert run(write(layout, tmp_path)) != 0
+    assert "does not reach label vss" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("marker", [(68, 13), VPP])
+def test_marker_across_the_met1_strap_fails(tmp_path, capsys, marker):
+    layout = make_layout()
+    paint(layout, layout.cell("lna"), marker, [box(-2.5, -3.0, -1.0, -2.8)])
+    assert run(write(layout, tmp_path)) != 0
+    assert "does not reach label vss" in capsys.readouterr().out
+
+
+def test_ring_contacts_removed_fails(tmp_path, capsys):
+    # the tap stays closed, but without licon nothing ties it to the li1 and metal above
+    layout = make_layout()
+    layout.cell("lna_pair_ring").shapes(layout.find_layer(*LICON)).clear()
+    assert run(write(layout, tmp_path)) != 0
+    assert "does not reach label vss in lna; its net carries no label" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("plate, metal, via, upper", [(CAPM, MET3, VIA3, MET4), (CAPM2, MET4, VIA4, MET5)],
+                         ids=["capm", "capm2"])
+def test_tie_through_mim_top_plate_passes(tmp_path, plate, metal, via, upper):
+    """Two straps of the upper metal, each on its own via to one top plate, are one net."""
+    level = "met3" if metal == MET3 else "met4"
+    layout = tie_up_to(make_layout(net="other"), level)
+    top = layout.cell("lna")
+    # the label strap of tie_up_to stays off the plate; the upper metal carries the tie on
+    paint(layout, top, via, [box(0.1, -11.9, 0.4, -11.6)])
+    paint(layout, top, upper, [box(0, -12, 3.7, -11.5)])
+    paint(layout, top, metal, [box(2, -18, 8, -13)])
+    paint(layout, top, plate, [box(2.5, -17, 7.5, -14)])
+    paint(layout, top, upper, [box(3.2, -15.2, 3.7, -11.5), box(5.8, -15.2, 9, -14.3)])
+    label(layout, top, (upper[0], 5), "vdd", 8.5, -14.75)
+    # with one via the label's strap hangs on the plate alone; with both the plate joins them
+    paint(layout, top, via, [box(3, -15, 3.5, -14.5)])
+    assert run(write(layout, tmp_path, "one_via.gds"), "--ring-net", "vdd") != 0
+    paint(layout, top, via, [box(6, -15, 6.5, -14.5)])
+    assert run(write(layout, tmp_path), "--ring-net", "vdd") == 0
+
+
+@pytest.mark.parametrize("plate, metal, via, upper", [(CAPM, MET3, VIA3, MET4), (CAPM2, MET4, VIA4, MET5)],
+                         ids=["capm", "capm2"])
+def test_tie_through_mim_bottom_plate_fails(tmp_path, plate, metal, via, upper):
+    """A tie that reaches the bottom plate and leaves through the top plate crosses the capacitor."""
+    level = "met3" if metal == MET3 else "met4"
+    layout = tie_up_to(make_layout(net="other"), level)
+    top = layout.cell("lna")
+    # the ring's strap of the lower metal widens into the bottom plate; the label sits over the top plate
+    paint(layout, top, metal, [box(0, -18, 6, -12)])
+    paint(layout, top, plate, [box(1, -17, 5, -13)])
+    paint(layout, top, via, [box(2, -16, 4, -14)])
+    paint(layout, top, upper, [box(1.5, -16.5, 4.5, -13.5)])
+    label(layout, top, (upper[0], 5), "vdd", 3, -15)
+    assert run(write(layout, tmp_path), "--ring-net", "vdd") != 0
+    # without the capacitor the same via lands on the lower metal and connects
+    top.shapes(layout.find_layer(*plate)).clear()
+    assert run(write(layout, tmp_path, "plain.gds"), "--ring-net", "vdd") == 0
+
+
 def test_mim_plate_does_not_join_nets(tmp_path):
     layout = make_layout(net="other")
     top = layout.cell("lna")
@@ -427,6 +530,16 @@ def test_real_ring_cut_fails(tmp_path, capsys, layers):
     cut(real_layout, ring, layers, 0.5, middle - 0.25)
     assert run(write(real_layout, tmp_path)) != 0
     assert "is open" in capsys.readouterr().out
+
+
+@pytest.mark.layout
+def test_real_ring_contacts_removed_fails(tmp_path, capsys):
+    real_layout = read_real()
+    ring = real_layout.cell("lna_pair_ring")
+    ring.flatten(True)
+    ring.shapes(real_layout.find_layer(*LICON)).clear()
+    assert run(write(real_layout, tmp_path)) != 0
+    assert "does not reach label vss" in capsys.readouterr().out
 
 
 @pytest.mark.layout

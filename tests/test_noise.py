@@ -24,6 +24,13 @@ def test_resistor_match_stays_above_3_db():
     assert large == pytest.approx(3.0103, abs=1e-3)
 
 
+def test_resistor_match_worked_number():
+    # gm Rs = 1, so F = 2 + 4 (2/3) = 4.67, 6.69 dB
+    factor = noise.resistor_match(2e-3, 500.0, 2 / 3)
+    assert factor == pytest.approx(14 / 3, rel=1e-9)
+    assert noise.factor_to_db(factor) == pytest.approx(6.69, abs=0.005)
+
+
 def test_friis_hand_numbers():
     assert noise.friis([2.0, 5.0, 11.0], [10.0, 20.0]) == pytest.approx(2.45)
     assert noise.friis([2.0, 5.0, 11.0], [10.0, 20.0, 3.0]) == pytest.approx(2.45)
@@ -73,6 +80,13 @@ def test_device_share_scales_with_temperature():
     assert noise.device_share_at(noise.T0, 0.4) == pytest.approx(0.4)
 
 
+def test_device_share_of_zero_is_zero():
+    # a noiseless device is allowed and stays noiseless at any temperature
+    assert noise.device_share_at(398.15, 0.0) == 0.0
+    with pytest.raises(ValueError, match="share_at_t0: must not be negative"):
+        noise.device_share_at(398.15, -1e-12)
+
+
 CALLS = {
     "gains": lambda value: noise.friis([2.0, 3.0], [value]),
     "gm": lambda value: noise.resistor_match(value, 50.0, 1.0),
@@ -119,4 +133,16 @@ def test_not_a_number_raises(call, name):
 ])
 def test_friis_bad_lists_raise(factors, gains):
     with pytest.raises(ValueError, match="factors|gains"):
+        noise.friis(factors, gains)
+
+
+@pytest.mark.parametrize("factors, gains, name", [
+    ("23", [10.0], "factors"),
+    (b"23", [10.0], "factors"),
+    ([2.0, 3.0], "1", "gains"),
+    (2.0, [], "factors"),
+])
+def test_friis_list_that_is_not_a_list_raises(factors, gains, name):
+    # a bare string is iterable, but its characters are not the factors
+    with pytest.raises(ValueError, match=f"{name}: not a list of numbers"):
         noise.friis(factors, gains)

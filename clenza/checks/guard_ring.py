@@ -152,7 +152,8 @@ def trace(layout, top, seed):
         grown = False
         for first, second in CONNECTIONS:
             for source, target in ((first, second), (second, first)):
-                more = regions[target].interacting(reached[source])
+                # reached from this source joined to what other sources reached before
+                more = (reached[target] + regions[target].interacting(reached[source])).merged()
                 if more.count() > reached[target].count():
                     reached[target] = more
                     grown = True
