@@ -43,7 +43,8 @@ $(VENV)/.installed: pyproject.toml
 # corner lookup tables of the kit's transistors, two ngspice processes at once
 tables: build/tables/done
 
-build/tables/done: signoff/corners.limits.toml $(SIZING) clenza/tables.py clenza/spice.py clenza/corners.py clenza/sizing.py clenza/templates/table.sp.j2 | $(VENV)/.installed
+build/tables/done: signoff/corners.limits.toml $(SIZING) clenza/tables.py clenza/spice.py clenza/corners.py clenza/sizing.py clenza/templates/table.sp.j2 \
+		clenza/passives.py clenza/templates/passives.sp.j2 | $(VENV)/.installed
 	$(PYTHON) -m clenza tables
 
 # schematic netlist and the dc bench, whose replicas follow the sizing

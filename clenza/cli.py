@@ -30,10 +30,16 @@ def main(argv=None):
     pro.add_argument("fingers", type=int, metavar="NF")
     pro.add_argument("--corners", default="signoff/corners.limits.toml")
     pro.add_argument("--out", default="build/probe")
+    pre = commands.add_parser("predict", help="the model's figures and noise terms at every corner")
+    pre.add_argument("sizing", nargs="?", default="design/lna/sizing.toml")
+    pre.add_argument("--tables", default="build/tables")
+    pre.add_argument("--corners", default="signoff/corners.limits.toml")
     args = parser.parse_args(argv)
 
     if args.command in ("tables", "probe"):
         return _simulate(args)
+    if args.command == "predict":
+        return _predict(args)
 
     try:
         if args.command == "netlist":
@@ -51,6 +57,18 @@ def main(argv=None):
         print(f"clenza {args.command}: {error}", file=sys.stderr)
         return 2
     return 0
+
+
+def _predict(args):
+    from clenza import passives, tables
+    from clenza.lna import circuit, op, predict
+    try:
+        print(predict.main(args.sizing, args.tables, args.corners))
+        return 0
+    except (corners.CornerError, sizing.SizingError, tables.TableError, passives.PassivesError,
+            circuit.CircuitError, op.OperatingPointError, predict.PredictError) as error:
+        print(f"clenza predict: {error}", file=sys.stderr)
+        return 2
 
 
 def _simulate(args):

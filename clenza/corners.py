@@ -7,6 +7,8 @@ CORNERS_FILE = Path("signoff/corners.limits.toml")
 
 # sections of the kit's combined library that a corner may name
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+# resistor and capacitor corners; a corner that names none takes the kit's nominal ones
+SPREADS = ("high", "low")
 
 
 class CornerError(ValueError):
@@ -45,9 +47,13 @@ def load(path=CORNERS_FILE):
             raise CornerError(f"{where}: vdd must be positive ({values['vdd']!r})")
         if values["temp"] <= -273.15:
             raise CornerError(f"{where}: temp below absolute zero ({values['temp']!r})")
+        for key in ("res", "cap"):
+            if key in entry and entry[key] not in SPREADS:
+                raise CornerError(f"{where}: {key} {entry[key]!r} is not one of {', '.join(SPREADS)}")
         if any(corner["name"] == name for corner in corners):
             raise CornerError(f"{where}: named twice")
-        corners.append(dict(name=name, process=process, vdd=values["vdd"], temp=values["temp"]))
+        corners.append(dict(name=name, process=process, vdd=values["vdd"], temp=values["temp"],
+                            res=entry.get("res"), cap=entry.get("cap")))
     return corners
 
 

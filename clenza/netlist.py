@@ -38,16 +38,23 @@ def replicas():
     return found
 
 
-def render(sizing_path, template_name="lna.spice.j2"):
+# the block's template for each input type; only the nfet pair is drawn as stacked slices
+TEMPLATES_BY_INPUT = {"nfet": "lna.spice.j2", "pfet": "lna_pfet.spice.j2"}
+
+
+def render(sizing_path, template_name=None):
     design = sizing.load(sizing_path)
-    sizing.check_slices(design)
+    if template_name is None:
+        template_name = TEMPLATES_BY_INPUT[design["input"]]
+    if design["input"] == "nfet":
+        sizing.check_slices(design)
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     template = environment.get_template(template_name)
     return template.render(fmt=fmt, replicas=replicas(), stacked=stack.junctions, **design)
 
 
-def write(sizing_path, out_path, template_name="lna.spice.j2"):
+def write(sizing_path, out_path, template_name=None):
     text = render(sizing_path, template_name)
     out = Path(out_path)
     out.parent.mkdir(parents=True, exist_ok=True)

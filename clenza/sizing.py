@@ -13,6 +13,7 @@ DEVICE_ROLES = ("m1", "m2", "mt", "mtr", "mvb", "mbn", "mbk", "mbp", "mpt", "mpv
 RESISTOR_ROLES = ("rl", "rb", "rd", "rtr", "rbias", "rvb")
 RESISTOR_KINDS = ("xhigh_po", "high_po")
 CAPACITOR_ROLES = ("cc", "cdec")
+INPUT_TYPES = ("nfet", "pfet")
 LVT_MIN_LENGTH = 0.35
 
 
@@ -60,6 +61,9 @@ def load(path):
         raise SizingError(f"{path}: not a TOML file ({error})") from None
 
     devices, resistors, capacitors = {}, {}, {}
+    input_type = data.get("lna", {}).get("input")
+    if input_type not in INPUT_TYPES:
+        raise SizingError(f"lna.input: not one of {', '.join(INPUT_TYPES)} ({input_type!r})")
     for role in DEVICE_ROLES:
         table = data.get("device", {}).get(role)
         where = f"device.{role}"
@@ -97,4 +101,7 @@ def load(path):
         if not isinstance(table, dict):
             raise SizingError(f"{where}: missing")
         capacitors[role] = dict(w=_number(table, "w", where), l=_number(table, "l", where))
-    return dict(devices=devices, resistors=resistors, capacitors=capacitors, source=str(path))
+    if not devices["m1"]["model"].startswith(input_type):
+        raise SizingError(f"device.m1.model: a {input_type} input pair cannot be {devices['m1']['model']}")
+    return dict(input=input_type, devices=devices, resistors=resistors, capacitors=capacitors,
+                source=str(path))

@@ -23,6 +23,31 @@ def library():
     return path
 
 
+def corner_header(corner):
+    """Model sections of one corner as signoff loads them: process, resistor and capacitor corner."""
+    combined = library().parent
+    process = corner["process"]
+    res = corner.get("res") or "nom"
+    cap = corner.get("cap") or "nom"
+    rescap = f"res_{corner.get('res') or 'typical'}__cap_{corner.get('cap') or 'typical'}"
+    lines = [f".param {name}={value}" for name, value in (
+        ("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1), ("process_mc_factor", 1),
+        ("mismatch_factor", 1))]
+    included = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{res}.spice",
+                f"continuous/parameters_cap_{cap}.spice"]
+    included += [f"continuous/models_{part}.spice" for part in
+                 ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    included += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+                 f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
+    for name in included:
+        path = combined / name
+        if not path.is_file():
+            raise SpiceError(f"corner {corner['name']}: no {path}")
+        lines.append(f".include {path}")
+    lines += [f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}"]
+    return "\n".join(lines) + "\n"
+
+
 def kit_devices():
     """Names of the transistor subcircuits in the kit's combined models, without the prefix."""
     path = library().parent / "continuous/models_fet.spice"

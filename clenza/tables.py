@@ -13,7 +13,7 @@ import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
 from clenza import corners as corner_file
-from clenza import sizing, spice
+from clenza import passives, sizing, spice
 
 BOLTZMANN = 1.380649e-23
 FOLDER = Path("build/tables")
@@ -199,6 +199,13 @@ def _job(staging, device, corner, length, finger):
     return parse(folder / "table.txt", device, corner, length)
 
 
+def _passives_job(staging, corner):
+    try:
+        return passives.measure(corner, staging / "runs" / corner["name"] / "passives")
+    except passives.PassivesError as error:
+        raise TableError(str(error)) from None
+
+
 def _write(path, device, corner, finger, lengths, parts):
     arrays = {name: np.stack([parts[length][name] for length in lengths]) for name in STORED}
     metadata = dict(device=device, corner=corner, finger_width=finger, fingers=2,
@@ -232,10 +239,13 @@ def build(folder=FOLDER, corners_path=corner_file.CORNERS_FILE, sizing_path=SIZI
     staging.mkdir(parents=True)
 
     work = [(device, corner, length) for corner in chosen for device in devices for length in LENGTHS[device]]
+    # one deck of passives per corner, after its tables
+    work += [("passives", corner, None) for corner in chosen]
     results = {}
     try:
         with ThreadPoolExecutor(max_workers=jobs) as pool:
-            futures = {pool.submit(_job, staging, device, corner, length, fingers[device]): (device, corner["name"], length)
+            futures = {(pool.submit(_passives_job, staging, corner) if length is None else
+                        pool.submit(_job, staging, device, corner, length, fingers[device])): (device, corner["name"], length)
                        for device, corner, length in work}
             pending = set(futures)
             while pending:
@@ -247,18 +257,20 @@ def build(folder=FOLDER, corners_path=corner_file.CORNERS_FILE, sizing_path=SIZI
                         raise future.exception()
                     results[futures[future]] = future.result()
                     device, name, length = futures[future]
-                    _progress(len(results), len(work), f"{device} {name} L {length:g}")
+                    _progress(len(results), len(work), f"{device} {name}" + ("" if length is None else f" L {length:g}"))
         for corner in chosen:
             (staging / corner["name"]).mkdir(exist_ok=True)
             for device in devices:
                 parts = {length: results[(device, corner["name"], length)] for length in LENGTHS[device]}
                 _write(staging / corner["name"] / f"{device}.npz", device, corner, fingers[device],
                        LENGTHS[device], parts)
+            passives.write(staging / corner["name"] / passives.FILE_NAME, results[("passives", corner["name"], None)])
         # the stamp make waits for, written last
-        listing = sorted(str(path.relative_to(staging)) for path in staging.rglob("*.npz"))
+        written = [*staging.rglob("*.npz"), *staging.glob(f"*/{passives.FILE_NAME}")]
+        listing = sorted(str(path.relative_to(staging)) for path in written)
         (staging / "done").write_text("\n".join(listing) + "\n")
     except BaseException:
-        for stray in staging.rglob("*.npz"):
+        for stray in [*staging.rglob("*.npz"), *staging.glob(f"*/{passives.FILE_NAME}")]:
             stray.unlink()
         shutil.rmtree(failed, ignore_errors=True)
         staging.rename(failed)

@@ -245,3 +245,26 @@ def test_finger_widths_are_on_the_drawing_grid(tmp_path, width, passes):
     else:
         with pytest.raises(sizing.SizingError, match=re.escape("device.mota.w: finger widths are drawn on a 0.01 um grid")):
             netlist.render(path)
+
+
+@pytest.mark.parametrize("value, says", [
+    (None, "lna.input: not one of nfet, pfet (None)"),
+    ('"nokit"', "lna.input: not one of nfet, pfet ('nokit')"),
+    ('"pfet"', "device.m1.model: a pfet input pair cannot be nfet_01v8_lvt"),
+])
+def test_input_type_is_checked(tmp_path, value, says):
+    path = edited(tmp_path, "lna", "input", value)
+    with pytest.raises(sizing.SizingError, match=re.escape(says)):
+        sizing.load(path)
+
+
+def test_pfet_variant_has_its_own_netlist():
+    text = netlist.render(ROOT / "tests/cases/lna/study/pfet.toml")
+    assert "pfet_01v8_lvt input pair" in text.splitlines()[0]
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("X")}
+    # source on the input node, body on the core rail, cascode gate and load on ground
+    assert lines["XM1P_0"][1:5] == ["d1p", "gp", "inp", "vcore"]
+    assert lines["XM2P_0"][1:5] == ["outp", "vss", "d1p", "vcore"]
+    assert lines["XRLP"][1:3] == ["outp", "vss"] and lines["XRDP"][1:3] == ["vcore", "tp"]
+    assert lines["XMPT_0"][1:5] == ["ntr", "nb", "vss", "vss"]
+    assert len([name for name in lines if name.startswith("XM1P_")]) == 14

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from clenza import corners, tables
+from clenza import corners, spice, tables
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILT = ROOT / "build/tables"
@@ -66,12 +66,38 @@ def test_corners_come_from_the_locked_file():
     ('[[corner]]\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n', "no name"),
     ('[[corner]]\nname = "x"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n' * 2, "named twice"),
     ("[[corner]\n", "not a TOML file"),
+    ('[[corner]]\nname = "x"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\nres = "nokit"\n', "res 'nokit'"),
+    ('[[corner]]\nname = "x"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\ncap = "typical"\n', "cap 'typical'"),
 ])
 def test_bad_corner_file_raises(tmp_path, text, says):
     path = tmp_path / "corners.toml"
     path.write_text(text)
     with pytest.raises(corners.CornerError, match=says):
         corners.load(path)
+
+
+def test_resistor_and_capacitor_corners_are_read():
+    found = {corner["name"]: (corner["res"], corner["cap"]) for corner in corners.load(CORNERS)}
+    assert found["tt"] == (None, None)
+    assert found["ss_hot"] == ("high", "high")
+    assert found["ff_cold"] == ("low", "low")
+
+
+def test_corner_header_loads_what_signoff_loads():
+    ss_hot = corners.find(corners.load(CORNERS), "ss_hot")
+    header = spice.corner_header(ss_hot)
+    for part in ("parameters_fet_ss.spice", "parameters_res_high.spice", "parameters_cap_high.spice",
+                 "rescap/res_high__cap_high.spice", "rescap/res_high__cap_high__lin.spice"):
+        assert part in header
+    assert ".temp 85\n" in header and ".param vdd=1.14\n" in header
+    tt = spice.corner_header(corners.find(corners.load(CORNERS), "tt"))
+    assert "parameters_res_nom.spice" in tt and "res_typical__cap_typical.spice" in tt
+
+
+def test_corner_header_of_a_process_the_kit_lacks_raises():
+    corner = dict(corners.find(corners.load(CORNERS), "tt"), name="nokit", process="nokit")
+    with pytest.raises(spice.SpiceError, match="corner nokit: no .*parameters_fet_nokit.spice"):
+        spice.corner_header(corner)
 
 
 def test_missing_corner_file_raises(tmp_path):

@@ -1,0 +1,1 @@
+"""Table-based model of the LNA: operating point, band figures and named noise terms."""

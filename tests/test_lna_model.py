@@ -1,0 +1,199 @@
+"""The LNA model: hand checks on reduced circuits, the pfet variant and bad inputs."""
+import math
+import subprocess
+import sys
+import shutil
+from pathlib import Path
+
+import pytest
+
+from clenza import sizing, tables
+from clenza.lna import circuit, model, op, predict
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZING = ROOT / "design/lna/sizing.toml"
+PFET = ROOT / "tests/cases/lna/study/pfet.toml"
+TABLES = ROOT / "build/tables"
+CORNERS = ROOT / "signoff/corners.limits.toml"
+
+# plain common gate of the notes: gate at AC ground, ideal cascode and tails, no capacitance
+PLAIN = dict(cross_coupling=False, ideal_cascode=True, capacitance=False, tails=False,
+             noisy=("input pair",), matched_input=True)
+
+
+def evaluate(path=SIZING, corner="ss_hot", folder=TABLES, **options):
+    return predict.evaluate(path, corner, folder, CORNERS, model.Options(**options))
+
+
+def input_ratio(prediction):
+    """gamma/alpha and gm/(gm + gmb) of the input pair from its own table values."""
+    values = prediction.point.biases["M1P"].values
+    kelvin = prediction.corner["temp"] + 273.15
+    gamma_alpha = values["sid"] / (4 * tables.BOLTZMANN * kelvin * values["gm"])
+    return gamma_alpha, values["gm"] / (values["gm"] + values["gmb"])
+
+
+# hand checks
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
+def test_plain_common_gate_gives_one_plus_gamma_over_alpha(corner):
+    prediction = evaluate(corner=corner, body_effect=False, temperature=model.T0, **PLAIN)
+    gamma_alpha, _ = input_ratio(prediction)
+    assert prediction.figures.factor[1] == pytest.approx(1 + gamma_alpha, rel=0.01)
+    assert prediction.summary()["rezin_p_ohm"] == pytest.approx(500, rel=0.01)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
+def test_body_effect_and_temperature_scale_the_pair_term(corner):
+    prediction = evaluate(corner=corner, **PLAIN)
+    gamma_alpha, share = input_ratio(prediction)
+    kelvin = prediction.corner["temp"] + 273.15
+    expected = 1 + kelvin / model.T0 * gamma_alpha * share
+    assert prediction.figures.factor[1] == pytest.approx(expected, rel=0.01)
+    # the body effect takes a visible part, so the check tells the two forms apart
+    assert abs(expected - (1 + kelvin / model.T0 * gamma_alpha)) > 0.05
+
+
+def test_terms_add_up_to_the_noise_factor():
+    prediction = evaluate()
+    for factor, terms in zip(prediction.figures.factor, prediction.figures.terms):
+        assert 1 + sum(terms.values()) == pytest.approx(factor, rel=1e-9)
+        assert set(terms) == set(model.TERMS)
+        assert all(value > 0 for value in terms.values())
+
+
+def test_cross_coupling_lowers_the_pair_term():
+    plain = evaluate(cross_coupling=False).summary()["terms"]["input pair"]
+    crossed = evaluate().summary()["terms"]["input pair"]
+    assert crossed < 0.75 * plain
+
+
+def test_worst_band_point_is_reported():
+    prediction = evaluate()
+    summary = prediction.summary()
+    assert summary["nf_db"] == pytest.approx(10 * math.log10(max(prediction.figures.factor)))
+    assert summary["gain_db"] == pytest.approx(min(20 * math.log10(abs(g)) for g in prediction.figures.gain))
+
+
+def test_pfet_variant_solves():
+    prediction = evaluate(PFET, "tt")
+    summary = prediction.summary()
+    assert prediction.point.biases["M1P"].fet.model == "pfet_01v8_lvt"
+    assert prediction.point.voltages["inp"] > prediction.point.voltages["d1p"] > prediction.point.voltages["outp"]
+    assert 300 < summary["rezin_p_ohm"] < 800 and 1 < 10 ** (summary["nf_db"] / 10) < 4
+
+
+def test_every_instance_has_a_term():
+    design = circuit.from_sizing(SIZING)
+    names = [fet.name for fet in design.fets] + [element.name for element in design.resistors]
+    assert [name for name in names if name not in model.TERM_OF] == []
+
+
+# bad inputs
+
+def copy_tables(tmp_path, corner="ss_hot"):
+    folder = tmp_path / "tables"
+    shutil.copytree(TABLES / corner, folder / corner)
+    return folder
+
+
+def test_missing_table_is_named(tmp_path):
+    folder = copy_tables(tmp_path)
+    (folder / "ss_hot/pfet_01v8_lvt.npz").unlink()
+    with pytest.raises(tables.TableError, match="pfet_01v8_lvt at ss_hot: no table"):
+        evaluate(folder=folder)
+
+
+def test_truncated_table_is_named(tmp_path):
+    folder = copy_tables(tmp_path)
+    path = folder / "ss_hot/nfet_01v8_lvt.npz"
+    path.write_bytes(path.read_bytes()[:5000])
+    with pytest.raises(tables.TableError, match="nfet_01v8_lvt at ss_hot: .* is not a complete table"):
+        evaluate(folder=folder)
+
+
+def test_table_of_another_corner_is_named(tmp_path):
+    folder = copy_tables(tmp_path)
+    shutil.copy(TABLES / "tt/nfet_01v8_lvt.npz", folder / "ss_hot/nfet_01v8_lvt.npz")
+    with pytest.raises(tables.TableError, match="was built for another corner"):
+        evaluate(folder=folder)
+
+
+def test_pfet_sizing_on_nfet_tables_is_named(tmp_path):
+    folder = copy_tables(tmp_path, "tt")
+    shutil.copy(TABLES / "tt/nfet_01v8_lvt.npz", folder / "tt/pfet_01v8_lvt.npz")
+    with pytest.raises(tables.TableError, match="holds 'nfet_01v8_lvt', not pfet_01v8_lvt"):
+        evaluate(PFET, "tt", folder=folder)
+
+
+def edited(tmp_path, old, new):
+    text = SIZING.read_text()
+    assert old in text
+    path = tmp_path / "sizing.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("[device.mt]\nmodel = \"nfet_01v8_lvt\"\nw = 3.0", "[device.mt]\nmodel = \"nfet_01v8_lvt\"\n",
+     "device.mt.w: missing"),
+    ("[resistor.rl]\nkind = \"high_po\"\nw = 0.69\nl = 11.6", "[resistor.rl]\nkind = \"high_po\"\nw = 0.69\nl = \"long\"",
+     "resistor.rl.l: not a number"),
+])
+def test_bad_sizing_is_named(tmp_path, old, new, says):
+    with pytest.raises(sizing.SizingError, match=says):
+        evaluate(edited(tmp_path, old, new))
+
+
+def test_model_the_tables_lack_is_named(tmp_path):
+    path = edited(tmp_path, "[device.mtr]\nmodel = \"nfet_01v8_lvt\"", "[device.mtr]\nmodel = \"nfet_01v8\"")
+    with pytest.raises(predict.PredictError, match="nfet_01v8: the tables have no such device"):
+        evaluate(path)
+
+
+def test_bias_point_off_the_grid_is_named(tmp_path):
+    # input fingers 3 um long lie beyond the length grid's 2 um
+    path = edited(tmp_path, "[device.m1]\nmodel = \"nfet_01v8_lvt\"\nw = 4.0\nl = 0.35",
+                  "[device.m1]\nmodel = \"nfet_01v8_lvt\"\nw = 4.0\nl = 3.0")
+    with pytest.raises(op.OperatingPointError, match=r"M1P \(nfet_01v8_lvt\) at ss_hot: length 3 is outside"):
+        evaluate(path)
+
+
+@pytest.mark.parametrize("axis, point", [
+    ("vgs", (0.35, 1.27, 0.3, 0.0)), ("vds", (0.35, 0.6, -0.01, 0.0)), ("vds", (0.35, 0.6, 1.27, 0.0)),
+    ("vsb", (0.35, 0.6, 0.3, 0.76)), ("vsb", (0.35, 0.6, 0.3, -0.01)), ("length", (0.34, 0.6, 0.3, 0.0)),
+])
+def test_each_grid_edge_is_checked(axis, point):
+    device = op.Device(tables.load("nfet_01v8_lvt", "ss_hot", TABLES, CORNERS))
+    with pytest.raises(op.OperatingPointError, match=f"M9 \\(nfet_01v8_lvt\\) at ss_hot: {axis} "):
+        device.check("M9", *point)
+    inside = [min(max(value, low), high) for value, low, high in
+              zip(point, (0.35, 0.0, 0.0, 0.0), (2.0, 1.26, 1.26, 0.75))]
+    device.check("M9", *inside)
+
+
+@pytest.mark.parametrize("text, says", [
+    ("XM1 a b c d sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1\n", "not an instance of the kit inside lna"),
+    (".subckt lna a b\nXM1 a b c d sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1 ad=1 as=1 pd=1\n", "no ps"),
+    (".subckt lna a b\nXM1 a b c d sky130_fd_pr__nfet_01v8_lvt w=four l=0.35 nf=1\n", "'w=four' is not a number"),
+    (".subckt other a b\n.ends\n", "subcircuit 'other', not lna"),
+    ("* nothing\n", "no .subckt lna"),
+])
+def test_garbled_netlist_is_named(text, says):
+    with pytest.raises(circuit.CircuitError, match=says):
+        circuit.parse(text, "nfet")
+
+
+def test_predict_command_prints_every_corner():
+    done = subprocess.run([sys.executable, "-m", "clenza", "predict"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    rows = [line.split()[0] for line in done.stdout.splitlines()[3:7]]
+    assert rows == ["tt", "ss_hot", "ff_cold", "ff_hot"]
+    assert "input pair" in done.stdout and "tail degeneration" in done.stdout
+
+
+def test_predict_command_names_a_bad_tables_folder(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "clenza", "predict", "--tables", str(tmp_path)], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 2
+    assert done.stderr.startswith("clenza predict: ") and "no table" in done.stderr

@@ -1,0 +1,343 @@
+"""Passives per corner: hand checks against the kit, a direct junction run, and the reader's refusals."""
+import json
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from clenza import corners, passives, spice, tables
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = ROOT / "signoff/corners.limits.toml"
+SIZING = ROOT / "design/lna/sizing.toml"
+OMEGA = 2 * np.pi * passives.FREQUENCY
+
+
+def corner(name):
+    return corners.find(corners.load(CORNERS), name)
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("tables")
+    passives.build(folder, CORNERS, ["tt", "ss_hot", "ff_cold"])
+    return folder
+
+
+@pytest.fixture
+def copy(built, tmp_path):
+    """The ss_hot file in a folder of its own, as parsed JSON and a writer for edits."""
+    (tmp_path / "ss_hot").mkdir()
+    path = tmp_path / "ss_hot" / passives.FILE_NAME
+    shutil.copy(built / "ss_hot" / passives.FILE_NAME, path)
+
+    def edit(change):
+        document = json.loads(path.read_text())
+        change(document)
+        path.write_text(json.dumps(document))
+    return tmp_path, path, edit
+
+
+# hand checks against the kit
+
+@pytest.mark.tools
+def test_high_po_0p69_at_tt_is_the_kits_formula(built):
+    # models_resistors.spice, res_high_po: rhead_ps 345.8312 over weff + 0.1558, and the body at
+    # sw_sky130_fd_pr__res_high_po_rs (325, parameters_res_nom.spice) over weff = w - 0.001 with
+    # leff = l + 0.247. Its tc1 0.514e-3 and tc2 0.122e-5 are taken from the model's own tnom of 30 C.
+    weff = 0.69 - 0.001
+    head = 345.8312 / (weff + 0.1558)
+    body = 325 * (11.6 + 0.247) / weff * (1 + 0.514e-3 * (27 - 30) + 0.122e-5 * (27 - 30) ** 2)
+    assert passives.load("tt", built, CORNERS).resistance("high_po", 0.69, 11.6) == pytest.approx(head + body, rel=0.01)
+
+
+@pytest.mark.tools
+def test_mim_at_tt_is_the_kits_formula(built):
+    # parameters_cap_nom.spice: sw_cap_mim_ca 2e-15 F per um^2, sw_cap_mim_dw 1.5e-7 m
+    assert passives.load("tt", built, CORNERS).mim(32, 32) == pytest.approx(2e-15 * (32 + 0.15) ** 2, rel=0.01)
+
+
+@pytest.mark.tools
+def test_resistor_capacitance_is_the_kits_formula(built):
+    # models_capacitors.spice, cap_p2ps: crpf_precision 1.06e-4 fF per um^2 on weff x (l + 2.08), twice at m 0.5
+    expected = (11.6 + 2.08) * (0.69 - 0.001) * 1.06e-4 * 1e-12
+    assert passives.load("tt", built, CORNERS).resistor_capacitance("high_po", "0p69", 11.6) == pytest.approx(
+        expected, rel=0.01)
+
+
+# one junction from a direct ngspice run
+
+@pytest.mark.tools
+def test_junction_matches_a_direct_run(built, tmp_path):
+    # two 4 um fingers with the source on the inner strip, so source and drain differ
+    deck = tmp_path / "junction.sp"
+    deck.write_text(f"""* clenza test: one nfet_01v8_lvt junction at ss_hot
+{spice.corner_header(corner("ss_hot"))}
+vs s 0 0
+vd d 0 0
+vb b 0 dc -0.3 ac 1
+xm d 0 s b sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 as=1.16 ps=8.58 ad=2.32 pd=17.16
+.control
+set num_threads=1
+ac lin 1 {passives.FREQUENCY:.8g} {passives.FREQUENCY:.8g}
+let csource = imag(i(vs))/{OMEGA!r}
+let cdrain = imag(i(vd))/{OMEGA!r}
+echo "$&csource $&cdrain $&@m.xm.msky130_fd_pr__nfet_01v8_lvt[capbs] $&@m.xm.msky130_fd_pr__nfet_01v8_lvt[capbd]" > junction.txt
+.endc
+.end
+""")
+    code, log = spice.run(deck, 60)
+    assert code == 0, spice.tail(log)
+    ac_source, ac_drain, bsim_source, bsim_drain = map(float, (tmp_path / "junction.txt").read_text().split())
+
+    reader = passives.load("ss_hot", built, CORNERS)
+    source = reader.junction("nfet_01v8_lvt", "source", 1.16, 8.58, 0.3, gate_width_um=8)
+    drain = reader.junction("nfet_01v8_lvt", "drain", 2.32, 17.16, 0.3, gate_width_um=8)
+    assert source == pytest.approx(bsim_source, rel=0.02)
+    assert drain == pytest.approx(bsim_drain, rel=0.02)
+    # the terminal currents add the channel's small share at Vgs = 0
+    assert source == pytest.approx(ac_source, rel=0.05)
+    assert drain == pytest.approx(ac_drain, rel=0.05)
+
+
+@pytest.mark.tools
+def test_gate_edge_is_charged_above_the_sidewall(built):
+    reader = passives.load("ss_hot", built, CORNERS)
+    plain = reader.junction("nfet_01v8_lvt", "source", 1.16, 8.58, 0.3)
+    edged = reader.junction("nfet_01v8_lvt", "source", 1.16, 8.58, 0.3, gate_width_um=4)
+    assert edged > 1.2 * plain
+
+
+# corner sense
+
+@pytest.mark.tools
+def test_high_res_corner_is_above_nominal_above_low(built):
+    values = {name: passives.load(name, built, CORNERS).resistance("high_po", 0.69, 11.6)
+              for name in ("ss_hot", "tt", "ff_cold")}
+    assert values["ss_hot"] > values["tt"] > values["ff_cold"]
+
+
+@pytest.mark.tools
+def test_junction_falls_with_reverse_voltage_and_interpolates(built):
+    reader = passives.load("ss_hot", built, CORNERS)
+    low, middle, high = (reader.junction("pfet_01v8", "drain", 1.45, 10.58, value) for value in (0.2, 0.25, 0.3))
+    assert low > middle > high
+    assert middle == pytest.approx((low + high) / 2, rel=1e-12)
+
+
+# the reader's refusals
+
+@pytest.mark.tools
+@pytest.mark.parametrize("text, says", [
+    ("{\"format\": 1, \"corner\": ", "not valid JSON"),
+    ("\x00\x01garbled", "not valid JSON"),
+])
+def test_garbled_file_raises(copy, text, says):
+    folder, path, _ = copy
+    path.write_text(text)
+    with pytest.raises(passives.PassivesError, match=f"ss_hot/passives.json: {says}"):
+        passives.load("ss_hot", folder, CORNERS)
+
+
+@pytest.mark.tools
+def test_truncated_file_raises(copy):
+    folder, path, _ = copy
+    path.write_text(path.read_text()[: path.stat().st_size // 2])
+    with pytest.raises(passives.PassivesError, match="ss_hot/passives.json: not valid JSON"):
+        passives.load("ss_hot", folder, CORNERS)
+
+
+def test_missing_file_raises(tmp_path):
+    with pytest.raises(passives.PassivesError, match="ss_hot/passives.json: no such file"):
+        passives.load("ss_hot", tmp_path, CORNERS)
+
+
+def test_unknown_corner_raises(tmp_path):
+    with pytest.raises(passives.PassivesError, match="no corner 'nokit'"):
+        passives.load("nokit", tmp_path, CORNERS)
+
+
+def _drop(*keys):
+    def change(document):
+        for key in keys[:-1]:
+            document = document[key]
+        del document[keys[-1]]
+    return change
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("change, says", [
+    (lambda document: document["corner"].update(temp=27.0), "built for another corner \\(temp 27.0, not 85.0\\)"),
+    (lambda document: document["corner"].update(res=None), "built for another corner \\(res None, not 'high'\\)"),
+    (_drop("corner", "cap"), "missing entry corner.cap"),
+    (lambda document: document.update(format=0), "format 0, not 1"),
+    (_drop("resistors", "xhigh_po", "0p69"), "missing entry resistors.xhigh_po.0p69.a"),
+    (_drop("resistors", "high_po", "5p73", "capacitance_per_um"), "missing entry resistors.high_po.5p73.capacitance_per_um"),
+    (_drop("mim", "dw"), "missing entry mim.dw"),
+    (_drop("junctions", "nfet_01v8"), "entry junctions.nfet_01v8.reverse_v"),
+    (lambda document: document["junctions"]["pfet_01v8"]["drain"]["cjsw"].pop(),
+     "entry junctions.pfet_01v8.drain.cjsw"),
+    (lambda document: document["junctions"]["pfet_01v8"]["source"]["cj"].__setitem__(3, "x"),
+     "entry junctions.pfet_01v8.source.cj"),
+])
+def test_wrong_or_incomplete_file_raises(copy, change, says):
+    folder, _, edit = copy
+    edit(change)
+    with pytest.raises(passives.PassivesError, match=f"ss_hot/passives.json: .*{says}"):
+        passives.load("ss_hot", folder, CORNERS)
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("call, says", [
+    (lambda reader: reader.resistance("nokit", 0.69, 10), "no resistor kind 'nokit'"),
+    (lambda reader: reader.resistance("high_po", 0.7, 10), "res_high_po has no width 0.7"),
+    (lambda reader: reader.resistor_capacitance("xhigh_po", "0p7", 10), "res_xhigh_po has no width '0p7'"),
+    (lambda reader: reader.resistance("high_po", 0.69, 0), "length must be a positive number"),
+    (lambda reader: reader.mim(32, -1), "MIM l must be a positive number"),
+    (lambda reader: reader.junction("nokit", "source", 1, 10, 0.3), "nokit source at 0.3 V: no junctions of 'nokit'"),
+    (lambda reader: reader.junction("nfet_01v8_lvt", "gate", 1, 10, 0.3), "nfet_01v8_lvt gate at 0.3 V: side"),
+    (lambda reader: reader.junction("nfet_01v8_lvt", "source", 1, 10, -1e-6),
+     "nfet_01v8_lvt source at -1e-06 V: reverse voltage outside"),
+    (lambda reader: reader.junction("pfet_01v8_lvt", "drain", 1, 10, 1.300001),
+     "pfet_01v8_lvt drain at 1.300001 V: reverse voltage outside"),
+    (lambda reader: reader.junction("nfet_01v8_lvt", "source", 1, 3, 0.3, gate_width_um=4),
+     "perimeter 3 um is shorter than the gate edge 4 um"),
+])
+def test_bad_lookup_raises(built, call, says):
+    with pytest.raises(passives.PassivesError, match=says):
+        call(passives.load("ss_hot", built, CORNERS))
+
+
+@pytest.mark.tools
+def test_lookup_on_each_grid_end_answers(built):
+    reader = passives.load("ss_hot", built, CORNERS)
+    for voltage in (0.0, 1.3):
+        assert reader.junction("pfet_01v8_lvt", "drain", 1.45, 10.58, voltage) > 0
+    assert reader.resistance("xhigh_po", "5p73", 30) == reader.resistance("xhigh_po", 5.73, 30)
+
+
+# the measurement's own checks, on edited ngspice output
+
+@pytest.fixture
+def output(built, tmp_path):
+    lines = (built / "runs/ss_hot/passives/passives.txt").read_text().splitlines()
+
+    def parse(edited):
+        path = tmp_path / "passives.txt"
+        path.write_text("\n".join(edited) + "\n")
+        return passives.parse(path, corner("ss_hot"))
+    return lines, parse
+
+
+def _scaled(lines, prefix, column, factor):
+    """The lines with one field of the line starting with prefix scaled."""
+    result = list(lines)
+    index = next(k for k, line in enumerate(lines) if line.startswith(prefix))
+    fields = result[index].split()
+    fields[column] = repr(float(fields[column]) * factor)
+    result[index] = " ".join(fields)
+    return result
+
+
+@pytest.mark.tools
+def test_unedited_output_parses(output):
+    lines, parse = output
+    assert parse(lines)["mim"]["dw"] == pytest.approx(0.245, rel=1e-3)
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("edit, says", [
+    (lambda lines: lines[:-1], "no end line"),
+    (lambda lines: [line for line in lines if not line.startswith("mim 40 40")], "1 measurements missing"),
+    (lambda lines: lines[:3] + ["rcap high_po 0p69 2 oops"] + lines[3:], "unparsable line .*passives.txt:4"),
+    (lambda lines: lines[:3] + ["warning: something"] + lines[3:], "unparsable line .*passives.txt:4"),
+    (lambda lines: lines[:3] + ["mim 5 5 nan"] + lines[3:], "not a finite number"),
+    (lambda lines: lines[:1] + lines, "printed twice"),
+    (lambda lines: lines + ["mim 5 5 1e-12"], "line after the end"),
+    (lambda lines: [line.replace("junction nfet_01v8 base 0.7 ", "junction nfet_01v8 base 0.75 ")
+                    for line in lines], "reverse voltage 0.75 is not on the grid"),
+])
+def test_bad_output_raises(output, edit, says):
+    lines, parse = output
+    with pytest.raises(passives.PassivesError, match=f"passives at ss_hot: .*{says}"):
+        parse(edit(lines))
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("factor, fails", [(1 + 0.9 * passives.MIM_TOLERANCE, False),
+                                           (1 + 1.2 * passives.MIM_TOLERANCE, True),
+                                           (1 - 1.2 * passives.MIM_TOLERANCE, True)])
+def test_mim_off_its_fit_raises(output, factor, fails):
+    lines, parse = output
+    edited = _scaled(lines, "mim 10 30 ", 3, factor)
+    if fails:
+        with pytest.raises(passives.PassivesError, match="MIM 10 x 30 um measured"):
+            parse(edited)
+    else:
+        parse(edited)
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("factor, fails", [(1 + 0.9 * passives.LINE_TOLERANCE, False),
+                                           (1 + 1.2 * passives.LINE_TOLERANCE, True),
+                                           (1 - 1.2 * passives.LINE_TOLERANCE, True)])
+def test_resistor_capacitance_off_its_line_raises(output, factor, fails):
+    lines, parse = output
+    edited = _scaled(lines, "rcap xhigh_po 2p85 10 ", 4, factor)
+    if fails:
+        with pytest.raises(passives.PassivesError, match="res_xhigh_po_2p85 has .* F to body at l 10 um"):
+            parse(edited)
+    else:
+        parse(edited)
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("voltage", ["0", "1.3"])
+@pytest.mark.parametrize("share, fails", [(0.8, False), (1.2, True), (-1.2, True)])
+def test_ac_and_bsim4_slopes_must_agree(output, voltage, share, fails):
+    # move BSIM4's area slope of the nfet_01v8 source away from the ac one by share of the tolerance
+    lines, parse = output
+    rows = {line.split()[2]: line.split() for line in lines
+            if line.startswith("junction nfet_01v8 ") and line.split()[3] == voltage}
+    ac_slope = (float(rows["area"][4]) - float(rows["base"][4])) / passives.AREA_STEP
+    ratio = 1 + share * passives.SLOPE_TOLERANCE
+    target = float(rows["base"][6]) + passives.AREA_STEP * ac_slope * ratio
+    edited = _scaled(lines, f"junction nfet_01v8 area {voltage} ", 6, target / float(rows["area"][6]))
+    if fails:
+        with pytest.raises(passives.PassivesError, match=f"nfet_01v8 source: cj at {voltage} V"):
+            parse(edited)
+    else:
+        parse(edited)
+
+
+# the table build writes them too
+
+def _fake_table(staging, device, corner, length, finger):
+    return {name: np.ones((tables.BODY.size, tables.DRAIN.size, tables.GATE.size)) for name in tables.STORED}
+
+
+@pytest.mark.tools
+def test_table_build_writes_the_passives(tmp_path, monkeypatch):
+    monkeypatch.setattr(tables, "_job", _fake_table)
+    folder = tables.build(tmp_path / "tables", CORNERS, SIZING, ["nfet_01v8_lvt"], ["tt"])
+    assert "tt/passives.json" in (folder / "done").read_text().split()
+    assert passives.load("tt", folder, CORNERS).mim(32, 32) > 0
+
+
+@pytest.mark.tools
+def test_failed_passives_leave_no_table(tmp_path, monkeypatch):
+    def fail(corner, folder):
+        raise passives.PassivesError(f"passives at {corner['name']}: ngspice stopped with exit code 1")
+    monkeypatch.setattr(tables, "_job", _fake_table)
+    monkeypatch.setattr(passives, "measure", fail)
+    with pytest.raises(tables.TableError, match="passives at tt: ngspice stopped"):
+        tables.build(tmp_path / "tables", CORNERS, SIZING, ["nfet_01v8_lvt"], ["tt"])
+    assert not (tmp_path / "tables").exists()
+    assert not list(tmp_path.rglob("*.npz")) and not list(tmp_path.rglob("*.json"))
+
+
+def test_passives_need_an_existing_tables_folder(tmp_path):
+    with pytest.raises(passives.PassivesError, match="no tables folder"):
+        passives.build(tmp_path / "nothing", CORNERS)
+    assert passives.main(["--out", str(tmp_path / "nothing")]) == 2
