@@ -75,8 +75,9 @@ Findings of the plan's review
      - medium
      - The rf bench prints rezin_ohm, rezin_p_ohm and rezin_n_ohm, each the band point farthest
        from 1000 or 500 ohm.
-     - The rf bench in ``signoff run signoff/lna.toml``. The prediction test and ``make
-       confirm`` are not built yet (clenza:predict:rezin).
+     - The rf bench in ``signoff run signoff/lna.toml``, and ``tests/test_predict.py``, which
+       holds the model's rezin_ohm, rezin_p_ohm and rezin_n_ohm within 10 % of the bench on the
+       schematic at tt, ss_hot and ff_cold. ``make confirm`` comes with the sizer.
    * - 7
      - ngspice refuses some (W, nf) at L = 1 um and the per-um current depends on the finger
        count. We found that both hang on the compatibility mode: without ngbehavior=hsa,
@@ -111,8 +112,9 @@ Findings of the plan's review
      - medium
      - Two hand checks, one on the reduced circuit at T0 with gmb = 0, one with gmb and T.
      - The equations are in clenza.noise with T0 = 290 K named and the (T / T0) factor as a
-       function of its own (``tests/test_noise.py``). The model and its two hand checks are not
-       built yet (clenza:predict:nf).
+       function of its own (``tests/test_noise.py``). The model's two hand checks are
+       ``tests/test_lna_model.py::test_plain_common_gate_gives_one_plus_gamma_over_alpha`` and
+       ``test_body_effect_and_temperature_scale_the_pair_term``, at tt and ss_hot.
 
 Findings of this project
 ------------------------
@@ -184,7 +186,11 @@ recommended the change.
        0.027, and the plan's budget has no column for either.
      - medium
      - The model gets degeneration and gate-bias terms, each held to ngspice's per-source noise.
-     - Not built yet (clenza:predict:nf).
+     - The model has both terms. ``tests/test_predict.py`` holds each within 10 % of ngspice's
+       per-device noise at ss_hot, and NF within 0.5 dB of the bench at tt, ss_hot and ff_cold.
+       At ss_hot the model gives 0.155 for the tail
+       degeneration and 0.022 for the gate bias, against ngspice's 0.151 and 0.022 (the LNA
+       document, Model).
    * - R3
      - With 100 fF loads and RL near 8 kohm the output pole sits below the band, so gain follows
        gm / (omega C): the stand-in spans 12.77 dB at ss_hot to 15.43 dB at ff_cold, not the
@@ -192,7 +198,9 @@ recommended the change.
      - medium
      - The model carries each resistor at its corner value from the kit, not a sheet value
        with a spread.
-     - Not built yet (clenza:predict:gain). Our design spans 15.3 dB (ss_hot) to 18.1 dB
+     - ``tests/test_predict.py`` holds the model's gain within 1 dB of the bench at tt, ss_hot
+       and ff_cold, with every resistor at its corner value from the kit (build/tables/CORNER/
+       passives.json). Our design spans 15.3 dB (ss_hot) to 18.1 dB
        (ff_cold) on the schematic, so the gain row holds at every corner.
    * - R4
      - The start-up budget leaves out the gate-bias source charging both Cc and its
@@ -267,8 +275,9 @@ with the gain in NF.
        voltage rather than the mirror ratio.
      - medium
      - The model must take the tail current from the tables at the real Vds.
-     - idd_ua and rezin figures at nine corners in sign-off; the prediction test is not built
-       yet (clenza:predict:rezin).
+     - idd_ua and rezin figures at nine corners in sign-off. The model takes each tail's current
+       from the tables at its own Vds, and ``tests/test_predict.py`` holds its Re(Zin) within
+       10 % of the bench at tt, ss_hot and ff_cold.
    * - L3
      - The tail's output resistance falls to 21.5 kohm at ff_hot with res low (25.5 kohm at
        L 1 um), which moves Re(Zin) by about 2.3 %.

@@ -57,7 +57,9 @@ def terms_at_ss_hot(tmp_path_factory):
     return prediction, simulated
 
 
-@pytest.mark.parametrize("term", ["input pair", "loads", "tails"])
+# The bias generator's noise reaches both outputs alike and cancels (about 1e-28 in ngspice), so
+# it has no ratio to hold.
+@pytest.mark.parametrize("term", ["input pair", "loads", "tails", "cascodes", "tail degeneration", "gate bias"])
 def test_term_agrees_with_ngspice(terms_at_ss_hot, term):
     prediction, simulated = terms_at_ss_hot
     index = simulated.worst

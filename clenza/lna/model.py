@@ -138,11 +138,7 @@ class Network:
         return matrix
 
 
-def _half_width(bias, scale):
-    return {name: value * scale for name, value in bias.values.items() if name not in ("vdsat", "gamma_alpha")}
-
-
-def build(circuit, point, passives, options=Options()):
+def build(circuit, point, parts, options=Options()):
     """The small-signal network of the block in its rf bench."""
     kelvin = options.temperature or point.corner["temp"] + 273.15
     corner_kelvin = point.corner["temp"] + 273.15
@@ -192,7 +188,7 @@ def build(circuit, point, passives, options=Options()):
         network.transconductance(drain, source, body, source, gmb)
         network.conductance(drain, source, gds)
         if options.capacitance:
-            junction = passives.junction_correction(fet, bias)
+            junction = parts.junction_correction(fet, bias)
             network.capacitance(gate, source, values["cgs"])
             network.capacitance(gate, drain, values["cgd"])
             network.capacitance(gate, body, values["cgb"])
@@ -208,7 +204,7 @@ def build(circuit, point, passives, options=Options()):
         first, second = resistor.ends
         network.conductance(first, second, 1 / ohms)
         if options.capacitance:
-            half = passives.resistor_capacitance(resistor) / 2
+            half = parts.resistor_capacitance(resistor) / 2
             network.capacitance(first, resistor.body, half)
             network.capacitance(second, resistor.body, half)
         if noisy(resistor.name):
@@ -219,7 +215,7 @@ def build(circuit, point, passives, options=Options()):
             continue
         if not options.cross_coupling and capacitor.name in ("CCP", "CCN"):
             continue
-        network.capacitance(*capacitor.ends, passives.mim(capacitor))
+        network.capacitance(*capacitor.ends, parts.mim(capacitor))
     return network
 
 

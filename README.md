@@ -38,8 +38,25 @@ checks) with an empty home folder and PDK_ROOT from the machine, and prints the 
 of signoff/corners.limits.toml and writes build/tables/CORNER/DEVICE.npz, with the channel noise
 from which gamma and alpha follow. It runs one single-threaded ngspice process per device, corner
 and length, two at a time, in its own folder under build/tables/runs, and takes about a minute and
-a half. A failed build leaves the previous tables in place and its runs in build/tables.failed.
-doc/tables.md says what the tables show.
+a half. The same build measures, in one more deck per corner, the passives that the tables do not
+hold: each res_high_po and res_xhigh_po width's resistance and capacitance to its body, the MIM
+capacitor, and the transistors' junction capacitance per area and perimeter
+(build/tables/CORNER/passives.json; `python -m clenza.passives` remakes only these). A failed build
+leaves the previous tables in place and its runs in build/tables.failed. doc/tables.md says what
+the tables show.
+
+`clenza predict [SIZING]` prints the model's figures of a sizing at every corner of the locked
+corner file: S11, gain, Re(Zin), NF with its named noise terms, Idd and the least saturation
+margin. The model (clenza/lna) solves the whole block's operating point on the tables, bias
+generator and header included, and the rf bench's circuit by nodal analysis at the three band
+points. tests/test_predict.py holds it against the rf bench on the schematic at tt, ss_hot and
+ff_cold, which it runs through `signoff sim signoff/lna.toml rf --schematic --samples 0`. It also
+holds the input-pair, load and tail noise terms at ss_hot to ngspice's own per-device noise, which
+`python -m clenza.lna.reference CORNER` reads from the same bench run through clenza's own ngspice
+runner with the corner sections that sign-off loads. The planted fault drop_gamma_alpha removes
+the input pair's noise from a copy of the model, and the prediction test, called through
+`signoff sim` from inside `signoff run`, fails on that copy. doc/lna.md (Model) shows predicted
+beside simulated figures.
 
 `clenza probe DEVICE L W NF` runs one operating point of exactly that instance (W the total width,
 as the netlist writes it) at every corner and prints whether ngspice accepts it, with ngspice's
@@ -56,8 +73,9 @@ signoff/pending, the one list of what is not met or not built yet, each row with
 
 | path | contents |
 |---|---|
-| clenza/ | the Python package: corners, ngspice runner, tables, probes, noise equations, sizing reader, stacked slices, netlist writer, layout generator, own checks (guard ring, antennas) |
-| clenza/templates/ | jinja2 templates of the netlist, the dc bench and the table deck |
+| clenza/ | the Python package: corners, ngspice runner, tables, passives, probes, noise equations, sizing reader, stacked slices, netlist writer, layout generator, own checks (guard ring, antennas) |
+| clenza/lna/ | the LNA model: circuit from the netlist writer, operating point, small-signal network and noise terms, ngspice reference |
+| clenza/templates/ | jinja2 templates of the netlist (nfet pair, and the pfet variant that is not drawn), the dc bench, the table deck and the passives deck |
 | design/lna/sizing.toml | the LNA's sizing, hand-written for the first cut |
 | netlist/lna.spice | the schematic that `clenza netlist` writes from the sizing |
 | tests/cases/lna/ | the rf, dc and iip3 benches, the one-tone deck that checks iip3, and the input-device and iip3 studies in study/ |

@@ -106,6 +106,79 @@ except the MIM plates. tests/test_antenna.py plants a metal 3 strap on an input 
 copy of the layout and finds a strap of 1.1 times the limit's length caught and one of 0.9 times
 passed.
 
+## Model
+
+clenza/lna is the model that the sizer will search. It reads the circuit from the same netlist
+writer as the schematic, so the two cannot disagree, and joins each side's eight slices into one
+element on one cascode node. It first solves the operating point of the whole block on the
+corner tables: the constant-gm generator, the mirrors, the tails at their own Vds and Vsb, and the
+header's drop, with every resistor at its corner value and every junction from the netlist's
+areas and perimeters (build/tables/CORNER/passives.json). It then builds the rf bench's circuit
+around the block (500 ohm sources, 100 pF, 100 fF loads) from each device's gm, gmb, gds, its
+five capacitances and its channel noise, and solves it by nodal analysis at the three band
+points. NF is 1 plus named terms, each the share of one group of sources referred to the
+1000 ohm source at 290 K, with every source at the corner temperature.
+
+The model leaves out the start-up branch (MSU, MSD and MSI), which is off once the generator
+runs, and the enable inverter, which holds enb at vss. MSU is 20 um long, beyond the table's
+length grid, and it draws 0.29 uA at tt in ngspice, which the model's Idd does not count. It also
+leaves out each device's series resistance and 1/f noise, which ngspice puts at 1e-4 of F - 1 for
+the input pair at ss_hot.
+
+The two hand checks run on reduced circuits in tests/test_lna_model.py at tt and ss_hot. With
+the gates at AC ground, an ideal cascode and ideal tails, no capacitance, gmb = 0, only the pair
+noisy, the sources at 290 K and gm scaled to 2 mS per side, the model gives F = 1 + gamma/alpha
+within 1 %. With gmb kept and the devices at the corner temperature it gives
+1 + (T / T0)(gamma/alpha) gm / (gm + gmb).
+
+### Predicted and simulated
+
+Predicted figures are from `clenza predict` at commit c163720, on the tables and passives that
+`make` built on a clean clone of that commit. Simulated figures are from `signoff sim
+signoff/lna.toml rf --corner C --schematic --samples 0` and the same for dc, at the same commit.
+The model's Idd leaves out MSU's current, and its margin is read off the tables' vdsat where the
+dc bench reads ngspice's.
+
+| corner | | S11 (dB) | gain (dB) | Re(Zin) (ohm) | NF (dB) | Idd (uA) | margin (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | model | -14.06 | 16.13 | 741 | 3.90 | 148.9 | 98.2 |
+| tt | ngspice | -15.38 | 16.00 | 786 | 3.93 | 140.1 | 96.2 |
+| ss_hot | model | -14.55 | 14.44 | 858 | 4.78 | 137.7 | 77.1 |
+| ss_hot | ngspice | -15.66 | 14.51 | 907 | 4.78 | 131.5 | 77.2 |
+| ff_cold | model | -11.83 | 17.80 | 617 | 2.97 | 161.0 | 110.2 |
+| ff_cold | ngspice | -13.18 | 17.37 | 669 | 3.04 | 146.9 | 106.2 |
+| ff_hot | model | -11.98 | 16.65 | 627 | 4.22 | 217.8 | 36.0 |
+| ff_hot | ngspice | -12.91 | 17.01 | 657 | 4.25 | 207.6 | 59.8 |
+
+tests/test_predict.py holds NF within 0.5 dB, gain within 1 dB and Re(Zin) within 10 %, each half
+and differentially, at tt, ss_hot and ff_cold, and every case holds. The largest gap is Re(Zin),
+4.6 % to 7.8 % low, with Idd 4.7 % to 9.6 % high. A likely cause is the tables' finger width,
+which was not tried out. The nfet table unit has 4 um fingers (the input devices'), but the
+tails, their reference and the generator's nfets have 3 um fingers, and these carry 8 % less
+current per um at the same bias (one tt point in ngspice, L 0.35 um). A model whose tails run
+too hot gives too much gm, and so too low a Re(Zin). The cascode's margin at ff_hot is the one
+figure that is far off (36 mV against 59.8 mV), as the output node sits lower with more current.
+Tables at every finger width that the sizing uses are the next step.
+
+The noise terms at ss_hot, at the band point of the largest NF (434.79 MHz), against ngspice's
+own per-device noise from the rf bench's noise run on the schematic (`python -m clenza.lna.reference
+ss_hot` at c163720):
+
+| term | model | ngspice | of which ngspice's channel noise |
+|---|---|---|---|
+| input pair | 1.102 | 1.115 | 1.115 |
+| cascodes | 0.192 | 0.185 | 0.185 |
+| tails | 0.135 | 0.138 | 0.138 |
+| tail degeneration | 0.155 | 0.151 | |
+| gate bias | 0.022 | 0.022 | |
+| loads | 0.401 | 0.399 | |
+| bias generator | 0.000 | 0.000 | |
+
+tests/test_predict.py holds every term but the bias generator's within 10 % of ngspice. The bias
+generator's noise reaches both outputs alike and cancels in both. The planted fault
+drop_gamma_alpha removes the input pair's noise from a copy of the model. On that copy the pair
+term and NF at all three corners fail the test, and `signoff run` passes the fault.
+
 ## Noise figure at ss_hot
 
 The nf_db row misses at ss_hot on the extraction: 5.12 dB against the 5 dB limit. Every other row
