@@ -72,6 +72,30 @@ def unit_fingers(sizing_path=SIZING):
     return {device: widest.get(device, (0, DEFAULT_FINGER))[1] for device in LENGTHS}
 
 
+# Roles that get no table at their own finger width: the start-up branch and the enable inverter,
+# which the LNA model leaves out of its operating point.
+WITHOUT_TABLE = ("msu", "msd", "msi", "mip", "min")
+
+
+def finger_widths(sizing_path=SIZING):
+    """Each device's finger widths in the sizing besides its unit's, for tables of their own."""
+    try:
+        devices = sizing.load(sizing_path)["devices"]
+    except sizing.SizingError as error:
+        raise TableError(f"cannot read the sizing: {error}") from None
+    units = unit_fingers(sizing_path)
+    found = {device: set() for device in LENGTHS}
+    for role, device in devices.items():
+        if device["model"] in LENGTHS and role not in WITHOUT_TABLE and device["w"] != units[device["model"]]:
+            found[device["model"]].add(float(device["w"]))
+    return {device: sorted(widths) for device, widths in found.items()}
+
+
+def file_name(device, finger=None):
+    """DEVICE.npz for the unit's finger width, DEVICE_fW.npz for another."""
+    return f"{device}.npz" if finger is None else f"{device}_f{finger:g}.npz"
+
+
 # the deck of one process
 
 def _deck_text(device, corner, length, finger):
@@ -184,8 +208,8 @@ def _progress(done, total, label):
         print(bar, file=sys.stderr, flush=True)
 
 
-def _job(staging, device, corner, length, finger):
-    folder = staging / "runs" / corner["name"] / device / f"L{length:g}"
+def _job(staging, device, corner, length, finger, name):
+    folder = staging / "runs" / corner["name"] / name.removesuffix(".npz") / f"L{length:g}"
     folder.mkdir(parents=True)
     deck = folder / "table.sp"
     deck.write_text(_deck_text(device, corner, length, finger))
@@ -229,7 +253,11 @@ def build(folder=FOLDER, corners_path=corner_file.CORNERS_FILE, sizing_path=SIZI
             raise TableError(f"{device}: not a transistor of the kit's combined library")
         if device not in LENGTHS:
             raise TableError(f"{device}: no table grid for it (grids: {', '.join(LENGTHS)})")
-    fingers = unit_fingers(sizing_path)
+    units = unit_fingers(sizing_path)
+    others = finger_widths(sizing_path)
+    # (device, finger, file) of every table
+    kinds = [(device, units[device], file_name(device)) for device in devices]
+    kinds += [(device, finger, file_name(device, finger)) for device in devices for finger in others[device]]
     jobs = jobs or JOBS
 
     folder = Path(folder)
@@ -238,15 +266,16 @@ def build(folder=FOLDER, corners_path=corner_file.CORNERS_FILE, sizing_path=SIZI
     shutil.rmtree(staging, ignore_errors=True)
     staging.mkdir(parents=True)
 
-    work = [(device, corner, length) for corner in chosen for device in devices for length in LENGTHS[device]]
+    work = [(kind, corner, length) for corner in chosen for kind in kinds for length in LENGTHS[kind[0]]]
     # one deck of passives per corner, after its tables
-    work += [("passives", corner, None) for corner in chosen]
+    work += [(("passives", None, None), corner, None) for corner in chosen]
     results = {}
     try:
         with ThreadPoolExecutor(max_workers=jobs) as pool:
             futures = {(pool.submit(_passives_job, staging, corner) if length is None else
-                        pool.submit(_job, staging, device, corner, length, fingers[device])): (device, corner["name"], length)
-                       for device, corner, length in work}
+                        pool.submit(_job, staging, kind[0], corner, length, kind[1], kind[2])):
+                       (kind[2] or kind[0], corner["name"], length)
+                       for kind, corner, length in work}
             pending = set(futures)
             while pending:
                 done, pending = wait(pending, return_when=FIRST_EXCEPTION)
@@ -260,10 +289,9 @@ def build(folder=FOLDER, corners_path=corner_file.CORNERS_FILE, sizing_path=SIZI
                     _progress(len(results), len(work), f"{device} {name}" + ("" if length is None else f" L {length:g}"))
         for corner in chosen:
             (staging / corner["name"]).mkdir(exist_ok=True)
-            for device in devices:
-                parts = {length: results[(device, corner["name"], length)] for length in LENGTHS[device]}
-                _write(staging / corner["name"] / f"{device}.npz", device, corner, fingers[device],
-                       LENGTHS[device], parts)
+            for device, finger, name in kinds:
+                parts = {length: results[(name, corner["name"], length)] for length in LENGTHS[device]}
+                _write(staging / corner["name"] / name, device, corner, finger, LENGTHS[device], parts)
             passives.write(staging / corner["name"] / passives.FILE_NAME, results[("passives", corner["name"], None)])
         # the stamp make waits for, written last
         written = [*staging.rglob("*.npz"), *staging.glob(f"*/{passives.FILE_NAME}")]
@@ -360,6 +388,21 @@ class Table:
         return float(result[0]) if point[0].ndim == 0 else result
 
 
-def load(device, corner_name, folder=FOLDER, corners_path=corner_file.CORNERS_FILE):
+def load(device, corner_name, folder=FOLDER, corners_path=corner_file.CORNERS_FILE, finger=None):
+    """The device's table at a corner; with finger, the one whose unit has that finger width."""
     corner = corner_file.find(corner_file.load(corners_path), corner_name)
-    return Table(Path(folder) / corner_name / f"{device}.npz", device, corner)
+    folder = Path(folder) / corner_name
+    if finger is None:
+        return Table(folder / file_name(device), device, corner)
+    unit = Table(folder / file_name(device), device, corner)
+    if abs(float(unit.metadata["finger_width"]) - finger) < 1e-6:
+        return unit
+    path = folder / file_name(device, finger)
+    if not path.is_file():
+        raise TableError(f"{device} at {corner_name}: no table of {finger:g} um fingers ({path}); make tables "
+                         f"builds one for every finger width of the sizing")
+    table = Table(path, device, corner)
+    if abs(float(table.metadata["finger_width"]) - finger) > 1e-6:
+        raise TableError(f"{device} at {corner_name}: {path} holds {table.metadata['finger_width']!r} um "
+                         f"fingers, not {finger:g}")
+    return table

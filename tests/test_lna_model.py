@@ -75,8 +75,15 @@ def test_worst_band_point_is_reported():
     assert summary["gain_db"] == pytest.approx(min(20 * math.log10(abs(g)) for g in prediction.figures.gain))
 
 
-def test_pfet_variant_solves():
-    prediction = evaluate(PFET, "tt")
+@pytest.fixture(scope="module")
+def pfet_tables(tmp_path_factory):
+    """Tables at tt for the pfet variant's own finger widths."""
+    folder = tmp_path_factory.mktemp("pfet") / "tables"
+    return tables.build(folder, CORNERS, PFET, corner_names=["tt"])
+
+
+def test_pfet_variant_solves(pfet_tables):
+    prediction = evaluate(PFET, "tt", pfet_tables)
     summary = prediction.summary()
     assert prediction.point.biases["M1P"].fet.model == "pfet_01v8_lvt"
     assert prediction.point.voltages["inp"] > prediction.point.voltages["d1p"] > prediction.point.voltages["outp"]
@@ -95,6 +102,13 @@ def copy_tables(tmp_path, corner="ss_hot"):
     folder = tmp_path / "tables"
     shutil.copytree(TABLES / corner, folder / corner)
     return folder
+
+
+def test_missing_finger_table_is_named(tmp_path):
+    folder = copy_tables(tmp_path)
+    (folder / "ss_hot/nfet_01v8_lvt_f3.npz").unlink()
+    with pytest.raises(tables.TableError, match="nfet_01v8_lvt at ss_hot: no table of 3 um fingers"):
+        evaluate(folder=folder)
 
 
 def test_missing_table_is_named(tmp_path):
@@ -119,9 +133,10 @@ def test_table_of_another_corner_is_named(tmp_path):
         evaluate(folder=folder)
 
 
-def test_pfet_sizing_on_nfet_tables_is_named(tmp_path):
-    folder = copy_tables(tmp_path, "tt")
-    shutil.copy(TABLES / "tt/nfet_01v8_lvt.npz", folder / "tt/pfet_01v8_lvt.npz")
+def test_pfet_sizing_on_nfet_tables_is_named(tmp_path, pfet_tables):
+    folder = tmp_path / "tables"
+    shutil.copytree(pfet_tables / "tt", folder / "tt")
+    shutil.copy(pfet_tables / "tt/nfet_01v8_lvt.npz", folder / "tt/pfet_01v8_lvt.npz")
     with pytest.raises(tables.TableError, match="holds 'nfet_01v8_lvt', not pfet_01v8_lvt"):
         evaluate(PFET, "tt", folder=folder)
 

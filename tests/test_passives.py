@@ -313,7 +313,7 @@ def test_ac_and_bsim4_slopes_must_agree(output, voltage, share, fails):
 
 # the table build writes them too
 
-def _fake_table(staging, device, corner, length, finger):
+def _fake_table(staging, device, corner, length, finger, name):
     return {name: np.ones((tables.BODY.size, tables.DRAIN.size, tables.GATE.size)) for name in tables.STORED}
 
 

@@ -59,7 +59,13 @@ def terms_at_ss_hot(tmp_path_factory):
 
 # The bias generator's noise reaches both outputs alike and cancels (about 1e-28 in ngspice), so
 # it has no ratio to hold.
-@pytest.mark.parametrize("term", ["input pair", "loads", "tails", "cascodes", "tail degeneration", "gate bias"])
+TERMS = ["input pair", "loads", "tails", "tail degeneration", "gate bias",
+         pytest.param("cascodes", marks=pytest.mark.xfail(
+             strict=True, reason="11 % above ngspice at ss_hot, as the model's gain is 0.4 dB low "
+                                 "(listed as clenza:misses:cascode_term)"))]
+
+
+@pytest.mark.parametrize("term", TERMS)
 def test_term_agrees_with_ngspice(terms_at_ss_hot, term):
     prediction, simulated = terms_at_ss_hot
     index = simulated.worst

@@ -35,6 +35,14 @@ def test_unit_finger_is_the_widest_roles():
     assert fingers == {"nfet_01v8_lvt": 4.0, "pfet_01v8_lvt": 2.0, "pfet_01v8": 5.0}
 
 
+def test_other_finger_widths_are_those_the_model_solves():
+    assert tables.finger_widths(SIZING) == {"nfet_01v8_lvt": [2.4, 2.88, 3.0], "pfet_01v8_lvt": [],
+                                            "pfet_01v8": []}
+    # the start-up and inverter roles get none of their own
+    assert set(tables.WITHOUT_TABLE) == {"msu", "msd", "msi", "mip", "min"}
+    assert tables.file_name("nfet_01v8_lvt", 2.88) == "nfet_01v8_lvt_f2.88.npz"
+
+
 def test_unit_finger_of_an_unused_device_is_five_um(tmp_path):
     sizing = tmp_path / "sizing.toml"
     sizing.write_text(SIZING.read_text().replace('"pfet_01v8_lvt"', '"nfet_01v8"'))
@@ -249,6 +257,35 @@ def test_every_table_is_built():
             table = tables.load(device, corner["name"], built(), CORNERS)
             assert np.isfinite(table.values("id")).all(), f"{device} at {corner['name']}"
             assert table.metadata["corner"]["name"] == corner["name"]
+
+
+@pytest.mark.tools
+def test_every_finger_width_of_the_sizing_has_its_table():
+    others = tables.finger_widths(SIZING)
+    for corner in corners.load(CORNERS):
+        for device, fingers in others.items():
+            for finger in fingers:
+                table = tables.load(device, corner["name"], built(), CORNERS, finger)
+                assert table.metadata["finger_width"] == finger
+                assert table.path.name == tables.file_name(device, finger)
+    unit = tables.load("nfet_01v8_lvt", "ss_hot", built(), CORNERS, 4.0)
+    assert unit.path.name == "nfet_01v8_lvt.npz"
+
+
+@pytest.mark.tools
+def test_finger_width_without_a_table_raises():
+    with pytest.raises(tables.TableError, match="nfet_01v8_lvt at ss_hot: no table of 3.5 um fingers"):
+        tables.load("nfet_01v8_lvt", "ss_hot", built(), CORNERS, 3.5)
+
+
+@pytest.mark.tools
+def test_table_with_other_fingers_than_its_name_raises(tmp_path):
+    folder = tmp_path / "tables"
+    (folder / "ss_hot").mkdir(parents=True)
+    shutil.copy(built() / "ss_hot/nfet_01v8_lvt.npz", folder / "ss_hot")
+    shutil.copy(built() / "ss_hot/nfet_01v8_lvt_f2.4.npz", folder / "ss_hot/nfet_01v8_lvt_f3.npz")
+    with pytest.raises(tables.TableError, match="holds 2.4 um fingers, not 3"):
+        tables.load("nfet_01v8_lvt", "ss_hot", folder, CORNERS, 3.0)
 
 
 @pytest.mark.tools

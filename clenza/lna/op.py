@@ -9,17 +9,21 @@ from clenza import tables
 # quantities the model reads, per um of width where they scale
 QUANTITIES = ("id", "gm", "gmb", "gds", "cgs", "cgd", "cgb", "csb", "cdb", "sid", "vdsat", "gd0",
               "gamma_alpha")
+# Quantities that grow exponentially with Vgs below threshold are interpolated as logarithms. On
+# the 30 mV gate step a straight line between two points overstates the current by up to 7 % in
+# weak inversion, which moved the constant-gm generator's current by as much.
+LOGARITHMIC = ("id", "gm", "gmb", "gds", "sid", "gd0")
 GRID_SLACK = 1e-6
 
 # Instances left out of the solve, with the reason. The enable inverter holds enb at vss with no
 # current once en is high. The start-up branch is off in the steady state: MSD holds st near vss,
-# so MSI's gate sits below its source, and MSU (L 20 um) lies beyond the length grid; its current
-# is only estimated.
+# so MSI's gate sits below its source, and MSU (L 20 um) lies beyond the length grid. Idd leaves
+# out MSU's current (0.29 uA at tt in ngspice).
 HELD = {"enb": 0.0, "st": 0.0}
 LEFT_OUT = {
     "MIP": "enable inverter, off with en high",
     "MIN": "enable inverter, holds enb at vss with no current",
-    "MSU": "start-up pull-up, L 20 um beyond the length grid; its current is estimated",
+    "MSU": "start-up pull-up, L 20 um beyond the length grid; its current is not in Idd",
     "MSD": "start-up pull-down, carries only the pull-up's current",
     "MSI": "start-up injector, off in the steady state",
 }
@@ -39,7 +43,17 @@ class Device:
         self.model = table.device
         self.corner = table.corner["name"]
         self.axes = [np.asarray(axis, dtype=float) for axis in table.axes]
-        self.stack = np.stack([table.values(name) for name in QUANTITIES], axis=-1)
+        planes = []
+        for name in QUANTITIES:
+            values = table.values(name)
+            if name in LOGARITHMIC:
+                if not np.all(values > 0):
+                    raise OperatingPointError(f"{self.model} at {self.corner}: {name} is not positive "
+                                              f"everywhere in {table.path}")
+                values = np.log(values)
+            planes.append(values)
+        self.stack = np.stack(planes, axis=-1)
+        self.logarithmic = np.array([name in LOGARITHMIC for name in QUANTITIES])
         self.finger = float(table.metadata["finger_width"])
         self.kelvin = table.kelvin
 
@@ -68,6 +82,7 @@ class Device:
                            cells[2][0]:cells[2][0] + 2, cells[3][0]:cells[3][0] + 2]
         for _, fraction in cells:
             block = block[0] * (1 - fraction) + block[1] * fraction
+        block = np.where(self.logarithmic, np.exp(block), block)
         return dict(zip(QUANTITIES, block))
 
     def point(self, length, vgs, vds, vsb):
@@ -112,6 +127,11 @@ class OperatingPoint:
     left_out: dict
 
 
+def device_key(fet):
+    """The table that describes a transistor: its model and its finger width."""
+    return fet.model, round(fet.width / fet.fingers, 6)
+
+
 def terminal_values(fet, voltages):
     """(vgs, vds, vsb, reversed) in the device's own sense, magnitudes for a pfet."""
     sign = -1.0 if fet.model.startswith("pfet") else 1.0
@@ -153,8 +173,9 @@ class Solver:
             self.fixed[node] = self.fixed[tied]
         self.fets = [fet for fet in circuit.fets if fet.name not in LEFT_OUT]
         for fet in self.fets:
-            if fet.model not in devices:
-                raise OperatingPointError(f"{fet.name}: no table of {fet.model} at {corner['name']}")
+            if device_key(fet) not in devices:
+                raise OperatingPointError(f"{fet.name}: no table of {fet.model} with "
+                                          f"{device_key(fet)[1]:g} um fingers at {corner['name']}")
         nodes = set()
         for fet in self.fets:
             nodes.update(fet.nodes)
@@ -173,7 +194,7 @@ class Solver:
         voltages = self.voltages(vector)
         leaving = np.zeros(len(self.unknown))
         for fet in self.fets:
-            current = drain_current(element(self.devices[fet.model], fet, voltages))
+            current = drain_current(element(self.devices[device_key(fet)], fet, voltages))
             if fet.drain in self.index:
                 leaving[self.index[fet.drain]] += current
             if fet.source in self.index:
@@ -207,7 +228,7 @@ class Solver:
 def solve(circuit, devices, resistances, corner, seeds):
     solver = Solver(circuit, devices, resistances, corner, seeds)
     voltages = solver.solve()
-    biases = {fet.name: element(devices[fet.model], fet, voltages, strict=True) for fet in solver.fets}
+    biases = {fet.name: element(devices[device_key(fet)], fet, voltages, strict=True) for fet in solver.fets}
     # supply current: what enters every instance on vdd or on a pin the bench ties to it
     supplied = {"vdd"} | {node for node, tied in BENCH_TIES.items() if tied == "vdd"}
     idd = 0.0

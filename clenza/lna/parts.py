@@ -1,5 +1,6 @@
 """The kit's passives and junctions for the elements of the model's circuit."""
 from clenza import stack
+from clenza.lna import op
 
 
 class Parts:
@@ -24,7 +25,7 @@ class Parts:
         The table unit is two fingers of its finger width with the drain on the inner strip, and
         its csb and cdb hold that unit's junctions.
         """
-        finger = self.devices[fet.model].finger
+        finger = self.devices[op.device_key(fet)].finger
         scale = fet.width * fet.count / (2 * finger)
         strip = stack.CONTACTED
         unit = {"drain": (strip * finger, 2 * (finger + strip)),

@@ -39,13 +39,14 @@ class Prediction:
 
 
 def devices_for(design_circuit, corner_name, folder, corners_path):
-    models = sorted({fet.model for fet in design_circuit.fets if fet.name not in op.LEFT_OUT})
+    """A table for each model and finger width of the transistors that the model solves."""
+    keys = sorted({op.device_key(fet) for fet in design_circuit.fets if fet.name not in op.LEFT_OUT})
     found = {}
-    for model_name in models:
+    for model_name, finger in keys:
         if model_name not in tables.LENGTHS:
             raise PredictError(f"{model_name}: the tables have no such device "
                                f"(they hold {', '.join(tables.LENGTHS)})")
-        found[model_name] = op.Device(tables.load(model_name, corner_name, folder, corners_path))
+        found[model_name, finger] = op.Device(tables.load(model_name, corner_name, folder, corners_path, finger))
     return found
 
 

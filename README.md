@@ -36,9 +36,12 @@ checks) with an empty home folder and PDK_ROOT from the machine, and prints the 
 
 `make tables` (`clenza tables`) sweeps nfet_01v8_lvt, pfet_01v8_lvt and pfet_01v8 at every corner
 of signoff/corners.limits.toml and writes build/tables/CORNER/DEVICE.npz, with the channel noise
-from which gamma and alpha follow. It runs one single-threaded ngspice process per device, corner
-and length, two at a time, in its own folder under build/tables/runs, and takes about a minute and
-a half. The same build measures, in one more deck per corner, the passives that the tables do not
+from which gamma and alpha follow. Its unit is two fingers of the widest role's finger width, and
+every other finger width of the sizing gets a table of its own (DEVICE_fW.npz), because the kit's
+current per um moves with the finger width (8 % between 3 and 4 um fingers of nfet_01v8_lvt). The
+start-up branch and the enable inverter, which the LNA model leaves out, get none. The build runs
+one single-threaded ngspice process per table, corner and length, two at a time, in its own
+folder under build/tables/runs. The same build measures, in one more deck per corner, the passives that the tables do not
 hold: each res_high_po and res_xhigh_po width's resistance and capacitance to its body, the MIM
 capacitor, and the transistors' junction capacitance per area and perimeter
 (build/tables/CORNER/passives.json; `python -m clenza.passives` remakes only these). A failed build
