@@ -37,19 +37,23 @@ JOBS = 2
 
 # operating-point parameters read from the BSIM4 instance, in the order the deck prints them
 PARAMETERS = ("id", "gm", "gmbs", "gds", "vth", "vdsat")
-CAPACITANCES = ("cgs", "cgd", "csb", "cdb", "cgb")
-STORED = ("id", "gm", "gmb", "gds", "vth", "vdsat", "cgg", "cgs", "cgd", "cgb", "csb", "cdb", "sid",
-          "sflicker", "gd0")
+# C_xy is the charge derivative -dQx/dVy from the terminal currents; cdg, csg, cds and csd are the
+# transcapacitances that make the matrix unsymmetric (Cdg is not Cgd in saturation)
+CAPACITANCES = ("cgs", "cgd", "csb", "cdb", "cgb", "cdg", "csg", "cds", "csd")
+STORED = ("id", "gm", "gmb", "gds", "vth", "vdsat", "cgg", "cgs", "cgd", "cgb", "csb", "cdb", "cdg", "csg",
+          "cds", "csd", "sid", "sflicker", "gd0")
 DERIVED = ("gamma", "alpha", "gamma_alpha", "ft", "gm_id")
 UNITS = {
     "id": "A", "gm": "S", "gmb": "S", "gds": "S", "vth": "V", "vdsat": "V",
     "cgg": "F", "cgs": "F", "cgd": "F", "cgb": "F", "csb": "F", "cdb": "F",
+    "cdg": "F", "csg": "F", "cds": "F", "csd": "F",
     "sid": "A^2/Hz", "sflicker": "A^2/Hz", "gd0": "S",
     "gamma": "1", "alpha": "1", "gamma_alpha": "1", "ft": "Hz", "gm_id": "1/V",
     "length": "um", "vgs": "V", "vds": "V", "vsb": "V", "width": "um",
 }
 # quantities that scale with the width; lookups give them per um
-PER_WIDTH = {"id", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cgb", "csb", "cdb", "sid", "sflicker", "gd0"}
+PER_WIDTH = {"id", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cgb", "csb", "cdb", "cdg", "csg", "cds", "csd",
+             "sid", "sflicker", "gd0"}
 
 
 class TableError(RuntimeError):
@@ -190,7 +194,8 @@ def parse(path, device, corner, length):
         id=np.abs(values["id"]), gm=values["gm"], gmb=values["gmbs"], gds=values["gds"],
         vth=np.abs(values["vth"]), vdsat=np.abs(values["vdsat"]),
         cgg=values["cgs"] + values["cgd"] + values["cgb"], cgs=values["cgs"], cgd=values["cgd"],
-        cgb=values["cgb"], csb=values["csb"], cdb=values["cdb"],
+        cgb=values["cgb"], csb=values["csb"], cdb=values["cdb"], cdg=values["cdg"], csg=values["csg"],
+        cds=values["cds"], csd=values["csd"],
         sid=values["nid"] ** 2, sflicker=values["nflicker"] ** 2,
         gd0=np.broadcast_to(gd0[:, None, :], shape).copy())
     return table

@@ -212,3 +212,22 @@ def test_predict_command_names_a_bad_tables_folder(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode == 2
     assert done.stderr.startswith("clenza predict: ") and "no table" in done.stderr
+
+
+def test_charge_matrix_conserves_charge_and_keeps_each_measured_entry():
+    values = dict(cgs=5.0, cgd=1.0, cgb=0.7, csb=2.0, cdb=1.2, cdg=2.5, csg=3.1, cds=-1.7, csd=-0.1)
+    matrix = model.charge_matrix(values)
+    for index in range(4):
+        assert sum(matrix[index]) == pytest.approx(0, abs=1e-12)
+        assert sum(row[index] for row in matrix) == pytest.approx(0, abs=1e-12)
+    # rows and columns in the order drain, gate, source, body
+    assert matrix[0][1] == -2.5 and matrix[1][0] == -1.0
+    assert matrix[2][1] == -3.1 and matrix[1][2] == -5.0
+    assert matrix[0][2] == 1.7 and matrix[2][0] == 0.1
+
+
+def test_symmetric_charges_give_two_terminal_capacitors():
+    values = dict(cgs=5.0, cgd=1.0, cgb=0.7, csb=2.0, cdb=1.2, cdg=1.0, csg=5.0, cds=0.0, csd=0.0)
+    matrix = model.charge_matrix(values)
+    assert all(matrix[row][column] == pytest.approx(matrix[column][row]) for row in range(4) for column in range(4))
+    assert matrix[3][3] == pytest.approx(0.7 + 2.0 + 1.2)

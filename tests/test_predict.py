@@ -59,10 +59,7 @@ def terms_at_ss_hot(tmp_path_factory):
 
 # The bias generator's noise reaches both outputs alike and cancels (about 1e-28 in ngspice), so
 # it has no ratio to hold.
-TERMS = ["input pair", "loads", "tails", "tail degeneration", "gate bias",
-         pytest.param("cascodes", marks=pytest.mark.xfail(
-             strict=True, reason="11 % above ngspice at ss_hot, as the model's gain is 0.4 dB low "
-                                 "(listed as clenza:misses:cascode_term)"))]
+TERMS = ["input pair", "loads", "tails", "cascodes", "tail degeneration", "gate bias"]
 
 
 @pytest.mark.parametrize("term", TERMS)

@@ -147,7 +147,8 @@ def test_complete_output_parses(tmp_path, device):
 
 
 def test_missing_point_raises(tmp_path):
-    with pytest.raises(tables.TableError, match="6 bias points missing"):
+    # the point's own line and each of its capacitances
+    with pytest.raises(tables.TableError, match=f"{1 + len(tables.CAPACITANCES)} bias points missing"):
         parse(tmp_path, table_lines(skip=(0.5, 0.3, tables.GATE[7])))
 
 

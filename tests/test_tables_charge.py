@@ -23,7 +23,8 @@ def run(tmp_path, table, point, ramped):
     levels = dict(gate=sign * point["vgs"], drain=sign * point["vds"], source=0.0, body=-sign * point["vsb"])
     values = {name: f"{level:g}" for name, level in levels.items()}
     level = levels[ramped]
-    values[ramped] = f"pwl(0 {level - 0.005:g} 1n {level - 0.005:g} 2n {level + 0.005:g} 3n {level + 0.005:g})"
+    low, high = f"{level - 0.005:g}", f"{level + 0.005:g}"
+    values[ramped] = f"pwl(0 {low} 1n {low} 2n {high} 3n {high} 4n {low} 5n {low})"
     folder = tmp_path / f"{table.device}_{ramped}"
     folder.mkdir()
     deck = folder / "charge.sp"
@@ -39,8 +40,14 @@ def run(tmp_path, table, point, ramped):
     for line in filter(None, lines):
         name, *numbers = line.split()
         figures[name] = [float(number) for number in numbers]
-    assert set(figures) == {"gate_current", "junction"}, lines
+    assert set(figures) == {"gate_current", "junction", "drain_current", "source_current"}, lines
     return figures
+
+
+def capacitive(figures, terminal):
+    """The displacement current through one terminal's source on the rising ramp."""
+    up, down = figures[f"{terminal}_current"]
+    return (up - down) / 2
 
 
 def stored(table, quantity):
@@ -63,6 +70,23 @@ def test_gate_capacitances_match_the_gate_charge(tmp_path, device):
     assert stored(table, "cgs") == pytest.approx(charge["source"], rel=0.02, abs=0)
     assert stored(table, "cgd") == pytest.approx(charge["drain"], rel=0.02, abs=0)
     assert stored(table, "cgg") == pytest.approx(-charge["gate"], rel=0.02, abs=0)
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("device", sorted(POINTS))
+def test_transcapacitances_match_the_terminal_charge(tmp_path, device):
+    table = built(device)
+    ramps = {ramped: run(tmp_path, table, POINTS[device], ramped) for ramped in ("gate", "source", "drain")}
+
+    # i(vd) and i(vs) are the currents out of the drain and the source
+    assert stored(table, "cdg") == pytest.approx(capacitive(ramps["gate"], "drain") / SLOPE, rel=0.03, abs=0)
+    assert stored(table, "csg") == pytest.approx(capacitive(ramps["gate"], "source") / SLOPE, rel=0.03, abs=0)
+    assert stored(table, "cds") == pytest.approx(capacitive(ramps["source"], "drain") / SLOPE, rel=0.03,
+                                                 abs=2e-17)
+    assert stored(table, "csd") == pytest.approx(capacitive(ramps["drain"], "source") / SLOPE, rel=0.03,
+                                                 abs=2e-17)
+    # in saturation the drain sees far more of the gate than the gate of the drain
+    assert stored(table, "cdg") > 1.5 * stored(table, "cgd")
 
 
 @pytest.mark.tools

@@ -90,6 +90,7 @@ class Network:
         self.nodes = {}
         self.conductances = []     # (a, b, siemens)
         self.capacitances = []     # (a, b, farad)
+        self.matrix_entries = []   # (row, column, farad) of the devices' capacitance matrices
         self.transconductances = []  # (out+, out-, in+, in-, siemens): current out+ -> out- inside
         self.sources = []          # (name, a, b, A^2/Hz) noise current from a to b inside
 
@@ -103,6 +104,14 @@ class Network:
 
     def capacitance(self, a, b, value):
         self.capacitances.append((self.node(a), self.node(b), value))
+
+    def capacitance_matrix(self, nodes, matrix):
+        """Charge derivatives among a device's terminals: current into nodes[i] is j omega sum M[i][k] v[k]."""
+        indices = [self.node(name) for name in nodes]
+        for row, row_index in enumerate(indices):
+            for column, column_index in enumerate(indices):
+                if row_index is not None and column_index is not None and matrix[row][column]:
+                    self.matrix_entries.append((row_index, column_index, matrix[row][column]))
 
     def transconductance(self, out_plus, out_minus, in_plus, in_minus, value):
         self.transconductances.append((self.node(out_plus), self.node(out_minus), self.node(in_plus),
@@ -128,6 +137,8 @@ class Network:
             stamp(a, b, value)
         for a, b, value in self.capacitances:
             stamp(a, b, 1j * omega * value)
+        for row, column, value in self.matrix_entries:
+            matrix[row, column] += 1j * omega * value
         for out_plus, out_minus, in_plus, in_minus, value in self.transconductances:
             for row, row_sign in ((out_plus, 1), (out_minus, -1)):
                 if row is None:
@@ -136,6 +147,27 @@ class Network:
                     if column is not None:
                         matrix[row, column] += row_sign * column_sign * value
         return matrix
+
+
+def charge_matrix(values):
+    """The device's 4 x 4 capacitance matrix over drain, gate, source and body.
+
+    Each row holds the measured C_xy off the diagonal (negated) and their sum on it; the body row
+    follows from charge conservation, each column summing to zero.
+    """
+    measured = {"d": {"g": "cdg", "s": "cds", "b": "cdb"},
+                "g": {"d": "cgd", "s": "cgs", "b": "cgb"},
+                "s": {"d": "csd", "g": "csg", "b": "csb"}}
+    terminals = "dgsb"
+    matrix = [[0.0] * 4 for _ in terminals]
+    for row, name in enumerate("dgs"):
+        for column, other in enumerate(terminals):
+            if other != name:
+                matrix[row][column] = -values[measured[name][other]]
+        matrix[row][row] = -sum(matrix[row][column] for column in range(4) if column != row)
+    for column in range(4):
+        matrix[3][column] = -sum(matrix[row][column] for row in range(3))
+    return matrix
 
 
 def build(circuit, point, parts, options=Options()):
@@ -188,12 +220,10 @@ def build(circuit, point, parts, options=Options()):
         network.transconductance(drain, source, body, source, gmb)
         network.conductance(drain, source, gds)
         if options.capacitance:
+            network.capacitance_matrix((drain, gate, source, body), charge_matrix(values))
             junction = parts.junction_correction(fet, bias)
-            network.capacitance(gate, source, values["cgs"])
-            network.capacitance(gate, drain, values["cgd"])
-            network.capacitance(gate, body, values["cgb"])
-            network.capacitance(source, body, values["csb"] + junction["source"])
-            network.capacitance(drain, body, values["cdb"] + junction["drain"])
+            network.capacitance(source, body, junction["source"])
+            network.capacitance(drain, body, junction["drain"])
         if noisy(name):
             network.noise(name, drain, source, sid * kelvin / corner_kelvin)
 

@@ -7,8 +7,8 @@ from scipy import optimize
 from clenza import tables
 
 # quantities the model reads, per um of width where they scale
-QUANTITIES = ("id", "gm", "gmb", "gds", "cgs", "cgd", "cgb", "csb", "cdb", "sid", "vdsat", "gd0",
-              "gamma_alpha")
+QUANTITIES = ("id", "gm", "gmb", "gds", "cgs", "cgd", "cgb", "csb", "cdb", "cdg", "csg", "cds", "csd", "sid",
+              "vdsat", "gd0", "gamma_alpha")
 # Quantities that grow exponentially with Vgs below threshold are interpolated as logarithms. On
 # the 30 mV gate step a straight line between two points overstates the current by up to 7 % in
 # weak inversion, which moved the constant-gm generator's current by as much.

@@ -37,11 +37,15 @@ foreach body {{ body_values }}
       ac lin 1 {{ frequency }} {{ frequency }}
       let value = imag(i(vg))/omega
       echo "cgs $body $drain $&gate $&value" >> table.txt
+      let value = -imag(i(vsense))/omega
+      echo "cds $body $drain $&gate $&value" >> table.txt
       alter vs acmag=0
       alter vd acmag=1
       ac lin 1 {{ frequency }} {{ frequency }}
       let value = imag(i(vg))/omega
       echo "cgd $body $drain $&gate $&value" >> table.txt
+      let value = imag(i(vs))/omega
+      echo "csd $body $drain $&gate $&value" >> table.txt
       alter vd acmag=0
       alter vb acmag=1
       ac lin 1 {{ frequency }} {{ frequency }}
@@ -54,6 +58,11 @@ foreach body {{ body_values }}
       echo "cdb $body $drain $&gate $&value" >> table.txt
       alter vb acmag=0
       alter vg acmag=1
+      ac lin 1 {{ frequency }} {{ frequency }}
+      let value = -imag(i(vsense))/omega
+      echo "cdg $body $drain $&gate $&value" >> table.txt
+      let value = imag(i(vs))/omega
+      echo "csg $body $drain $&gate $&value" >> table.txt
       destroy all
       let k = k + 1
     end

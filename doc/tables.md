@@ -34,11 +34,23 @@ derived quantities follow as
 id, gm, gmb, gds, vth, vdsat and the noise are the BSIM4 instance's own values. The capacitances
 are not: the instance's cgs, cgd and cgg leave out the overlap, which is most of Cgd (0.17 fF of
 2.17 fF for nfet_01v8_lvt at ss_hot, L 0.35 um, Vgs 0.6 V, Vds 0.3 V). The deck therefore drives
-the source, the drain and the body in turn in an ac run at 433.92 MHz and takes cgs, cgd, cgb, csb
-and cdb from the terminal currents, and cgg is the sum of the gate's three.
+the gate, the source, the drain and the body in turn in an ac run at 433.92 MHz and takes each
+C_xy = -dQx/dVy from the terminal currents: cgs, cgd and cgb at the gate, csb and cdb with the
+body driven, and the transcapacitances cdg, csg, cds and csd. cgg is the sum of the gate's three.
+The charge matrix is not symmetric. In saturation the drain takes far more charge from the gate
+than the gate from the drain (cdg of the input pair at ss_hot is 25 fF against cgd's 10 fF), and
+a model that used cgs and cgd both ways put about 34 fF too much on the LNA's input node. With
+charge conservation the nine values give the whole 4 x 4 matrix, which is what the LNA model
+uses. tests/test_tables_charge.py holds each stored capacitance against a second simulation,
+a 10 mV ramp in a transient.
+
+Each table's unit is two fingers of one finger width. DEVICE.npz has the widest role's finger,
+and the sizing's other finger widths have tables of their own (DEVICE_fW.npz), since the current
+per um changes with the finger width.
 
 Quantities that scale with width are given per um. A lookup interpolates linearly and refuses a
-point outside the grid.
+point outside the grid. The LNA model has a lookup of its own, which interpolates the current,
+the conductances and the noise as logarithms.
 
 ```python
 from clenza import tables
