@@ -115,7 +115,7 @@ corner tables: the constant-gm generator, the mirrors, the tails at their own Vd
 header's drop, with every resistor at its corner value and every junction from the netlist's
 areas and perimeters (build/tables/CORNER/passives.json). It then builds the rf bench's circuit
 around the block (500 ohm sources, 100 pF, 100 fF loads) from each device's gm, gmb, gds, its
-five capacitances and its channel noise, and solves it by nodal analysis at the three band
+charge matrix and its channel noise, and solves it by nodal analysis at the three band
 points. NF is 1 plus named terms, each the share of one group of sources referred to the
 1000 ohm source at 290 K, with every source at the corner temperature.
 
@@ -141,7 +141,7 @@ tt.
 
 ### Predicted and simulated
 
-Predicted figures are from `clenza predict` at commit e107289, on the tables and passives that
+Predicted figures are from `clenza predict` at commit b833c24, on the tables and passives that
 `make tables` built at that commit. Simulated figures are from `signoff sim signoff/lna.toml rf
 --corner C --schematic --samples 0` and the same for dc, on the same netlist. The model's Idd
 leaves out MSU's current, and its margin is read off the tables' vdsat where the dc bench reads
@@ -149,26 +149,33 @@ ngspice's.
 
 | corner | | S11 (dB) | gain (dB) | Re(Zin) (ohm) | NF (dB) | Idd (uA) | margin (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | model | -14.42 | 15.73 | 772 | 3.97 | 139.4 | 95.5 |
+| tt | model | -15.38 | 15.93 | 790 | 3.94 | 139.4 | 95.5 |
 | tt | ngspice | -15.38 | 16.00 | 786 | 3.93 | 140.1 | 96.2 |
-| ss_hot | model | -14.42 | 14.11 | 889 | 4.87 | 129.6 | 75.5 |
+| ss_hot | model | -15.52 | 14.33 | 916 | 4.82 | 129.6 | 75.5 |
 | ss_hot | ngspice | -15.66 | 14.51 | 907 | 4.78 | 131.5 | 77.2 |
-| ff_cold | model | -12.63 | 17.18 | 656 | 3.05 | 146.1 | 102.1 |
+| ff_cold | model | -13.14 | 17.35 | 668 | 3.03 | 146.1 | 102.1 |
 | ff_cold | ngspice | -13.18 | 17.37 | 669 | 3.04 | 146.9 | 106.2 |
-| ff_hot | model | -12.40 | 16.82 | 645 | 4.27 | 208.4 | 57.4 |
+| ff_hot | model | -12.83 | 16.78 | 655 | 4.24 | 208.4 | 57.4 |
 | ff_hot | ngspice | -12.91 | 17.01 | 657 | 4.25 | 207.6 | 59.8 |
 
 tests/test_predict.py holds NF within 0.5 dB, gain within 1 dB and Re(Zin) within 10 %, each half
-and differentially, at tt, ss_hot and ff_cold, and every case holds. Idd lies within 1.5 % and
-Re(Zin) 1.8 % to 2.0 % low. The gain is 0.2 to 0.4 dB low, and ss_hot is the worst. There we
-compared the parts of the gain. The input pair's current is 1.5 % low (6.76 against 6.86 uA a
-finger), and with it gm. The output node, driven by a current at outp with the inputs on their
-sources, shows 123.1 fF against ngspice's 120.6 fF, with nearly the same conductance (144.6 against 144.5 uS). S11 is 0.5 to 1.2 dB
-worse than ngspice's, because the model's input node holds about 36 fF more at ss_hot
-(Zin 444 - j174 ohm per side against 454 - j152 ohm). The gate swing of the cross-coupled pair
-agrees to four digits (-0.9438 of the input), so the extra capacitance sits at the input node
-itself. The tables give each device five two-terminal capacitances and none of BSIM4's
-transcapacitances, which is the first suspect, and it was not tried.
+and differentially, at tt, ss_hot and ff_cold, and every case holds. S11 lies within 0.15 dB,
+Re(Zin) within 1 %, NF within 0.04 dB and Idd within 1.5 %. The gain is 0.02 to 0.23 dB low. At
+ss_hot, where it is 0.18 dB low, we compared the parts of the gain with a model that used
+two-terminal capacitances: there the input pair's current was 1.5 % low (6.76 against 6.86 uA a
+finger), and with it gm, and the output node, driven by a current at outp with the inputs on
+their sources, showed 123.1 fF against ngspice's 120.6 fF with nearly the same conductance
+(144.6 against 144.5 uS).
+
+Three steps brought the model there, each measured on this table. The first model interpolated
+the tables linearly and read every device off the 4 um table, and it ran the constant-gm
+generator 7 % hot, with Idd 4.7 % to 9.6 % high and Re(Zin) up to 7.8 % low. Logarithmic
+interpolation and tables at every finger width brought Idd within 1.5 %, but the input node
+still held about 36 fF too much (Zin 444 - j174 ohm per side at ss_hot against 454 - j152 ohm),
+S11 read up to 1.2 dB worse and the gain 0.4 dB low. The cause was the capacitances: the model
+used cgs, cgd and cgb both ways, while the pair's drain and source take much less charge from
+its swinging gate than the gate takes from them (see the tables' document). With each device's
+whole charge matrix the per-side Zin at ss_hot is 458 - j157 ohm.
 
 The noise terms at ss_hot, at the band point of the largest NF (434.79 MHz), against ngspice's
 own per-device noise from the rf bench's noise run on the schematic (`python -m clenza.lna.reference
@@ -176,18 +183,16 @@ ss_hot` on the same netlist):
 
 | term | model | ngspice | of which ngspice's channel noise |
 |---|---|---|---|
-| input pair | 1.135 | 1.115 | 1.115 |
-| cascodes | 0.206 | 0.185 | 0.185 |
+| input pair | 1.128 | 1.115 | 1.115 |
+| cascodes | 0.190 | 0.185 | 0.185 |
 | tails | 0.137 | 0.138 | 0.138 |
-| tail degeneration | 0.147 | 0.151 | |
+| tail degeneration | 0.148 | 0.151 | |
 | gate bias | 0.022 | 0.022 | |
-| loads | 0.420 | 0.399 | |
+| loads | 0.407 | 0.399 | |
 | bias generator | 0.000 | 0.000 | |
 
 tests/test_predict.py holds every term but the bias generator's within 10 % of ngspice. The bias
-generator's noise reaches both outputs alike and cancels in both. The cascode term is 11 % high,
-mostly because every term is referred through the gain, which is 0.4 dB (10 % in power) low here.
-It stays in the test as a listed miss (clenza:misses:cascode_term). The planted fault
+generator's noise reaches both outputs alike and cancels in both. The planted fault
 drop_gamma_alpha removes the input pair's noise from a copy of the model. On that copy the pair
 term and NF at all three corners fail the test, and `signoff run` passes the fault.
 
