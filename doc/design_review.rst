@@ -188,7 +188,7 @@ recommended the change.
      - The model gets degeneration and gate-bias terms, each held to ngspice's per-source noise.
      - The model has both terms. ``tests/test_predict.py`` holds each within 10 % of ngspice's
        per-device noise at ss_hot, and NF within 0.5 dB of the bench at tt, ss_hot and ff_cold.
-       At ss_hot the model gives 0.147 for the tail
+       At ss_hot the model gives 0.148 for the tail
        degeneration and 0.022 for the gate bias, against ngspice's 0.151 and 0.022 (the LNA
        document, Model).
    * - R3
