@@ -271,16 +271,19 @@ def build(folder=FOLDER, corners_path=corner_file.CORNERS_FILE, sizing_path=SIZI
     shutil.rmtree(staging, ignore_errors=True)
     staging.mkdir(parents=True)
 
-    work = [(kind, corner, length) for corner in chosen for kind in kinds for length in LENGTHS[kind[0]]]
-    # one deck of passives per corner, after its tables
-    work += [(("passives", None, None), corner, None) for corner in chosen]
     results = {}
     try:
         with ThreadPoolExecutor(max_workers=jobs) as pool:
-            futures = {(pool.submit(_passives_job, staging, corner) if length is None else
-                        pool.submit(_job, staging, kind[0], corner, length, kind[1], kind[2])):
-                       (kind[2] or kind[0], corner["name"], length)
-                       for kind, corner, length in work}
+            futures = {}
+            for corner in chosen:
+                for device, finger, name in kinds:
+                    for length in LENGTHS[device]:
+                        job = pool.submit(_job, staging, device, corner, length, finger, name)
+                        futures[job] = (name, corner["name"], length)
+            # one deck of passives per corner, after its tables
+            for corner in chosen:
+                futures[pool.submit(_passives_job, staging, corner)] = ("passives", corner["name"], None)
+            total = len(futures)
             pending = set(futures)
             while pending:
                 done, pending = wait(pending, return_when=FIRST_EXCEPTION)
@@ -291,7 +294,7 @@ def build(folder=FOLDER, corners_path=corner_file.CORNERS_FILE, sizing_path=SIZI
                         raise future.exception()
                     results[futures[future]] = future.result()
                     device, name, length = futures[future]
-                    _progress(len(results), len(work), f"{device} {name}" + ("" if length is None else f" L {length:g}"))
+                    _progress(len(results), total, f"{device} {name}" + ("" if length is None else f" L {length:g}"))
         for corner in chosen:
             (staging / corner["name"]).mkdir(exist_ok=True)
             for device, finger, name in kinds:
