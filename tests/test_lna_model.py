@@ -231,3 +231,32 @@ def test_symmetric_charges_give_two_terminal_capacitors():
     matrix = model.charge_matrix(values)
     assert all(matrix[row][column] == pytest.approx(matrix[column][row]) for row in range(4) for column in range(4))
     assert matrix[3][3] == pytest.approx(0.7 + 2.0 + 1.2)
+
+
+def test_zero_current_state_is_refused(monkeypatch):
+    # the constant-gm loop also balances with every node at ground and no current anywhere
+    def grounded(self):
+        return self.voltages([self.corner["vdd"] if node == "vcore" else 0.0 for node in self.unknown])
+    monkeypatch.setattr(op.Solver, "solve", grounded)
+    with pytest.raises(op.OperatingPointError, match="at ss_hot the solve found the generator's zero-current state"):
+        evaluate()
+
+
+def test_solve_that_does_not_converge_is_named(monkeypatch):
+    monkeypatch.setattr(op.Solver, "residual", lambda self, vector: vector * 0 + 1.0)
+    with pytest.raises(op.OperatingPointError, match="no operating point at ss_hot: 1 uA left at node"):
+        evaluate()
+
+
+@pytest.mark.parametrize("currents, refused", [
+    ((1.01e-6, 5e-5), False), ((5e-5, 1.01e-6), False),
+    ((0.99e-6, 5e-5), True), ((5e-5, 0.99e-6), True), ((5e-5,), True),
+])
+def test_core_current_floor(currents, refused):
+    biases = {name: op.Bias(None, 0, 0, 0, False, {"id": current}) for name, current in zip(op.CORE_ON, currents)}
+    corner = {"name": "ss_hot"}
+    if refused:
+        with pytest.raises(op.OperatingPointError, match="zero-current state"):
+            op.check_core_on(biases, corner)
+    else:
+        op.check_core_on(biases, corner)

@@ -27,6 +27,10 @@ LEFT_OUT = {
     "MSD": "start-up pull-down, carries only the pull-up's current",
     "MSI": "start-up injector, off in the steady state",
 }
+# a solve whose input pair carries less is the generator's zero-current state, not a bias point
+CORE_ON = ("M1P", "M1N")
+CORE_CURRENT = 1e-6
+
 # the bench ties the OTA bias output to vdd
 BENCH_TIES = {"ibias_ota": "vdd", "en": "vdd"}
 
@@ -225,10 +229,19 @@ class Solver:
         return self.voltages(vector)
 
 
+def check_core_on(biases, corner):
+    """The constant-gm loop also balances with no current at all; that state is refused."""
+    currents = [biases[name].values["id"] for name in CORE_ON if name in biases]
+    if len(currents) < len(CORE_ON) or min(currents) < CORE_CURRENT:
+        raise OperatingPointError(f"at {corner['name']} the solve found the generator's zero-current state "
+                                  f"(input pair at {min(currents, default=0.0):.3g} A)")
+
+
 def solve(circuit, devices, resistances, corner, seeds):
     solver = Solver(circuit, devices, resistances, corner, seeds)
     voltages = solver.solve()
     biases = {fet.name: element(devices[device_key(fet)], fet, voltages, strict=True) for fet in solver.fets}
+    check_core_on(biases, corner)
     # supply current: what enters every instance on vdd or on a pin the bench ties to it
     supplied = {"vdd"} | {node for node, tied in BENCH_TIES.items() if tied == "vdd"}
     idd = 0.0
