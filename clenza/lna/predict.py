@@ -3,7 +3,7 @@ import dataclasses
 from pathlib import Path
 
 from clenza import corners as corner_file
-from clenza import passives, sizing, tables
+from clenza import passives, tables
 from clenza.lna import circuit as circuit_module
 from clenza.lna import model, op, parts
 
@@ -52,13 +52,12 @@ def devices_for(design_circuit, corner_name, folder, corners_path):
 
 def evaluate(sizing_path, corner_name, folder=tables.FOLDER, corners_path=corner_file.CORNERS_FILE,
              options=model.Options()):
-    design = sizing.load(sizing_path)
     design_circuit = circuit_module.from_sizing(sizing_path)
     corner = corner_file.find(corner_file.load(corners_path), corner_name)
     devices = devices_for(design_circuit, corner_name, folder, corners_path)
     corner_parts = parts.Parts(passives.load(corner_name, folder, corners_path), devices)
     resistances = {resistor.name: corner_parts.resistance(resistor) for resistor in design_circuit.resistors}
-    point = op.solve(design_circuit, devices, resistances, corner, SEEDS[design["input"]])
+    point = op.solve(design_circuit, devices, resistances, corner, SEEDS[design_circuit.input_type])
     figures = model.analyse(model.build(design_circuit, point, corner_parts, options))
     return Prediction(corner, point, figures)
 

@@ -8,8 +8,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from clenza import corners as corner_file
-from clenza import spice
-from clenza.lna.model import TERM_OF, TERMS
+from clenza import noise, spice
+from clenza.lna.model import SOURCE, TERM_OF, TERMS
 
 BENCH = Path("tests/cases/lna/rf.sp")
 NETLIST = Path("netlist/lna.spice")
@@ -23,9 +23,9 @@ FIGURES = ("s11_db", "s11_p_db", "s11_n_db", "gain_db", "gain_p_db", "gain_n_db"
            "rezin_ohm", "rezin_p_ohm", "rezin_n_ohm", "nf_db")
 
 # the bench's noise factor: 1000 ohm differential source at 290 K
-BOLTZMANN = 1.380649e-23
-REFERENCE_TEMP = 290.0
-SOURCE_OHM = 1000.0
+BOLTZMANN = noise.BOLTZMANN
+REFERENCE_TEMP = noise.T0
+SOURCE_OHM = 2 * SOURCE
 
 SUM_TOLERANCE = 1e-3
 NF_TOLERANCE_DB = 1e-3
