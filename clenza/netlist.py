@@ -41,6 +41,11 @@ def replicas():
 # the block's template for each input type; only the nfet pair is drawn as stacked slices
 TEMPLATES_BY_INPUT = {"nfet": "lna.spice.j2", "pfet": "lna_pfet.spice.j2"}
 
+# One environment for every render keeps the compiled templates. Its loader checks each template
+# file's time stamp on use, so an edited template is compiled again.
+ENVIRONMENT = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                                 keep_trailing_newline=True)
+
 
 def render(sizing_path, template_name=None):
     design = sizing.load(sizing_path)
@@ -48,9 +53,7 @@ def render(sizing_path, template_name=None):
         template_name = TEMPLATES_BY_INPUT[design["input"]]
     if design["input"] == "nfet":
         sizing.check_slices(design)
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    template = environment.get_template(template_name)
+    template = ENVIRONMENT.get_template(template_name)
     return template.render(fmt=fmt, replicas=replicas(), stacked=stack.junctions, **design)
 
 

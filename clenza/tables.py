@@ -396,20 +396,72 @@ class Table:
         return float(result[0]) if point[0].ndim == 0 else result
 
 
+# Loaded tables by file, device and corner, each with the file's stamp when it was read. A table
+# is read again once its file changes (a rebuild replaces it), so a stale one is never served.
+_LOADED = {}
+
+
+def _stamp(status):
+    return status.st_dev, status.st_ino, status.st_mtime_ns, status.st_ctime_ns, status.st_size
+
+
+def _read(path, device, corner):
+    """The Table of a file, shared with every earlier caller while the file is unchanged.
+
+    Callers share the object, so its arrays are made read-only; its metadata, corner and axes
+    are shared as well and must not be changed.
+    """
+    path = Path(path)
+    try:
+        status = path.stat()
+    except OSError:
+        return Table(path, device, corner)
+    key = (str(path.resolve()), str(path), device, tuple(sorted(corner.items())))
+    found = _LOADED.get(key)
+    if found is not None and found[0] == _stamp(status):
+        return found[1]
+    # the stamp is taken before the read, so a file replaced meanwhile is read again next time
+    table = Table(path, device, corner)
+    for array in [*table.axes, *table.data.values()]:
+        array.flags.writeable = False
+    _LOADED[key] = (_stamp(status), table)
+    return table
+
+
+# the corner file as last read, by path, with its stamp
+_CORNERS = {}
+
+
+def _corners(path):
+    path = Path(path)
+    try:
+        stamp = _stamp(path.stat())
+    except OSError:
+        return corner_file.load(path)
+    key = str(path.resolve())
+    found = _CORNERS.get(key)
+    if found is None or found[0] != stamp:
+        found = _CORNERS[key] = (stamp, corner_file.load(path))
+    return found[1]
+
+
 def load(device, corner_name, folder=FOLDER, corners_path=corner_file.CORNERS_FILE, finger=None):
-    """The device's table at a corner; with finger, the one whose unit has that finger width."""
-    corner = corner_file.find(corner_file.load(corners_path), corner_name)
+    """The device's table at a corner; with finger, the one whose unit has that finger width.
+
+    The table is shared with other callers and read again only when its file changes (see _read).
+    """
+    corner = corner_file.find(_corners(corners_path), corner_name)
     folder = Path(folder) / corner_name
     if finger is None:
-        return Table(folder / file_name(device), device, corner)
-    unit = Table(folder / file_name(device), device, corner)
+        return _read(folder / file_name(device), device, corner)
+    unit = _read(folder / file_name(device), device, corner)
     if abs(float(unit.metadata["finger_width"]) - finger) < 1e-6:
         return unit
     path = folder / file_name(device, finger)
     if not path.is_file():
         raise TableError(f"{device} at {corner_name}: no table of {finger:g} um fingers ({path}); make tables "
                          f"builds one for every finger width of the sizing")
-    table = Table(path, device, corner)
+    table = _read(path, device, corner)
     if abs(float(table.metadata["finger_width"]) - finger) > 1e-6:
         raise TableError(f"{device} at {corner_name}: {path} holds {table.metadata['finger_width']!r} um "
                          f"fingers, not {finger:g}")
