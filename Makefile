@@ -9,7 +9,7 @@ SIZING := design/lna/sizing.toml
 TEMPLATES := $(wildcard clenza/templates/*.j2)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all venv tables netlist layout gds guard-ring antenna quick test signoff clean
+.PHONY: all venv tables netlist layout gds guard-ring antenna quick test signoff second estimate clean
 
 all: venv tables netlist gds quick
 
@@ -67,6 +67,11 @@ build/gds/lna.gds: build/lna/lna.tcl
 		|| { tail -20 build/lna/magic.log; exit 1; }
 	@test -s $@ || { echo "make: magic wrote no $@ (build/lna/magic.log)"; exit 1; }
 
+# per-slice layout estimate, fitted to the extraction of the LNA's own layout (committed)
+estimate: netlist gds
+	signoff extract signoff/lna.toml lna --to build/estimate
+	$(PYTHON) -m clenza estimate $(SIZING) --extraction build/estimate/lna.spice --out design/lna/layout_estimate.toml
+
 # closed tap ring around the input pair, on its body net
 guard-ring: build/gds/lna.gds
 	$(PYTHON) -m clenza.checks.guard_ring build/gds/lna.gds
@@ -87,6 +92,29 @@ test: all
 
 signoff: netlist gds
 	signoff run signoff/lna.toml
+
+# held-out second sizing, drawn and extracted
+SECOND_SIZING := tests/cases/lna/estimate/sizing.toml
+SECOND_CONFIG := tests/cases/lna/estimate/second.toml
+
+second: build/second/extracted/lna.spice
+
+build/second/lna.spice: $(SECOND_SIZING) $(TEMPLATES) clenza/netlist.py clenza/sizing.py | $(VENV)/.installed
+	$(PYTHON) -m clenza netlist $(SECOND_SIZING) build/second/lna.spice
+
+build/second/lna.tcl: $(SECOND_SIZING) $(TEMPLATES) $(wildcard clenza/layout/*.py) clenza/netlist.py clenza/sizing.py | $(VENV)/.installed
+	$(PYTHON) -m clenza layout $(SECOND_SIZING) build/second/lna.tcl --gds build/second/gds/lna.gds
+
+build/second/gds/lna.gds: build/second/lna.tcl
+	@mkdir -p build/second/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) build/second/lna.tcl </dev/null > build/second/magic.log 2>&1 \
+		|| { tail -20 build/second/magic.log; exit 1; }
+	@test -s $@ || { echo "make: magic wrote no $@ (build/second/magic.log)"; exit 1; }
+
+# The extraction goes straight to its own folder, because build/extracted/lna.spice is the main
+# design's and sign-off's default target.
+build/second/extracted/lna.spice: build/second/gds/lna.gds build/second/lna.spice $(SECOND_CONFIG)
+	signoff extract $(SECOND_CONFIG) lna --to build/second/extracted
 
 clean:
 	rm -rf build

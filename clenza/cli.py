@@ -34,11 +34,20 @@ def main(argv=None):
     pre.add_argument("sizing", nargs="?", default="design/lna/sizing.toml")
     pre.add_argument("--tables", default="build/tables")
     pre.add_argument("--corners", default="signoff/corners.limits.toml")
+    pre.add_argument("--layout", choices=("none", "estimate", "extracted"), default="none",
+                     help="add the layout's share: the per-slice estimate or an extraction")
+    pre.add_argument("--estimate", default="design/lna/layout_estimate.toml")
+    pre.add_argument("--extraction", default="build/extracted/lna.spice",
+                     help="the netlist that signoff extract wrote for this sizing's layout")
+    est = commands.add_parser("estimate", help="fit the per-slice layout estimate to one extraction")
+    est.add_argument("sizing", nargs="?", default="design/lna/sizing.toml")
+    est.add_argument("--extraction", default="build/extracted/lna.spice")
+    est.add_argument("--out", default="design/lna/layout_estimate.toml")
     args = parser.parse_args(argv)
 
     if args.command in ("tables", "probe"):
         return _simulate(args)
-    if args.command == "predict":
+    if args.command in ("predict", "estimate"):
         return _predict(args)
 
     try:
@@ -61,13 +70,20 @@ def main(argv=None):
 
 def _predict(args):
     from clenza import passives, tables
-    from clenza.lna import circuit, op, predict
+    from clenza.lna import circuit, estimate, extracted, op, predict
     try:
-        print(predict.main(args.sizing, args.tables, args.corners))
+        if args.command == "estimate":
+            design = circuit.from_sizing(args.sizing)
+            share = extracted.load(args.extraction, design)
+            written = estimate.write(estimate.fit(share, args.sizing, design), args.out, args.extraction)
+            print(f"clenza estimate: wrote {written}")
+            return 0
+        print(predict.main(args.sizing, args.tables, args.corners, args.layout, args.estimate, args.extraction))
         return 0
     except (corners.CornerError, sizing.SizingError, tables.TableError, passives.PassivesError,
-            circuit.CircuitError, op.OperatingPointError, predict.PredictError) as error:
-        print(f"clenza predict: {error}", file=sys.stderr)
+            circuit.CircuitError, op.OperatingPointError, predict.PredictError, extracted.ExtractedError,
+            estimate.EstimateError) as error:
+        print(f"clenza {args.command}: {error}", file=sys.stderr)
         return 2
 
 

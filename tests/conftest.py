@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -16,3 +17,16 @@ def fake_ngspice(tmp_path, monkeypatch):
         monkeypatch.setenv("PATH", str(folder))
         return tmp_path / "runs"
     return install
+
+
+@pytest.fixture(scope="session")
+def lna_extraction(tmp_path_factory):
+    """The LNA's layout as `signoff extract` writes it, extracted once for the session."""
+    folder = tmp_path_factory.mktemp("extracted")
+    # Logs go to a folder of our own: the default build/signoff/lna refuses a second run at once.
+    logs = tmp_path_factory.mktemp("extract_logs")
+    done = subprocess.run(["signoff", "extract", "signoff/lna.toml", "lna", "--to", str(folder), "--out", str(logs)],
+                          cwd=Path(__file__).resolve().parents[1], capture_output=True, text=True, timeout=300)
+    path = folder / "lna.spice"
+    assert done.returncode == 0 and path.is_file(), f"signoff extract wrote no {path.name}:\n{done.stdout}{done.stderr}"
+    return path

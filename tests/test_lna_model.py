@@ -59,7 +59,9 @@ def test_terms_add_up_to_the_noise_factor():
     for factor, terms in zip(prediction.figures.factor, prediction.figures.terms):
         assert 1 + sum(terms.values()) == pytest.approx(factor, rel=1e-9)
         assert set(terms) == set(model.TERMS)
-        assert all(value > 0 for value in terms.values())
+        # the schematic has no wiring; every other term makes noise
+        assert terms["wiring"] == 0
+        assert all(value > 0 for name, value in terms.items() if name != "wiring")
 
 
 def test_cross_coupling_lowers_the_pair_term():

@@ -23,6 +23,7 @@ TERMS = {
     "loads": ("RLP", "RLN"),
     "bias generator": ("MBN", "MBK", "RBIAS", "MBP", "MBM", "MSU", "MSD", "MSI", "MPT", "MTR", "RTR",
                        "MOTA", "MH", "MIP", "MIN"),
+    "wiring": tuple(f"W_{net.upper()}" for net in ("inp", "inn", "gp", "gn", "outp", "outn")),
 }
 TERM_OF = {name: term for term, names in TERMS.items() for name in names}
 # nodes that are AC ground in the bench: supplies, pins tied to them, and held nodes
@@ -170,8 +171,16 @@ def charge_matrix(values):
     return matrix
 
 
-def build(circuit, point, parts, options=Options()):
-    """The small-signal network of the block in its rf bench."""
+def wire_name(net):
+    return f"W_{net.upper()}"
+
+
+def build(circuit, point, parts, options=Options(), layout=None):
+    """The small-signal network of the block in its rf bench, with the layout's share if given.
+
+    layout carries capacitance per node pair and a series resistance on each path; the path's
+    devices then sit on an inner node behind it.
+    """
     kelvin = options.temperature or point.corner["temp"] + 273.15
     corner_kelvin = point.corner["temp"] + 273.15
     network = Network()
@@ -190,6 +199,11 @@ def build(circuit, point, parts, options=Options()):
         if options.capacitance:
             network.capacitance(pin, "vss", LOAD)
 
+    behind = {}
+    if layout is not None:
+        for net, path in layout.paths.items():
+            behind[path.device, net] = f"{net}@{path.device}"
+
     inputs = {"M1P", "M1N"}
     cascodes = {"M2P", "M2N"}
     tails = {"MTP", "MTN"}
@@ -207,6 +221,7 @@ def build(circuit, point, parts, options=Options()):
             drain = {"M1P": "outp", "M1N": "outn"}[name]
         if not options.cross_coupling and name in inputs:
             gate = "vss"
+        drain, gate, source = (behind.get((name, node), node) for node in (drain, gate, source))
         gmb = values["gmb"] if options.body_effect else 0.0
         gm = values["gm"]
         sid = values["sid"]
@@ -246,6 +261,16 @@ def build(circuit, point, parts, options=Options()):
         if not options.cross_coupling and capacitor.name in ("CCP", "CCN"):
             continue
         network.capacitance(*capacitor.ends, parts.mim(capacitor))
+
+    if layout is not None:
+        for net, path in layout.paths.items():
+            inner = behind[path.device, net]
+            network.conductance(net, inner, 1 / path.ohms)
+            if noisy(wire_name(net)):
+                network.noise(wire_name(net), net, inner, 4 * BOLTZMANN * kelvin / path.ohms)
+        if options.capacitance:
+            for (first, second), farads in layout.capacitances.items():
+                network.capacitance(first, second, farads)
     return network
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 from clenza import corners as corner_file
 from clenza import passives, tables
 from clenza.lna import circuit as circuit_module
-from clenza.lna import model, op, parts
+from clenza.lna import estimate, extracted, model, op, parts
 
 # Seeds of the node voltages as fractions of vdd; they keep the constant-gm generator off its
 # zero-current state.
@@ -50,25 +50,60 @@ def devices_for(design_circuit, corner_name, folder, corners_path):
     return found
 
 
-def evaluate(sizing_path, corner_name, folder=tables.FOLDER, corners_path=corner_file.CORNERS_FILE,
-             options=model.Options()):
-    design_circuit = circuit_module.from_sizing(sizing_path)
-    corner = corner_file.find(corner_file.load(corners_path), corner_name)
-    devices = devices_for(design_circuit, corner_name, folder, corners_path)
-    corner_parts = parts.Parts(passives.load(corner_name, folder, corners_path), devices)
+def _at_corner(design_circuit, share, corner, folder, corners_path, options):
+    devices = devices_for(design_circuit, corner["name"], folder, corners_path)
+    corner_parts = parts.Parts(passives.load(corner["name"], folder, corners_path), devices)
     resistances = {resistor.name: corner_parts.resistance(resistor) for resistor in design_circuit.resistors}
     point = op.solve(design_circuit, devices, resistances, corner, SEEDS[design_circuit.input_type])
-    figures = model.analyse(model.build(design_circuit, point, corner_parts, options))
+    figures = model.analyse(model.build(design_circuit, point, corner_parts, options, share))
     return Prediction(corner, point, figures)
 
 
-def every_corner(sizing_path, folder=tables.FOLDER, corners_path=corner_file.CORNERS_FILE):
-    return [evaluate(sizing_path, corner["name"], folder, corners_path)
+def _circuit(sizing_path, layout):
+    """The design's circuit and the layout's share; with a share, its circuit carries the layout's
+    junctions and MIM units."""
+    design_circuit = circuit_module.from_sizing(sizing_path)
+    share = layout(design_circuit) if layout is not None else None
+    return (share.circuit if share is not None else design_circuit), share
+
+
+def evaluate(sizing_path, corner_name, folder=tables.FOLDER, corners_path=corner_file.CORNERS_FILE,
+             options=model.Options(), layout=None):
+    """One corner's prediction; layout, if given, maps the design's circuit to the layout's share
+    (an extraction or the estimate)."""
+    design_circuit, share = _circuit(sizing_path, layout)
+    corner = corner_file.find(corner_file.load(corners_path), corner_name)
+    return _at_corner(design_circuit, share, corner, folder, corners_path, options)
+
+
+def every_corner(sizing_path, folder=tables.FOLDER, corners_path=corner_file.CORNERS_FILE, layout=None):
+    """Every corner of the corner file, with the circuit and the layout's share made once."""
+    design_circuit, share = _circuit(sizing_path, layout)
+    return [_at_corner(design_circuit, share, corner, folder, corners_path, model.Options())
             for corner in corner_file.load(corners_path)]
 
 
-def report(predictions, sizing_path):
-    lines = [f"clenza predict: {sizing_path}, model on the corner tables (schematic, no layout)", ""]
+LAYOUTS = {
+    "none": "schematic, no layout",
+    "estimate": "with the per-slice layout estimate",
+    "extracted": "with the extracted layout's parasitics",
+}
+
+
+def layout_source(kind, estimate_path=estimate.FILE, extraction_path="build/extracted/lna.spice"):
+    """What evaluate takes as its layout for each kind: nothing, the estimate or an extraction."""
+    if kind == "none":
+        return None
+    if kind == "estimate":
+        return estimate.load(estimate_path)
+    if kind == "extracted":
+        netlist = extracted.read(extraction_path)
+        return lambda design: extracted.parasitics(netlist, design)
+    raise PredictError(f"no layout kind {kind!r} (none, estimate or extracted)")
+
+
+def report(predictions, sizing_path, kind="none"):
+    lines = [f"clenza predict: {sizing_path}, model on the corner tables ({LAYOUTS[kind]})", ""]
     lines.append("corner    S11 dB  gain dB  ReZin   NF dB  Idd uA  margin mV (device)")
     for prediction in predictions:
         figures = prediction.summary()
@@ -86,5 +121,7 @@ def report(predictions, sizing_path):
     return "\n".join(lines)
 
 
-def main(sizing_path, folder, corners_path):
-    return report(every_corner(Path(sizing_path), folder, corners_path), sizing_path)
+def main(sizing_path, folder, corners_path, kind="none", estimate_path=estimate.FILE,
+         extraction_path="build/extracted/lna.spice"):
+    layout = layout_source(kind, estimate_path, extraction_path)
+    return report(every_corner(Path(sizing_path), folder, corners_path, layout), sizing_path, kind)
