@@ -61,7 +61,9 @@ def test_terms_add_up_to_the_benchs_nf(ss_hot):
 def test_every_named_term_is_present_and_positive(ss_hot):
     for terms in ss_hot.terms:
         assert list(terms) == list(reference.TERMS)
-        assert all(value > 0 for value in terms.values()), terms
+        # the schematic has no wiring; every other term makes noise
+        assert terms["wiring"] == 0
+        assert all(value > 0 for name, value in terms.items() if name != "wiring"), terms
     split = ss_hot.split(ss_hot.worst)
     for name in ("input pair", "cascodes", "tails"):
         channel, other = split[name]
