@@ -196,6 +196,119 @@ generator's noise reaches both outputs alike and cancels in both. The planted fa
 drop_gamma_alpha removes the input pair's noise from a copy of the model. On that copy the pair
 term and NF at all three corners fail the test, and `signoff run` passes the fault.
 
+### The layout's share
+
+The model also predicts the extracted block. `clenza predict --layout extracted` reads the flat
+netlist that `signoff extract` writes (build/extracted/lna.spice by default) and adds what the
+layout brings to the same small-signal circuit:
+
+- Each extracted transistor finger is matched to its element of the sizing by model, finger
+  width, length and nets. The unnamed net between an input finger and its cascode finger is bound
+  to d1p or d1n through those fingers, so each side's eight slice nodes add up on one node. The
+  junctions are then the extraction's own areas and perimeters, and each MIM capacitor is the
+  squares that the layout draws (two of 22.63 um for each 32 um cross-coupling capacitor).
+- Every wire capacitor of the extraction is added to the model's node pair, to ground or between
+  nodes.
+- The input, gate and output paths of each half get a series resistor. The input path runs from
+  the pin to the input fingers' sources, the gate path from the cross-coupling MIM's terminals to
+  the input fingers' gates, and the output path from the pin to the cascode drains. Its value is the
+  mean drop from the entry to the fingers with an equal current into each finger, so it dissipates
+  what the distributed wiring does (18 ohm on inp, 51 ohm on gp and 8 ohm on outp). The fingers
+  sit on an inner node behind it, and each wire capacitor on such a net is split between the two
+  ends by where its piece of the net lies along that drop. The resistors' noise is the new term
+  wiring.
+
+Predicted and simulated figures of the extracted block below come from
+`python bench/layout_prediction.py` at commit de9e83c. The model reads build/estimate/lna.spice,
+which `make estimate` extracted from the same GDS, and ngspice runs `signoff sim signoff/lna.toml
+rf --corner C --samples 0`, which extracts the layout itself.
+
+| corner | | S11 (dB) | gain (dB) | Re(Zin) (ohm) | NF (dB) |
+|---|---|---|---|---|---|
+| tt | model, schematic | -15.38 | 15.93 | 790 | 3.94 |
+| tt | ngspice, schematic | -15.38 | 16.00 | 786 | 3.93 |
+| tt | model, extracted | -13.64 | 14.73 | 779 | 4.18 |
+| tt | ngspice, extracted | -13.74 | 14.65 | 789 | 4.21 |
+| ss_hot | model, schematic | -15.52 | 14.33 | 916 | 4.82 |
+| ss_hot | ngspice, schematic | -15.66 | 14.51 | 907 | 4.78 |
+| ss_hot | model, extracted | -12.93 | 13.13 | 875 | 5.10 |
+| ss_hot | ngspice, extracted | -12.97 | 13.12 | 883 | 5.12 |
+
+The extracted prediction lands 0.03 dB (tt) and 0.02 dB (ss_hot) below ngspice's NF, within the
+0.25 dB aim, with S11 within 0.1 dB and gain within 0.08 dB. The layout moves S11 by 2.7 dB and
+the gain by 1.4 dB at ss_hot, and the model finds 96 % and 87 % of those moves. The gap gates
+nothing. The wiring term is 0.044 of F - 1 at ss_hot, and the layout raises the input-pair term
+from 1.128 to 1.248.
+
+### Per-slice layout estimate
+
+For a sizing that has no layout yet, `clenza predict --layout estimate` adds an estimate of the
+same parasitics. design/lna/layout_estimate.toml holds it. `make estimate` writes it by extracting
+the LNA's own layout and running `clenza estimate` (clenza/lna/estimate.py), and the file says so
+in its first lines. It holds:
+
+| part | per | scaled for a new sizing by |
+|---|---|---|
+| series resistance of each path | ohm times the fingers it reaches | divided by the new finger count |
+| wiring capacitance of a node pair, laid to the elements with a terminal on both nodes (on the one node, to ground) and shared among them by drawn area | F per um2 of the element's drawn area | the element's new drawn area (the slices' width, the MIM area) |
+| wiring capacitance of a node pair that no element touches | F, held as routing | nothing |
+| MIM squares per capacitor | count | the same count |
+
+The file also records a digest of the layout generator's sources (clenza/layout, the slice
+geometry and the netlist template). `clenza predict --layout estimate` refuses an estimate of
+another generator version and names both, so that a change to the drawing forces a new fit.
+tests/test_estimate.py fits a fresh extraction and holds the committed file to it within 1 % on
+every path and node pair, with each path's inner node taken into its net. Magic lumps a few wire
+capacitors onto other pieces of a net from one extraction of the same GDS to the next (inn to the
+inner outn node read 1.599 to 1.622 fF), which moves the split along a path but not the total.
+
+We held the estimate against a second layout that it was never fitted on: tests/cases/lna/estimate/sizing.toml
+draws twelve slices a side instead of eight, with six tail instances instead of four so that the
+tail current follows. `make second` draws and extracts it, and it passes DRC and LVS
+(`signoff run tests/cases/lna/estimate/second.toml --only drc,lvs`). Same run as above:
+
+| corner | | S11 (dB) | gain (dB) | Re(Zin) (ohm) | NF (dB) |
+|---|---|---|---|---|---|
+| tt | model, schematic | -11.85 | 16.83 | 639 | 3.86 |
+| tt | ngspice, schematic | -11.86 | 16.94 | 638 | 3.86 |
+| tt | model, its own extraction | -11.02 | 15.36 | 632 | 4.15 |
+| tt | model, estimate | -10.94 | 15.60 | 624 | 4.12 |
+| tt | ngspice, extracted | -11.15 | 15.30 | 641 | 4.18 |
+| ss_hot | model, schematic | -12.73 | 15.07 | 729 | 4.73 |
+| ss_hot | ngspice, schematic | -12.77 | 15.16 | 725 | 4.70 |
+| ss_hot | model, its own extraction | -11.05 | 13.62 | 695 | 5.06 |
+| ss_hot | model, estimate | -11.07 | 13.85 | 689 | 5.03 |
+| ss_hot | ngspice, extracted | -11.12 | 13.54 | 703 | 5.09 |
+
+At ss_hot the estimate lands 0.06 dB below the second extraction's NF, 0.05 dB above its S11 and
+0.31 dB above its gain. Of the estimate's own gap to the model on that extraction (0.03 dB NF,
+0.23 dB gain), swapping in the extraction's resistances closes 0.019 dB of NF and 0.05 dB of gain,
+and swapping in its capacitances 0.011 dB and 0.18 dB. Two simplifications cause most of it.
+The resistances do not fall as 1/n, because part of each path is shared routing (the gate path
+reads 40.9 ohm against the estimate's 33.8 ohm). And couplings between nets that meet only
+across two devices of a slice, such as inp to outp (9.6 fF against 6.6 fF) and gp to vcore
+(12.5 fF against 8.9 fF), are held as routing although they grow with the slices. Laying such
+pairs to the slice (the input and cascode fingers together) and splitting each path into a shared
+and a per-finger part are the next steps. The sizer's NF guard of 0.25 dB covers the 0.06 dB.
+
+tests/test_layout_prediction.py checks both predictions at ss_hot against the rf bench: the
+layout's shift of NF, gain and S11 (extracted bench less schematic bench) must be matched by the
+model's shift within a ratio of 0.67 to 1.5, for the LNA with its extraction and for the second
+sizing with the estimate. That catches a term lost or doubled, not the gap.
+
+### Speed
+
+`python bench/time_model.py` times one model evaluation of all four corners against one rf
+bench run of the schematic at tt, in the same run. At commit de9e83c (clean tree, 8 cores, load
+0.7), the four corners took 41.7 ms with the estimate (median of 20, least 38.9 ms) and the rf
+bench run 1.07 s, so one bench run at one corner costs as much as 25 evaluations of all four
+corners. Without a layout a second run gave a median of 46.6 ms (least 36.4 ms), so the spread
+between runs on this machine is larger than the estimate's own cost. Two changes brought the
+model from about 0.5 s to this: the operating point is solved on the current and gd0 planes alone,
+for every element of a table at once, with the Jacobian taken in one batch, and the compiled
+netlist template, the tables and the corner file are kept between calls. Every figure of
+`clenza predict` stayed the same in every digit.
+
 ## Noise figure at ss_hot
 
 The nf_db row misses at ss_hot on the extraction: 5.12 dB against the 5 dB limit. Every other row
