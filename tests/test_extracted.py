@@ -1,4 +1,5 @@
 """The extracted netlist reader: the LNA's own extraction, bad copies of it and the path resistance by hand."""
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -106,6 +107,19 @@ def test_missing_port_is_named(tmp_path, lna_extraction, port):
     lines[index] = " ".join(field for field in fields if field != port)
     path = written(tmp_path, lines)
     assert f"{path}: the subcircuit lna has no port {port}" in refused(path)
+
+
+@pytest.mark.parametrize("net", ["inp", "outn"])
+def test_port_whose_net_is_gone_is_named(tmp_path, lna_extraction, real, net):
+    # the port stays listed, but no element reaches a piece of its net any more
+    lines = lines_of(lna_extraction)
+    start = subckt(lines) + 1
+    pattern = re.compile(rf"(?<!\S){net}(?=__|\s|$)")
+    lines[start:] = [pattern.sub("gone", line) for line in lines[start:]]
+    path = written(tmp_path, lines)
+    with pytest.raises(extracted.ExtractedError) as caught:
+        extracted.parasitics(extracted.read(path), real[0])
+    assert f"{path}: no element of the extraction is on the net {net}" in str(caught.value)
 
 
 def test_unknown_element_is_named_at_its_line(tmp_path, lna_extraction):

@@ -366,6 +366,11 @@ def _path(netlist, net, entry, terminals):
 
 def parasitics(netlist, design):
     """The layout's share of the design's small-signal circuit, from a read extraction."""
+    present = {net_of(node) for finger in netlist.fingers for node in finger.nodes}
+    present.update(net_of(node) for _, a, b, _ in netlist.wire_resistors for node in (a, b))
+    for net in PATHS:
+        if net not in present:
+            raise ExtractedError(f"{netlist.path}: no element of the extraction is on the net {net}")
     binding, matched, _ = match(netlist, design)
     by_name = {fet.name: fet for fet in design.fets}
     fets = [_junctions(fet, matched[id(fet)]) for fet in design.fets]
