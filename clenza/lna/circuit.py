@@ -79,7 +79,7 @@ def base_name(name):
     return re.sub(r"_\d+$", "", name[1:] if name[:1].upper() == "X" else name).upper()
 
 
-def _lines(text):
+def logical_lines(text, place=lambda number: f"line {number}", error=CircuitError):
     """Logical lines of a SPICE text with continuations joined and comments dropped."""
     joined = []
     for number, line in enumerate(text.splitlines(), 1):
@@ -88,7 +88,7 @@ def _lines(text):
             continue
         if stripped.startswith("+"):
             if not joined:
-                raise CircuitError(f"line {number}: continuation with nothing before it")
+                raise error(f"{place(number)}: continuation with nothing before it")
             joined[-1] = (joined[-1][0], joined[-1][1] + " " + stripped[1:])
         else:
             joined.append((number, stripped))
@@ -119,7 +119,7 @@ def _node(name):
 def parse(text, input_type):
     """Elements of the subcircuit lna in text; slices on their own cascode nodes are joined per side."""
     ports, fets, resistors, capacitors = None, [], [], []
-    for number, line in _lines(text):
+    for number, line in logical_lines(text):
         fields = line.split()
         head = fields[0].lower()
         if head == ".subckt":

@@ -118,18 +118,7 @@ def read(path, cell=CELL):
         raise ExtractedError(f"{path}: cannot read the extracted netlist ({error.strerror})") from None
     ports, ended = None, False
     fingers, mims, resistors, wire_resistors, wire_capacitors = [], [], [], [], []
-    logical = []
-    for number, line in enumerate(text.splitlines(), 1):
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not logical:
-                raise ExtractedError(f"{path}:{number}: continuation with nothing before it")
-            logical[-1] = (logical[-1][0], logical[-1][1] + " " + stripped[1:])
-        else:
-            logical.append((number, stripped))
-
+    logical = circuit_module.logical_lines(text, lambda number: f"{path}:{number}", ExtractedError)
     for number, line in logical:
         where = f"{path}:{number}"
         fields = line.split()
@@ -197,8 +186,10 @@ def read(path, cell=CELL):
 class _Binding:
     """Nets of the extraction on the model's nodes; the unnamed ones bind through their devices."""
 
-    def __init__(self, named, where):
+    def __init__(self, named, labelled, where):
         self.named = named
+        # an unnamed net may take only a node that the layout leaves unlabelled
+        self.unlabelled = named - labelled
         self.bound = {}
         self.where = where
 
@@ -211,8 +202,7 @@ class _Binding:
         found = self.resolve(net)
         if found is not None:
             return found == node
-        # an unnamed net may take only a node that the layout leaves unlabelled
-        return node not in self.named_nodes_in_layout
+        return node in self.unlabelled
 
     def bind(self, net, node):
         found = self.resolve(net)
@@ -246,9 +236,8 @@ def match(netlist, design):
     A finger whose terminals are all on grounded nets and that fits no element is a dummy.
     """
     named = design.nodes()
-    binding = _Binding(named, netlist.path)
     layout_nets = {net_of(node) for finger in netlist.fingers for node in finger.nodes}
-    binding.named_nodes_in_layout = named & layout_nets
+    binding = _Binding(named, layout_nets, netlist.path)
     matched = {id(fet): [] for fet in design.fets}
     dummies = []
 
@@ -292,9 +281,7 @@ def _junctions(fet, fingers):
     """The element with the extraction's junction areas and perimeters."""
     totals = dict(drain_area=0.0, source_area=0.0, drain_perimeter=0.0, source_perimeter=0.0)
     for finger, swapped in fingers:
-        drain, source = ("as", "ps"), ("ad", "pd")
-        if not swapped:
-            drain, source = source, drain
+        drain, source = (("as", "ps"), ("ad", "pd")) if swapped else (("ad", "pd"), ("as", "ps"))
         totals["drain_area"] += finger.areas[drain[0]]
         totals["drain_perimeter"] += finger.areas[drain[1]]
         totals["source_area"] += finger.areas[source[0]]
