@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from clenza.lna import circuit, extracted
+from clenza.lna import circuit, extracted, model
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "design/lna/sizing.toml"
@@ -47,7 +47,7 @@ def test_cross_coupling_wiring_is_above_ten_femtofarad(real, pair):
 
 def test_capacitances_stay_on_the_design_nodes(real):
     design, _, layout = real
-    inner = {extracted.internal(net, device) for net, (_, device, _) in extracted.PATHS.items()}
+    inner = {model.inner_node(net, device) for net, (_, device, _) in extracted.PATHS.items()}
     nodes = {node for pair in layout.capacitances for node in pair}
     assert nodes - design.nodes() - inner == set()
 

@@ -33,11 +33,6 @@ class ExtractedError(ValueError):
     pass
 
 
-def internal(net, device):
-    """The node at the far end of a path's series resistance, where its devices sit."""
-    return f"{net}@{device}"
-
-
 @dataclasses.dataclass
 class Finger:
     line: int
@@ -389,7 +384,7 @@ def parasitics(netlist, design):
                 raise ExtractedError(f"{netlist.path}: {entry} has no terminal on {net}")
         ohms, fractions = _path(netlist, net, starts, terminals)
         paths[net] = SeriesPath(net, device, terminal, ohms)
-        positions[net] = (internal(net, device), fractions)
+        positions[net] = (model.inner_node(net, device), fractions)
 
     # wiring capacitance on the model's nodes, split along the paths
     capacitances = {}

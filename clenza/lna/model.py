@@ -13,6 +13,16 @@ SOURCE = 500.0
 COUPLING = 100e-12
 LOAD = 100e-15
 
+def wire_name(net):
+    """The noise source of a layout path's series resistance."""
+    return f"W_{net.upper()}"
+
+
+def inner_node(net, device):
+    """The node behind a layout path's series resistance, where the path's devices sit."""
+    return f"{net}@{device}"
+
+
 # named terms of F - 1, by instance base name; every instance of the block must have a row
 TERMS = {
     "input pair": ("M1P", "M1N"),
@@ -23,7 +33,7 @@ TERMS = {
     "loads": ("RLP", "RLN"),
     "bias generator": ("MBN", "MBK", "RBIAS", "MBP", "MBM", "MSU", "MSD", "MSI", "MPT", "MTR", "RTR",
                        "MOTA", "MH", "MIP", "MIN"),
-    "wiring": tuple(f"W_{net.upper()}" for net in ("inp", "inn", "gp", "gn", "outp", "outn")),
+    "wiring": tuple(wire_name(net) for net in ("inp", "inn", "gp", "gn", "outp", "outn")),
 }
 TERM_OF = {name: term for term, names in TERMS.items() for name in names}
 # nodes that are AC ground in the bench: supplies, pins tied to them, and held nodes
@@ -171,10 +181,6 @@ def charge_matrix(values):
     return matrix
 
 
-def wire_name(net):
-    return f"W_{net.upper()}"
-
-
 def build(circuit, point, parts, options=Options(), layout=None):
     """The small-signal network of the block in its rf bench, with the layout's share if given.
 
@@ -202,7 +208,7 @@ def build(circuit, point, parts, options=Options(), layout=None):
     behind = {}
     if layout is not None:
         for net, path in layout.paths.items():
-            behind[path.device, net] = f"{net}@{path.device}"
+            behind[path.device, net] = inner_node(net, path.device)
 
     inputs = {"M1P", "M1N"}
     cascodes = {"M2P", "M2N"}
