@@ -5,10 +5,11 @@ import sys
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from clenza import sizing, tables
-from clenza.lna import circuit, model, op, predict
+from clenza import corners, passives, sizing, tables
+from clenza.lna import circuit, model, op, parts, predict
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "design/lna/sizing.toml"
@@ -262,3 +263,57 @@ def test_core_current_floor(currents, refused):
             op.check_core_on(biases, corner)
     else:
         op.check_core_on(biases, corner)
+
+
+# the batched residual against an element-by-element sum
+
+def element_residual(solver, vector):
+    """What the solver's residual must equal: each element's current summed one by one, uA."""
+    voltages = solver.voltages(vector)
+    leaving = np.zeros(len(solver.unknown))
+    for fet in solver.fets:
+        current = op.drain_current(op.element(solver.devices[op.device_key(fet)], fet, voltages))
+        if fet.drain in solver.index:
+            leaving[solver.index[fet.drain]] += current
+        if fet.source in solver.index:
+            leaving[solver.index[fet.source]] -= current
+    for resistor in solver.circuit.resistors:
+        first, second = resistor.ends
+        current = (voltages[first] - voltages[second]) / solver.resistances[resistor.name]
+        if first in solver.index:
+            leaving[solver.index[first]] += current
+        if second in solver.index:
+            leaving[solver.index[second]] -= current
+    return leaving * 1e6
+
+
+@pytest.fixture(scope="module", params=["tt", "ss_hot"])
+def solver(request):
+    design = circuit.from_sizing(SIZING)
+    corner = corners.find(corners.load(CORNERS), request.param)
+    devices = predict.devices_for(design, request.param, TABLES, CORNERS)
+    corner_parts = parts.Parts(passives.load(request.param, TABLES, CORNERS), devices)
+    resistances = {resistor.name: corner_parts.resistance(resistor) for resistor in design.resistors}
+    return op.Solver(design, devices, resistances, corner, predict.SEEDS["nfet"])
+
+
+def test_batched_residual_is_the_element_sum(solver):
+    # the seed, the solution and voltages that reverse devices and fall below the first drain point
+    solution = np.array([solver.solve()[node] for node in solver.unknown])
+    generator = np.random.default_rng(7)
+    vectors = [solver.seed, solution] + [generator.uniform(-0.3, 1.5, solution.size) for _ in range(20)]
+    for vector in vectors:
+        wanted = element_residual(solver, vector)
+        assert solver.residual(vector) == pytest.approx(wanted, rel=1e-12, abs=1e-12)
+
+
+def test_batched_jacobian_is_the_forward_difference(solver):
+    vector = solver.seed
+    base = solver.residual(vector)
+    jacobian = solver.jacobian(vector)
+    for column in range(vector.size):
+        step = op.STEP * abs(vector[column]) or op.STEP
+        moved = vector.copy()
+        moved[column] += step
+        wanted = (solver.residual(moved) - base) / step
+        assert jacobian[:, column] == pytest.approx(wanted, rel=1e-9, abs=1e-9)

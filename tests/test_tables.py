@@ -370,3 +370,31 @@ def test_table_of_another_corner_or_device_raises(tmp_path, source, says):
     shutil.copy(built() / source, tmp_path / "tt/nfet_01v8_lvt.npz")
     with pytest.raises(tables.TableError, match=says):
         tables.load("nfet_01v8_lvt", "tt", tmp_path, CORNERS)
+
+
+# loaded tables are kept until their file changes
+
+def test_loaded_table_is_read_again_once_its_file_changes(tmp_path):
+    source = ROOT / "build/tables/tt/nfet_01v8_lvt.npz"
+    assert source.is_file(), "no tables: make tables builds them"
+    (tmp_path / "tt").mkdir()
+    path = tmp_path / "tt" / source.name
+    shutil.copy(source, path)
+
+    first = tables.load("nfet_01v8_lvt", "tt", tmp_path, CORNERS)
+    assert tables.load("nfet_01v8_lvt", "tt", tmp_path, CORNERS) is first
+    with pytest.raises(ValueError):
+        first.data["id"][...] = 0
+
+    # a rebuilt table with twice the current is read, not the kept one
+    with np.load(path, allow_pickle=False) as data:
+        stored = {name: np.array(data[name]) for name in data.files}
+    stored["id"] = stored["id"] * 2
+    np.savez(path, **stored)
+    second = tables.load("nfet_01v8_lvt", "tt", tmp_path, CORNERS)
+    assert second is not first
+    assert second.values("id") == pytest.approx(2 * first.values("id"), rel=1e-12, abs=0)
+
+    path.unlink()
+    with pytest.raises(tables.TableError, match="no table"):
+        tables.load("nfet_01v8_lvt", "tt", tmp_path, CORNERS)
