@@ -54,6 +54,9 @@ VOLTAGE_SLACK = 1e-9
 UNITS = {"a": "ohm", "b": "ohm/um", "c": "ohm um", "capacitance_offset": "F", "capacitance_per_um": "F/um",
          "ca": "F/um^2", "dw": "um", "reverse_v": "V", "cj": "F/um^2", "cjsw": "F/um", "cgate_edge": "F/um"}
 
+# fields of each kind of line that the deck prints, the kind included
+FIELDS = {"resistor": 5, "rcap": 5, "mim": 4, "junction": 8}
+
 
 class PassivesError(RuntimeError):
     pass
@@ -125,14 +128,16 @@ def _numbers(fields, where, line):
 def _key(fields, where, line):
     """The measurement a line holds and its values; anything unexpected raises."""
     kind = fields[0] if fields else ""
-    if kind in ("resistor", "rcap") and len(fields) == 5:
+    if kind in FIELDS and len(fields) != FIELDS[kind]:
+        raise PassivesError(f"{kind} line of {len(fields)} fields, not {FIELDS[kind]}, in {where}: {line[:120]!r}")
+    if kind in ("resistor", "rcap"):
         if fields[1] in KINDS and fields[2] in sizing.RESISTOR_WIDTHS.values():
             length, value = _numbers(fields[3:], where, line)
             return (kind, fields[1], fields[2], length), [value]
-    elif kind == "mim" and len(fields) == 4:
+    elif kind == "mim":
         w, l, value = _numbers(fields[1:], where, line)
         return ("mim", w, l), [value]
-    elif kind == "junction" and len(fields) == 8:
+    elif kind == "junction":
         if fields[1] in JUNCTION_LENGTHS and fields[2] in GEOMETRIES:
             reverse, *values = _numbers(fields[3:], where, line)
             index = np.flatnonzero(np.abs(REVERSE - reverse) < 1e-6)

@@ -1,4 +1,5 @@
 """The per-slice layout estimate: its round trip, the committed file, bad copies and the scaling to 12 slices."""
+import dataclasses
 import re
 import subprocess
 import sys
@@ -59,6 +60,68 @@ def test_round_trip_keeps_every_path(fitted, written):
         found = back.paths[net]
         assert (found.device, found.terminal) == (path.device, path.terminal)
         assert found.ohms == pytest.approx(path.ohms, rel=1e-6), f"{net}: {found.ohms:.9g} against {path.ohms:.9g} ohm"
+
+
+# path resistance over instances and fingers
+
+# three instances of two fingers and two of three, so count * fingers is neither count / fingers nor count ** fingers
+SPLIT = {"M1P": (3, 2), "M2P": (2, 3)}
+# net: device, terminal, ohm fingers and the ohms of the split design by hand
+HAND = {
+    "inp": ("M1P", "source", 60.0, 10.0),
+    "gp": ("M1P", "gate", 90.0, 15.0),
+    "outp": ("M2P", "drain", 42.0, 7.0),
+    "inn": ("M1N", "source", 80.0, 10.0),
+    "gn": ("M1N", "gate", 40.0, 5.0),
+    "outn": ("M2N", "drain", 56.0, 7.0),
+}
+
+
+@pytest.fixture(scope="module")
+def split():
+    design = circuit.from_sizing(SIZING)
+    fets = [dataclasses.replace(fet, count=SPLIT[fet.name][0], fingers=SPLIT[fet.name][1]) if fet.name in SPLIT
+            else fet for fet in design.fets]
+    return dataclasses.replace(design, fets=fets)
+
+
+def synthetic(paths, mim_units=None):
+    units = {"CCN": 1, "CCP": 1, "CDT": 2} if mim_units is None else mim_units
+    rows = [estimate.Row(("gp", "inp@M1P"), "M1P", 1e-18, 2e-15),
+            estimate.Row(("gn", "gp"), estimate.ROUTING, 0.5e-15, 0.5e-15)]
+    return estimate.Estimate(str(estimate.FILE), estimate.generator_version(), "design/lna/sizing.toml", 6, units,
+                             paths, rows)
+
+
+def test_estimate_divides_path_ohms_by_instances_times_fingers(split):
+    applied = synthetic({net: entry[:3] for net, entry in HAND.items()})(split)
+    for net, (device, terminal, _, ohms) in HAND.items():
+        found = applied.paths[net]
+        assert (found.device, found.terminal) == (device, terminal)
+        assert found.ohms == pytest.approx(ohms, rel=1e-12), net
+
+
+def test_fit_multiplies_path_ohms_by_instances_times_fingers(split):
+    paths = {net: extracted.SeriesPath(net, device, terminal, ohms)
+             for net, (device, terminal, _, ohms) in HAND.items()}
+    layout = extracted.Layout(split, {}, paths, "lna.spice", {"CCN": 1, "CCP": 1, "CDT": 2})
+    fitted = estimate.fit(layout, "design/lna/sizing.toml", split)
+    assert fitted.slices == 6
+    for net, (device, terminal, ohm_fingers, ohms) in HAND.items():
+        assert fitted.paths[net][:2] == (device, terminal)
+        assert fitted.paths[net][2] == pytest.approx(ohm_fingers, rel=1e-12), net
+        assert fitted(split).paths[net].ohms == pytest.approx(ohms, rel=1e-12), f"{net} after fit and apply"
+
+
+def test_empty_mim_units_table_is_named(tmp_path):
+    paths = {net: entry[:3] for net, entry in HAND.items()}
+    path = estimate.write(synthetic(paths), tmp_path / "whole.toml", "lna.spice")
+    assert estimate.load(path).mim_units == {"CCN": 1, "CCP": 1, "CDT": 2}
+
+    path = estimate.write(synthetic(paths, mim_units={}), tmp_path / "layout_estimate.toml", "lna.spice")
+    assert "[mim_units]\n\n" in path.read_text()
+    with pytest.raises(estimate.EstimateError, match=re.escape(f"{path}: the [mim_units] table is empty")):
+        estimate.load(path)
 
 
 # the committed file

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from clenza import corners, passives, spice, tables
+from clenza import corners, passives, sizing, spice, tables
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ROOT / "signoff/corners.limits.toml"
@@ -217,6 +217,74 @@ def test_lookup_on_each_grid_end_answers(built):
     assert reader.resistance("xhigh_po", "5p73", 30) == reader.resistance("xhigh_po", 5.73, 30)
 
 
+# the lookup's sum, on a synthetic file
+
+def _rates(voltage, scale):
+    """cj (F/um^2), cjsw and cgate_edge (F/um) of one model and side, falling with reverse voltage."""
+    fall = 1 - 0.2 * np.asarray(voltage)
+    return scale * 1e-15 * fall, scale * 0.1e-15 * fall ** 2, scale * 0.3e-15 * fall ** 3
+
+
+@pytest.fixture
+def synthetic(tmp_path):
+    """A passives file for ss_hot whose junctions of pfet_01v8 drain are the hand values below."""
+    grid = [0.0, 0.5, 1.0]
+    junctions = {}
+    for number, model in enumerate(passives.JUNCTION_LENGTHS):
+        entry = {"reverse_v": grid}
+        for side in passives.SIDES:
+            cj, cjsw, edge = _rates(grid, 2 + number + (side == "source"))
+            entry[side] = dict(cj=list(cj), cjsw=list(cjsw), cgate_edge=list(edge))
+        junctions[model] = entry
+    junctions["pfet_01v8"]["drain"] = dict(cj=[1.0e-15, 0.8e-15, 0.5e-15], cjsw=[0.1e-15, 0.09e-15, 0.07e-15],
+                                           cgate_edge=[0.3e-15, 0.25e-15, 0.2e-15])
+    resistor = dict(a=50.0, b=400.0, c=20.0, capacitance_offset=1e-16, capacitance_per_um=1e-17)
+    document = dict(format=passives.FORMAT, corner=dict(corner("ss_hot")), library="sky130.lib.spice",
+                    frequency=passives.FREQUENCY, units=passives.UNITS,
+                    resistors={kind: {tag: dict(resistor) for tag in sizing.RESISTOR_WIDTHS.values()}
+                               for kind in passives.KINDS},
+                    mim=dict(ca=2e-15, dw=0.15), junctions=junctions)
+    (tmp_path / "ss_hot").mkdir()
+    (tmp_path / "ss_hot" / passives.FILE_NAME).write_text(json.dumps(document))
+    return tmp_path
+
+
+@pytest.mark.parametrize("voltage, expected", [
+    # 0.9 fF/um^2 x 2 um^2 + 0.095 fF/um x 7 um + 0.275 fF/um x 3 um, halfway between 0 and 0.5 V
+    (0.25, 3.29e-15),
+    # 0.8 x 2 + 0.09 x 7 + 0.25 x 3 fF, on the grid
+    (0.5, 2.98e-15),
+])
+def test_junction_is_the_sum_of_area_sidewall_and_gate_edge(synthetic, voltage, expected):
+    reader = passives.load("ss_hot", synthetic, CORNERS)
+    found = reader.junction("pfet_01v8", "drain", 2.0, 7.0, voltage, gate_width_um=3.0)
+    assert found == pytest.approx(expected, rel=1e-12, abs=0)
+
+
+def test_junction_fit_gives_back_the_rates_it_was_made_of():
+    gate_edge = passives.FINGERS * passives.FINGER
+    truth, measured = {}, {}
+    for number, model in enumerate(passives.JUNCTION_LENGTHS):
+        for side in passives.SIDES:
+            truth[model, side] = _rates(passives.REVERSE, 2 + number + 0.5 * (side == "drain"))
+        for geometry in passives.GEOMETRIES:
+            shape = passives.junction_geometry(geometry)
+            farads = []
+            for side in passives.SIDES:
+                cj, cjsw, edge = truth[model, side]
+                area, perimeter = shape[side]
+                farads.append(cj * area + cjsw * perimeter + edge * gate_edge)
+            # the ac currents and BSIM4's capbs and capbd agree exactly here
+            for index in range(passives.REVERSE.size):
+                measured["junction", model, geometry, index] = [column[index] for column in farads * 2]
+
+    fitted = passives._junctions(measured, "passives at ss_hot")
+    for (model, side), rates in truth.items():
+        for name, wanted in zip(("cj", "cjsw", "cgate_edge"), rates):
+            assert fitted[model][side][name] == pytest.approx(list(wanted), rel=1e-9, abs=0), \
+                f"{model} {side} {name}"
+
+
 # the measurement's own checks, on edited ngspice output
 
 @pytest.fixture
@@ -253,6 +321,10 @@ def test_unedited_output_parses(output):
     (lambda lines: lines[:3] + ["rcap high_po 0p69 2 oops"] + lines[3:], "unparsable line .*passives.txt:4"),
     (lambda lines: lines[:3] + ["warning: something"] + lines[3:], "unparsable line .*passives.txt:4"),
     (lambda lines: lines[:3] + ["mim 5 5 nan"] + lines[3:], "not a finite number"),
+    (lambda lines: lines[:3] + ["mim 5 5"] + lines[3:], "mim line of 3 fields, not 4, in .*passives.txt:4"),
+    (lambda lines: lines[:3] + ["mim 5 5 5.2e-14 1"] + lines[3:], "mim line of 5 fields, not 4, in .*passives.txt:4"),
+    (lambda lines: lines[:3] + ["junction nfet_01v8 base 0.7 1e-15 1e-15 1e-15"] + lines[3:],
+     "junction line of 7 fields, not 8, in .*passives.txt:4"),
     (lambda lines: lines[:1] + lines, "printed twice"),
     (lambda lines: lines + ["mim 5 5 1e-12"], "line after the end"),
     (lambda lines: [line.replace("junction nfet_01v8 base 0.7 ", "junction nfet_01v8 base 0.75 ")

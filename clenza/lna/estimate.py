@@ -214,8 +214,10 @@ def load(path=FILE):
         raise EstimateError(f"{path}: fitted to layout generator {generator}, but the generator is now "
                             f"{generator_version()}; remake it with `make estimate`")
     units = data.get("mim_units")
-    if not isinstance(units, dict) or not units:
+    if not isinstance(units, dict):
         raise EstimateError(f"{path}: no [mim_units] table")
+    if not units:
+        raise EstimateError(f"{path}: the [mim_units] table is empty")
     for name, count in units.items():
         if not isinstance(count, int) or isinstance(count, bool) or count < 1:
             raise EstimateError(f"{path} [mim_units]: {name} is not a count of at least 1")
