@@ -246,3 +246,147 @@ def test_wire_resistor_between_two_nets_is_refused():
     netlist = wires(("x", "x__a", 100.0), ("x__a", "y__b", 5.0))
     with pytest.raises(extracted.ExtractedError, match="hand.spice:2: a wire resistor joins x and y"):
         extracted._path(netlist, "x", ["x"], ["x__a"])
+
+
+# extractions drawn from a design, one line per finger
+
+UNNAMED = ("a_120_n340#", "a_560_n340#", "a_980_n340#")
+
+SMALL = """\
+.subckt lna inp inn outp outn vss
+XMA p g vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1 ad=1 as=1 pd=1 ps=1
+XMB q g vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1 ad=1 as=1 pd=1 ps=1
+XRA p outp vss sky130_fd_pr__res_high_po_0p35 l=10
+XRB q outn vss sky130_fd_pr__res_high_po_0p35 l=10
+.ends lna
+"""
+
+
+def finger_lines(design, rename=None):
+    """Every finger of the design's transistors, its nets renamed as the layout leaves them."""
+    rename = rename or {}
+    lines = []
+    for fet in design.fets:
+        nets = " ".join(rename.get(node, node) for node in fet.nodes)
+        for _ in range(fet.count * fet.fingers):
+            lines.append(f"X{len(lines)} {nets} {circuit.PREFIX}{fet.model} ad=0.5 pd=3 as=0.5 ps=3 "
+                         f"w={fet.width / fet.fingers:g} l={fet.length:g}")
+    return lines
+
+
+def drawn(tmp_path, design, fingers):
+    return written(tmp_path, [f".subckt lna {' '.join(design.ports)}"] + fingers + [".ends lna"])
+
+
+@pytest.fixture(scope="module")
+def design():
+    return circuit.from_sizing(SIZING)
+
+
+def test_drawn_design_matches_every_finger(tmp_path, design):
+    netlist = extracted.read(drawn(tmp_path, design, finger_lines(design)))
+    binding, matched, dummies = extracted.match(netlist, design)
+    assert {fet.name: len(matched[id(fet)]) for fet in design.fets} == \
+        {fet.name: fet.count * fet.fingers for fet in design.fets}
+    assert dummies == [] and binding.bound == {}
+
+
+def test_subckt_without_a_name_is_named(tmp_path):
+    path = written(tmp_path, [".subckt", ".ends"])
+    with pytest.raises(extracted.ExtractedError, match=re.escape(f"{path}:1: the .subckt line names no cell")):
+        extracted.read(path)
+
+
+def test_error_on_a_continuation_names_the_first_line(tmp_path, design):
+    head, _ = finger_lines(design)[0].split(" w=")
+    path = drawn(tmp_path, design, [head, "+ w=abc", "+ l=0.25"])
+    with pytest.raises(extracted.ExtractedError, match=re.escape(f"{path}:2: 'abc' is not a number")):
+        extracted.read(path)
+
+
+@pytest.mark.parametrize("nets, width, dummy", [
+    ("vss vss vss vss", 5, True),
+    ("outp vss vss vss", 5, False),
+    ("outp gp inp vss", 4, False),
+])
+def test_stray_finger_is_a_dummy_only_on_ground(tmp_path, design, nets, width, dummy):
+    # no nfet_01v8_lvt of the design is 5 um a finger; at 4 um M1P and M2P are, on other nets
+    fingers = finger_lines(design)
+    fingers.append(f"X900 {nets} {circuit.PREFIX}nfet_01v8_lvt ad=0.5 pd=3 as=0.5 ps=3 w={width} l=0.35")
+    path = drawn(tmp_path, design, fingers)
+    netlist = extracted.read(path)
+    if dummy:
+        assert [finger.name for finger in extracted.match(netlist, design)[2]] == ["X900"]
+    else:
+        with pytest.raises(extracted.ExtractedError,
+                           match=re.escape(f"{path}:{len(fingers) + 1}: X900 (nfet_01v8_lvt, w {width}, l 0.35) "
+                                           f"on {nets.replace(' ', ', ')} fits no device of the design")):
+            extracted.match(netlist, design)
+
+
+@pytest.mark.parametrize("order", ["as drawn", "reversed"])
+def test_unnamed_drains_bind_through_their_other_devices(tmp_path, design, order):
+    # MPT and MPV differ only in their drains; with vb and ntr unlabelled, a finger of either
+    # fits both until MVB, MTR and MTP bind the two nets
+    rename = {"vb": UNNAMED[0], "ntr": UNNAMED[1]}
+    fingers = finger_lines(design, rename)
+    if order == "reversed":
+        fingers.reverse()
+    netlist = extracted.read(drawn(tmp_path, design, fingers))
+    by_name = {fet.name: fet for fet in design.fets}
+    start = extracted._Binding(design.nodes(), {extracted.net_of(node) for finger in netlist.fingers
+                                                for node in finger.nodes}, netlist.path)
+    first = next(finger for finger in netlist.fingers
+                 if finger.nodes[0] == UNNAMED[0] and finger.model == "pfet_01v8_lvt")
+    assert [name for name in ("MPT", "MPV") if extracted._orientations(by_name[name], first, start)] == ["MPT", "MPV"]
+
+    binding, matched, _ = extracted.match(netlist, design)
+    assert binding.bound == {UNNAMED[0]: "vb", UNNAMED[1]: "ntr"}
+    for name, net in (("MPV", UNNAMED[0]), ("MPT", UNNAMED[1]), ("MVB", UNNAMED[0]), ("MTR", UNNAMED[1])):
+        fet = by_name[name]
+        assert [(finger.nodes[0], swapped) for finger, swapped in matched[id(fet)]] == \
+            [(net, False)] * (fet.count * fet.fingers), name
+
+
+def test_finger_that_no_bound_net_decides_is_named(tmp_path):
+    # MA and MB reach p and q only through resistors, which the match does not read
+    design = circuit.parse(SMALL, "nfet")
+    path = drawn(tmp_path, design, finger_lines(design, {"p": UNNAMED[0], "q": UNNAMED[1]}))
+    with pytest.raises(extracted.ExtractedError,
+                       match=re.escape(f"{path}:2: X0 (nfet_01v8_lvt, w 4, l 0.35) on {UNNAMED[0]}, g, vss, vss "
+                                       f"fits MA and MB alike")):
+        extracted.match(extracted.read(path), design)
+
+
+def test_finger_whose_drain_and_source_no_bound_net_decides_is_named(tmp_path):
+    # MA's drain p and source q are both unlabelled, so its finger fits it either way round
+    design = circuit.parse(SMALL.replace("XMA p g vss", "XMA p g q").replace("XMB q g", "XMB outp inp"), "nfet")
+    path = drawn(tmp_path, design, finger_lines(design, {"p": UNNAMED[0], "q": UNNAMED[1]}))
+    with pytest.raises(extracted.ExtractedError,
+                       match=re.escape(f"{path}:2: X0 (nfet_01v8_lvt, w 4, l 0.35) on {UNNAMED[0]}, g, "
+                                       f"{UNNAMED[1]}, vss fits MA either way round")):
+        extracted.match(extracted.read(path), design)
+
+
+def test_net_on_two_terminals_takes_one_node(tmp_path):
+    # X0's one net on drain and gate fits the diode MA; it would fit MB only as both q and r
+    design = circuit.parse(SMALL.replace("XMA p g", "XMA p p").replace("XMB q g", "XMB q r")
+                           + "XMC outp r vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 ad=1 as=1 pd=1 ps=1\n",
+                           "nfet")
+    rename = {"p": UNNAMED[0], "q": UNNAMED[1], "r": UNNAMED[2]}
+    netlist = extracted.read(drawn(tmp_path, design, finger_lines(design, rename)))
+    binding, matched, _ = extracted.match(netlist, design)
+    assert binding.bound == {UNNAMED[0]: "p", UNNAMED[1]: "q", UNNAMED[2]: "r"}
+    assert {fet.name: [finger.name for finger, _ in matched[id(fet)]] for fet in design.fets} == \
+        {"MA": ["X0"], "MB": ["X1"], "MC": ["X2"]}
+
+
+def test_finger_shorted_across_two_nodes_is_named_at_its_line(tmp_path):
+    # drain and gate on one net, where the one device of its size has them on q and r
+    design = circuit.parse(SMALL.replace("XMB q g", "XMB q r").replace("w=4", "w=3", 1), "nfet")
+    fingers = finger_lines(design, {"p": UNNAMED[0], "q": UNNAMED[1], "r": UNNAMED[1]})
+    path = drawn(tmp_path, design, fingers)
+    with pytest.raises(extracted.ExtractedError,
+                       match=re.escape(f"{path}:3: X1 (nfet_01v8_lvt, w 4, l 0.35) on {UNNAMED[1]}, {UNNAMED[1]}, "
+                                       f"vss, vss fits no device of the design")):
+        extracted.match(extracted.read(path), design)

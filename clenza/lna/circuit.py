@@ -119,15 +119,25 @@ def _node(name):
 def parse(text, input_type):
     """Elements of the subcircuit lna in text; slices on their own cascode nodes are joined per side."""
     ports, fets, resistors, capacitors = None, [], [], []
+    ended = False
     for number, line in logical_lines(text):
         fields = line.split()
         head = fields[0].lower()
+        if head == ".end":
+            break
+        if ended:
+            raise CircuitError(f"line {number}: {fields[0]} after the end of lna")
         if head == ".subckt":
+            if ports is not None:
+                raise CircuitError(f"line {number}: a second subcircuit inside lna")
+            if len(fields) < 2:
+                raise CircuitError(f"line {number}: the .subckt line names no subcircuit")
             if fields[1] != "lna":
                 raise CircuitError(f"line {number}: subcircuit {fields[1]!r}, not lna")
             ports = tuple(fields[2:])
             continue
-        if head in (".ends", ".end"):
+        if head == ".ends":
+            ended = ports is not None
             continue
         if not head.startswith("x") or ports is None:
             raise CircuitError(f"line {number}: not an instance of the kit inside lna: {line[:60]!r}")
@@ -154,6 +164,8 @@ def parse(text, input_type):
             values = _parameters(fields[at + 1:], number, ("w", "l", "nf", "ad", "as", "pd", "ps"))
             if len(nodes) != 4:
                 raise CircuitError(f"line {number}: {name} has {len(nodes)} nodes, not 4")
+            if values["nf"] < 1 or values["nf"] != int(values["nf"]):
+                raise CircuitError(f"line {number}: {name} has nf={values['nf']:g}, not a whole number of fingers")
             fets.append(Fet(name, kind, *nodes, values["w"], values["l"], int(values["nf"]), 1,
                             values["ad"], values["as"], values["pd"], values["ps"]))
     if ports is None:

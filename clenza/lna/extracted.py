@@ -121,9 +121,10 @@ def read(path, cell=CELL):
         if head.lower() == ".subckt":
             if ports is not None:
                 raise ExtractedError(f"{where}: a second subcircuit in one extraction")
-            if len(fields) < 2 or fields[1] != cell:
-                found = fields[1] if len(fields) > 1 else "no name"
-                raise ExtractedError(f"{where}: the extraction is of cell {found!r}, not {cell}")
+            if len(fields) < 2:
+                raise ExtractedError(f"{where}: the .subckt line names no cell")
+            if fields[1] != cell:
+                raise ExtractedError(f"{where}: the extraction is of cell {fields[1]!r}, not {cell}")
             ports = tuple(fields[2:])
             continue
         if head.lower() == ".ends":
@@ -209,14 +210,16 @@ class _Binding:
 
 def _orientations(fet, finger, binding):
     """(swapped) for each way the finger's nets fit the element, drain and source either way."""
-    drain, gate, source, body = (net_of(node) for node in finger.nodes)
+    nets = [net_of(node) for node in finger.nodes]
     found = []
-    if not (binding.fits(gate, fet.gate) and binding.fits(body, fet.body)):
-        return found
-    if binding.fits(drain, fet.drain) and binding.fits(source, fet.source):
-        found.append(False)
-    if fet.drain != fet.source and binding.fits(drain, fet.source) and binding.fits(source, fet.drain):
-        found.append(True)
+    for swapped in (False, True):
+        if swapped and fet.drain == fet.source:
+            continue
+        nodes = (fet.source, fet.gate, fet.drain, fet.body) if swapped else fet.nodes
+        # a net on two terminals must take one node for both
+        taken = {}
+        if all(binding.fits(net, node) and taken.setdefault(net, node) == node for net, node in zip(nets, nodes)):
+            found.append(swapped)
     return found
 
 
@@ -245,7 +248,7 @@ def match(netlist, design):
         for finger in pending:
             fits = [(fet, swapped) for fet in design.fets if _same_size(fet, finger)
                     for swapped in _orientations(fet, finger, binding)]
-            if len(fits) == 1 or (fits and unresolved(finger) == 0 and len({id(fet) for fet, _ in fits}) == 1):
+            if len(fits) == 1:
                 fet, swapped = fits[0]
                 drain, gate, source, body = (net_of(node) for node in finger.nodes)
                 if swapped:
@@ -259,9 +262,16 @@ def match(netlist, design):
                 progress.append(finger)
         if not progress:
             finger = pending[0]
+            names = sorted({fet.name for fet in design.fets
+                            if _same_size(fet, finger) and _orientations(fet, finger, binding)})
+            if not names:
+                fit = "fits no device of the design"
+            elif len(names) == 1:
+                fit = f"fits {names[0]} either way round"
+            else:
+                fit = f"fits {', '.join(names[:-1])} and {names[-1]} alike"
             raise ExtractedError(f"{netlist.path}:{finger.line}: {finger.name} ({finger.model}, w {finger.width:g}, "
-                                 f"l {finger.length:g}) on {', '.join(net_of(node) for node in finger.nodes)} "
-                                 f"fits no single device of the design")
+                                 f"l {finger.length:g}) on {', '.join(net_of(node) for node in finger.nodes)} {fit}")
         pending = [finger for finger in pending if finger not in progress]
 
     for fet in design.fets:
