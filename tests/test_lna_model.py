@@ -78,6 +78,47 @@ def test_worst_band_point_is_reported():
     assert summary["gain_db"] == pytest.approx(min(20 * math.log10(abs(g)) for g in prediction.figures.gain))
 
 
+
+# picks over the band points and the devices
+
+def figures(zin_d, zin_p, zin_n, factor=(2.0, 2.1, 2.05)):
+    """Band figures with the given real impedances and gains of one."""
+    points = len(zin_d)
+    ones = np.ones(points, dtype=complex)
+    return model.Figures(model.BAND[:points], np.array(zin_p, dtype=complex), np.array(zin_n, dtype=complex),
+                         np.array(zin_d, dtype=complex), ones, ones, ones, np.array(factor),
+                         [dict.fromkeys(model.TERMS, 0.0)] * points, [{}] * points)
+
+
+@pytest.mark.parametrize("zin_d, zin_p, zin_n, expected", [
+    # farthest above the reference, in both orders
+    ([1100, 950, 1010], [560, 470, 505], [505, 540, 480], (1100, 560, 540)),
+    ([950, 1100, 1010], [470, 560, 505], [540, 505, 480], (1100, 560, 540)),
+    # farthest below it, in both orders
+    ([1050, 880, 1010], [540, 430, 505], [455, 520, 510], (880, 430, 455)),
+    ([880, 1050, 1010], [430, 540, 505], [520, 455, 510], (880, 430, 455)),
+])
+def test_rezin_is_the_band_point_farthest_from_the_match(zin_d, zin_p, zin_n, expected):
+    summary = figures(zin_d, zin_p, zin_n).summary()
+    assert (summary["rezin_ohm"], summary["rezin_p_ohm"], summary["rezin_n_ohm"]) == expected
+
+
+class Margin:
+    def __init__(self, margin):
+        self.margin = margin
+
+
+@pytest.mark.parametrize("least", ["M1N", "M2P", "MTN"])
+def test_least_margin_names_its_device(least):
+    # every other device 10 to 50 mV above the least, in the order of predict.CORE
+    margins = {name: 0.06 + 0.01 * index for index, name in enumerate(name for name in predict.CORE if name != least)}
+    margins[least] = 0.05
+    point = op.OperatingPoint({"name": "tt"}, {}, {name: Margin(value) for name, value in margins.items()}, {},
+                              140e-6, {}, 2e-6)
+    summary = predict.Prediction({"name": "tt"}, point, figures([990] * 3, [495] * 3, [495] * 3)).summary()
+    assert summary["least_margin"] == least and summary["sat_margin_mv"] == pytest.approx(50.0)
+    assert summary["idd_ua"] == pytest.approx(140.0) and summary["iota_ua"] == pytest.approx(2.0)
+
 @pytest.fixture(scope="module")
 def pfet_tables(tmp_path_factory):
     """Tables at tt for the pfet variant's own finger widths."""

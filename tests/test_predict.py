@@ -1,12 +1,10 @@
-"""The model against the rf bench on the schematic: band figures at three corners, noise terms at ss_hot."""
-import re
-import subprocess
+"""The model against the rf and dc benches on the schematic: every figure at three corners, noise terms at ss_hot."""
 from pathlib import Path
 
 import pytest
 
 from clenza import netlist
-from clenza.lna import predict, reference
+from clenza.lna import confirm, predict, reference
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "design/lna/sizing.toml"
@@ -15,38 +13,59 @@ TABLES = ROOT / "build/tables"
 CORNERS = ROOT / "signoff/corners.limits.toml"
 PREDICTED = ("tt", "ss_hot", "ff_cold")
 
-# (figure, tolerance, relative) of the prediction rows
-TOLERANCES = {"nf_db": (0.5, False), "gain_db": (1.0, False), "rezin_ohm": (0.10, True),
-              "rezin_p_ohm": (0.10, True), "rezin_n_ohm": (0.10, True)}
-
-
-def bench(corner):
-    """The rf bench's figures at one corner, as `signoff sim` prints them for the schematic."""
-    done = subprocess.run(["signoff", "sim", "signoff/lna.toml", "rf", "--corner", corner, "--schematic",
-                           "--samples", "0"], cwd=ROOT, capture_output=True, text=True, timeout=600)
-    line = next((line for line in done.stdout.splitlines() if line.startswith(f"rf {corner}: ")), None)
-    assert done.returncode == 0 and line, f"signoff sim rf at {corner} printed no figures:\n{done.stdout}{done.stderr}"
-    return {name: float(value) for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)", line)}
+# Cases within half the sizer's guard that the model misses, by (figure, corner), with the
+# figures. Each stands in signoff/pending as a miss.
+MISSES = {}
 
 
 @pytest.fixture(scope="module")
-def pairs():
+def pairs(tmp_path_factory):
     rendered = netlist.render(SIZING).replace(str(SIZING), "design/lna/sizing.toml")
     assert rendered == NETLIST.read_text(), "netlist/lna.spice is not the sizing's: run make netlist"
-    return {corner: (predict.evaluate(SIZING, corner, TABLES, CORNERS).summary(), bench(corner))
+    simulated = confirm.simulate(PREDICTED, tmp_path_factory.mktemp("confirm"))
+    return {corner: (predict.evaluate(SIZING, corner, TABLES, CORNERS).summary(), simulated[corner])
             for corner in PREDICTED}
 
 
-CASES = [pytest.param(corner, figure, id=f"{figure}-{corner}") for corner in PREDICTED for figure in TOLERANCES]
+def message(figure, corner, predicted, simulated):
+    return f"{figure} at {corner}: model {predicted[figure]:.5g}, ngspice {simulated[figure]:.5g}"
 
 
-@pytest.mark.parametrize("corner, figure", CASES)
+ROW_CASES = [pytest.param(corner, figure, id=f"{figure}-{corner}")
+             for corner in PREDICTED for figure in confirm.FIGURES]
+
+
+@pytest.mark.parametrize("corner, figure", ROW_CASES)
 def test_prediction_holds(pairs, corner, figure):
     predicted, simulated = pairs[corner]
-    tolerance, relative = TOLERANCES[figure]
-    allowed = tolerance * abs(simulated[figure]) if relative else tolerance
-    assert abs(predicted[figure] - simulated[figure]) <= allowed, \
-        f"{figure} at {corner}: model {predicted[figure]:.4g}, ngspice {simulated[figure]:.4g}"
+    assert confirm.holds(figure, predicted, simulated, "row"), message(figure, corner, predicted, simulated)
+
+
+def guard_case(corner, figure):
+    marks = []
+    if (figure, corner) in MISSES:
+        marks.append(pytest.mark.xfail(strict=True, reason=MISSES[figure, corner]))
+    return pytest.param(corner, figure, id=f"{figure}-{corner}", marks=marks)
+
+
+GUARD_CASES = [guard_case(corner, figure) for corner in PREDICTED
+               for figure, tolerance in confirm.FIGURES.items() if tolerance.guard is not None]
+
+
+@pytest.mark.parametrize("corner, figure", GUARD_CASES)
+def test_prediction_within_half_the_guard(pairs, corner, figure):
+    predicted, simulated = pairs[corner]
+    assert confirm.holds(figure, predicted, simulated, "guard"), message(figure, corner, predicted, simulated)
+
+
+@pytest.mark.parametrize("corner", PREDICTED)
+def test_least_margin_is_the_same_device(pairs, corner):
+    # The halves are mirror images, so the role is compared and the side left open.
+    predicted, simulated = pairs[corner]
+    bench_device = confirm.least_device(simulated, predict.CORE)
+    assert confirm.role(predicted["least_margin"]) == confirm.role(bench_device), \
+        f"at {corner} the model's least margin is {predicted['least_margin']}, the bench's {bench_device}: " \
+        f"model {predicted['margins_mv']}, ngspice {simulated}"
 
 
 @pytest.fixture(scope="module")

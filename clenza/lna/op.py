@@ -163,6 +163,7 @@ class OperatingPoint:
     resistances: dict
     idd: float
     left_out: dict
+    iota: float      # current sunk at ibias_ota, A
 
 
 def device_key(fet):
@@ -402,10 +403,16 @@ def solve(circuit, devices, resistances, corner, seeds):
     check_core_on(biases, corner)
     # supply current: what enters every instance on vdd or on a pin the bench ties to it
     supplied = {"vdd"} | {node for node, tied in BENCH_TIES.items() if tied == "vdd"}
-    idd = 0.0
+    return OperatingPoint(corner, voltages, biases, dict(resistances), entering(biases, supplied),
+                          dict(LEFT_OUT), entering(biases, {"ibias_ota"}))
+
+
+def entering(biases, nodes):
+    """Current that enters the transistors from the given nodes, A."""
+    total = 0.0
     for bias in biases.values():
-        if bias.fet.drain in supplied:
-            idd += drain_current(bias)
-        if bias.fet.source in supplied:
-            idd -= drain_current(bias)
-    return OperatingPoint(corner, voltages, biases, dict(resistances), idd, dict(LEFT_OUT))
+        if bias.fet.drain in nodes:
+            total += drain_current(bias)
+        if bias.fet.source in nodes:
+            total -= drain_current(bias)
+    return total

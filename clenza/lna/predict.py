@@ -34,7 +34,8 @@ class Prediction:
         found = self.figures.summary()
         margins = {name: self.point.biases[name].margin for name in CORE}
         least = min(margins, key=margins.get)
-        found.update(idd_ua=self.point.idd * 1e6, sat_margin_mv=margins[least] * 1e3, least_margin=least)
+        found.update(idd_ua=self.point.idd * 1e6, iota_ua=self.point.iota * 1e6, sat_margin_mv=margins[least] * 1e3,
+                     least_margin=least, margins_mv={name: margin * 1e3 for name, margin in margins.items()})
         return found
 
 
@@ -83,6 +84,11 @@ def every_corner(sizing_path, folder=tables.FOLDER, corners_path=corner_file.COR
             for corner in corner_file.load(corners_path)]
 
 
+# heading, figure and decimals of each column of the report
+COLUMNS = [("S11 dB", "s11_db", 2), ("S11 p", "s11_p_db", 2), ("S11 n", "s11_n_db", 2), ("gain dB", "gain_db", 2),
+           ("gain p", "gain_p_db", 2), ("gain n", "gain_n_db", 2), ("ReZin", "rezin_ohm", 1), ("NF dB", "nf_db", 2),
+           ("Idd uA", "idd_ua", 1), ("Iota uA", "iota_ua", 3), ("margin mV", "sat_margin_mv", 1)]
+
 LAYOUTS = {
     "none": "schematic, no layout",
     "estimate": "with the per-slice layout estimate",
@@ -104,12 +110,12 @@ def layout_source(kind, estimate_path=estimate.FILE, extraction_path="build/extr
 
 def report(predictions, sizing_path, kind="none"):
     lines = [f"clenza predict: {sizing_path}, model on the corner tables ({LAYOUTS[kind]})", ""]
-    lines.append("corner    S11 dB  gain dB  ReZin   NF dB  Idd uA  margin mV (device)")
+    lines.append("corner   " + " ".join(f"{heading:>9}" for heading, _, _ in COLUMNS) + "  (device)")
     for prediction in predictions:
         figures = prediction.summary()
-        lines.append(f"{prediction.corner['name']:<8} {figures['s11_db']:7.2f} {figures['gain_db']:8.2f} "
-                     f"{figures['rezin_ohm']:6.1f} {figures['nf_db']:7.2f} {figures['idd_ua']:7.1f} "
-                     f"{figures['sat_margin_mv']:7.1f} ({figures['least_margin']})")
+        lines.append(f"{prediction.corner['name']:<8} " +
+                     " ".join(f"{figures[key]:9.{digits}f}" for _, key, digits in COLUMNS) +
+                     f"  ({figures['least_margin']})")
     lines += ["", "noise terms, shares of F - 1 at the band point of the largest NF:"]
     names = list(model.TERMS)
     widths = [max(len(name), 7) for name in names]

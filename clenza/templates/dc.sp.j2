@@ -38,7 +38,11 @@ if m_{{ replica.name }} < least
 end
 {%- endfor %}
 let sat_margin_mv = 1000 * least
+{%- for replica in replicas %}
+let sat_{{ replica.name }}_mv = 1000 * m_{{ replica.name }}
+{%- endfor %}
 print idd_ua iota_ua sat_margin_mv
+print {% for replica in replicas %}sat_{{ replica.name }}_mv{{ " " if not loop.last }}{% endfor %}
 alter ven dc 0
 op
 let ipd_na = -i(vdd) * 1e9

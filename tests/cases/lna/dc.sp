@@ -64,7 +64,14 @@ if m_mtn < least
   let least = m_mtn
 end
 let sat_margin_mv = 1000 * least
+let sat_m1p_mv = 1000 * m_m1p
+let sat_m2p_mv = 1000 * m_m2p
+let sat_mtp_mv = 1000 * m_mtp
+let sat_m1n_mv = 1000 * m_m1n
+let sat_m2n_mv = 1000 * m_m2n
+let sat_mtn_mv = 1000 * m_mtn
 print idd_ua iota_ua sat_margin_mv
+print sat_m1p_mv sat_m2p_mv sat_mtp_mv sat_m1n_mv sat_m2n_mv sat_mtn_mv
 alter ven dc 0
 op
 let ipd_na = -i(vdd) * 1e9

@@ -49,17 +49,23 @@ leaves the previous tables in place and its runs in build/tables.failed. doc/tab
 the tables show.
 
 `clenza predict [SIZING]` prints the model's figures of a sizing at every corner of the locked
-corner file: S11, gain, Re(Zin), NF with its named noise terms, Idd and the least saturation
-margin. The model (clenza/lna) solves the whole block's operating point on the tables, bias
+corner file: S11 and gain differentially and for each half, Re(Zin), NF with its named noise
+terms, Idd, the current sunk at ibias_ota and the least saturation margin with the device that
+sets it. The model (clenza/lna) solves the whole block's operating point on the tables, bias
 generator and header included, and the rf bench's circuit by nodal analysis at the three band
-points. tests/test_predict.py holds it against the rf bench on the schematic at tt, ss_hot and
-ff_cold, which it runs through `signoff sim signoff/lna.toml rf --schematic --samples 0`. It also
-holds the input-pair, load and tail noise terms at ss_hot to ngspice's own per-device noise, which
-`python -m clenza.lna.reference CORNER` reads from the same bench run through clenza's own ngspice
-runner with the corner sections that sign-off loads. The planted fault drop_gamma_alpha removes
-the input pair's noise from a copy of the model, and the prediction test, called through
-`signoff sim` from inside `signoff run`, fails on that copy. doc/lna.md (Model) shows predicted
-beside simulated figures.
+points. `python -m clenza.lna.confirm` runs the rf and dc benches on the schematic through
+`signoff sim signoff/lna.toml rf dc --schematic --samples 0` and prints each figure of the model
+beside ngspice's. tests/test_predict.py holds every one of those figures at tt, ss_hot and
+ff_cold twice: to the prediction rows (NF 0.5 dB, gain 1 dB, Re(Zin) 10 %, and the sizer's whole
+guard where a figure has no row of its own: S11 3 dB, Idd 10 %, the ibias_ota current 5 % and the
+margin 20 mV), and to half the sizer's guard (NF 0.12 dB, S11 1.5 dB, gain 0.5 dB, Idd 5 %, the
+ibias_ota current 2.5 %, the margin 10 mV). The dc bench prints each core device's margin, so the
+test also holds the role of the device that sets the least margin. It also holds the noise terms
+at ss_hot to ngspice's own per-device noise, which `python -m clenza.lna.reference CORNER` reads
+from the same bench run through clenza's own ngspice runner with the corner sections that
+sign-off loads. The planted fault drop_gamma_alpha removes the input pair's noise from a copy of
+the model, and the prediction test, called through `signoff sim` from inside `signoff run`, fails
+on that copy. doc/lna.md (Model) shows predicted beside simulated figures.
 
 `clenza predict --layout extracted` adds the layout's parasitics from the netlist that `signoff
 extract` writes (`--extraction`, build/extracted/lna.spice by default): the wiring capacitance per
