@@ -370,9 +370,9 @@ def test_finger_whose_drain_and_source_no_bound_net_decides_is_named(tmp_path):
 
 def test_net_on_two_terminals_takes_one_node(tmp_path):
     # X0's one net on drain and gate fits the diode MA; it would fit MB only as both q and r
+    third = "XMC outp r vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 ad=1 as=1 pd=1 ps=1\n"
     design = circuit.parse(SMALL.replace("XMA p g", "XMA p p").replace("XMB q g", "XMB q r")
-                           + "XMC outp r vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 ad=1 as=1 pd=1 ps=1\n",
-                           "nfet")
+                           .replace(".ends lna", third + ".ends lna"), "nfet")
     rename = {"p": UNNAMED[0], "q": UNNAMED[1], "r": UNNAMED[2]}
     netlist = extracted.read(drawn(tmp_path, design, finger_lines(design, rename)))
     binding, matched, _ = extracted.match(netlist, design)
