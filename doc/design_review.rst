@@ -77,7 +77,7 @@ Findings of the plan's review
        from 1000 or 500 ohm.
      - The rf bench in ``signoff run signoff/lna.toml``, and ``tests/test_predict.py``, which
        holds the model's rezin_ohm, rezin_p_ohm and rezin_n_ohm within 10 % of the bench on the
-       schematic at tt, ss_hot and ff_cold. ``make confirm`` comes with the sizer.
+       schematic at the four locked corners. ``make confirm`` comes with the sizer.
    * - 7
      - ngspice refuses some (W, nf) at L = 1 um and the per-um current depends on the finger
        count. We found that both hang on the compatibility mode: without ngbehavior=hsa,
@@ -187,7 +187,7 @@ recommended the change.
      - medium
      - The model gets degeneration and gate-bias terms, each held to ngspice's per-source noise.
      - The model has both terms. ``tests/test_predict.py`` holds each within 10 % of ngspice's
-       per-device noise at ss_hot, and NF within 0.5 dB of the bench at tt, ss_hot and ff_cold.
+       per-device noise at ss_hot, and NF within 0.5 dB of the bench at the four locked corners.
        At ss_hot the model gives 0.148 for the tail
        degeneration and 0.022 for the gate bias, against ngspice's 0.151 and 0.022 (the LNA
        document, Model).
@@ -277,7 +277,7 @@ with the gain in NF.
      - The model must take the tail current from the tables at the real Vds.
      - idd_ua and rezin figures at nine corners in sign-off. The model takes each tail's current
        from the tables at its own Vds, and ``tests/test_predict.py`` holds its Re(Zin) within
-       10 % of the bench at tt, ss_hot and ff_cold.
+       10 % of the bench and its Idd within 5 % at the four locked corners.
    * - L3
      - The tail's output resistance falls to 21.5 kohm at ff_hot with res low (25.5 kohm at
        L 1 um), which moves Re(Zin) by about 2.3 %.

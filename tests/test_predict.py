@@ -1,4 +1,4 @@
-"""The model against the rf and dc benches on the schematic: every figure at three corners, noise terms at ss_hot."""
+"""The model against the rf and dc benches on the schematic: every figure at the four locked corners, noise terms at ss_hot."""
 from pathlib import Path
 
 import pytest
@@ -11,7 +11,7 @@ SIZING = ROOT / "design/lna/sizing.toml"
 NETLIST = ROOT / "netlist/lna.spice"
 TABLES = ROOT / "build/tables"
 CORNERS = ROOT / "signoff/corners.limits.toml"
-PREDICTED = ("tt", "ss_hot", "ff_cold")
+PREDICTED = ("tt", "ss_hot", "ff_cold", "ff_hot")
 
 # Cases within half the sizer's guard that the model misses, by (figure, corner), with the
 # figures. Each stands in signoff/pending as a miss.

@@ -153,9 +153,9 @@ def main(argv=None):
 
     parser = argparse.ArgumentParser(prog="python -m clenza.lna.confirm", description=__doc__)
     parser.add_argument("sizing", nargs="?", default="design/lna/sizing.toml")
-    parser.add_argument("--corner", action="append", help="default tt, ss_hot and ff_cold")
+    parser.add_argument("--corner", action="append", help="default tt, ss_hot, ff_cold and ff_hot")
     args = parser.parse_args(argv)
-    corners = args.corner or ["tt", "ss_hot", "ff_cold"]
+    corners = args.corner or ["tt", "ss_hot", "ff_cold", "ff_hot"]
     with tempfile.TemporaryDirectory(prefix="confirm") as folder:
         simulated = simulate(corners, folder)
     pairs = {corner: (predict.evaluate(Path(args.sizing), corner).summary(), simulated[corner]) for corner in corners}

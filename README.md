@@ -55,8 +55,8 @@ sets it. The model (clenza/lna) solves the whole block's operating point on the 
 generator and header included, and the rf bench's circuit by nodal analysis at the three band
 points. `python -m clenza.lna.confirm` runs the rf and dc benches on the schematic through
 `signoff sim signoff/lna.toml rf dc --schematic --samples 0` and prints each figure of the model
-beside ngspice's. tests/test_predict.py holds every one of those figures at tt, ss_hot and
-ff_cold twice: to the prediction rows (NF 0.5 dB, gain 1 dB, Re(Zin) 10 %, and the sizer's whole
+beside ngspice's. tests/test_predict.py holds every one of those figures at the four locked
+corners twice: to the prediction rows (NF 0.5 dB, gain 1 dB, Re(Zin) 10 %, and the sizer's whole
 guard where a figure has no row of its own: S11 3 dB, Idd 10 %, the ibias_ota current 5 % and the
 margin 20 mV), and to half the sizer's guard (NF 0.12 dB, S11 1.5 dB, gain 0.5 dB, Idd 5 %, the
 ibias_ota current 2.5 %, the margin 10 mV). The dc bench prints each core device's margin, so the

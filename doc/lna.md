@@ -141,31 +141,56 @@ tt.
 
 ### Predicted and simulated
 
-Predicted figures are from `clenza predict` at commit b833c24, on the tables and passives that
-`make tables` built at that commit. Simulated figures are from `signoff sim signoff/lna.toml rf
---corner C --schematic --samples 0` and the same for dc, on the same netlist. The model's Idd
-leaves out MSU's current, and its margin is read off the tables' vdsat where the dc bench reads
-ngspice's.
+Predicted figures are from `python -m clenza.lna.confirm --corner tt --corner ss_hot --corner
+ff_cold --corner ff_hot` at commit e36054e, on the tables and passives that `make tables` built at
+that commit. The same command runs the simulated figures as `signoff sim signoff/lna.toml rf dc
+--schematic --samples 0` on the same netlist. The model's Idd leaves out MSU's current, and its
+margins are read off the tables' vdsat where the dc bench reads ngspice's. The halves are mirror
+images on the schematic, so each half's S11 and gain equal the differential figures in both, to
+the digits shown.
 
-| corner | | S11 (dB) | gain (dB) | Re(Zin) (ohm) | NF (dB) | Idd (uA) | margin (mV) |
-|---|---|---|---|---|---|---|---|
-| tt | model | -15.38 | 15.93 | 790 | 3.94 | 139.4 | 95.5 |
-| tt | ngspice | -15.38 | 16.00 | 786 | 3.93 | 140.1 | 96.2 |
-| ss_hot | model | -15.52 | 14.33 | 916 | 4.82 | 129.6 | 75.5 |
-| ss_hot | ngspice | -15.66 | 14.51 | 907 | 4.78 | 131.5 | 77.2 |
-| ff_cold | model | -13.14 | 17.35 | 668 | 3.03 | 146.1 | 102.1 |
-| ff_cold | ngspice | -13.18 | 17.37 | 669 | 3.04 | 146.9 | 106.2 |
-| ff_hot | model | -12.83 | 16.78 | 655 | 4.24 | 208.4 | 57.4 |
-| ff_hot | ngspice | -12.91 | 17.01 | 657 | 4.25 | 207.6 | 59.8 |
+| corner | | S11 (dB) | gain (dB) | Re(Zin) (ohm) | NF (dB) | Idd (uA) | ibias_ota (uA) | margin (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | model | -15.38 | 15.93 | 790 | 3.94 | 139.4 | 2.020 | 95.5 (MTP) |
+| tt | ngspice | -15.38 | 16.00 | 786 | 3.93 | 140.1 | 2.017 | 96.2 (MTP) |
+| ss_hot | model | -15.52 | 14.33 | 916 | 4.82 | 129.6 | 1.877 | 75.5 (MTN) |
+| ss_hot | ngspice | -15.66 | 14.51 | 907 | 4.78 | 131.5 | 1.857 | 77.2 (MTP) |
+| ff_cold | model | -13.14 | 17.35 | 668 | 3.03 | 146.1 | 2.179 | 102.1 (MTP) |
+| ff_cold | ngspice | -13.18 | 17.37 | 669 | 3.04 | 146.9 | 2.214 | 106.2 (MTP) |
+| ff_hot | model | -12.83 | 16.79 | 655 | 4.24 | 208.4 | 2.877 | 57.4 (M2N) |
+| ff_hot | ngspice | -12.91 | 17.01 | 657 | 4.25 | 207.6 | 2.891 | 59.8 (M2P) |
 
-tests/test_predict.py holds NF within 0.5 dB, gain within 1 dB and Re(Zin) within 10 %, each half
-and differentially, at tt, ss_hot and ff_cold, and every case holds. S11 lies within 0.15 dB,
-Re(Zin) within 1 %, NF within 0.04 dB and Idd within 1.5 %. The gain is 0.02 to 0.23 dB low. At
-ss_hot, where it is 0.18 dB low, we compared the parts of the gain with a model that used
-two-terminal capacitances: there the input pair's current was 1.5 % low (6.76 against 6.86 uA a
-finger), and with it gm, and the output node, driven by a current at outp with the inputs on
-their sources, showed 123.1 fF against ngspice's 120.6 fF with nearly the same conductance
-(144.6 against 144.5 uS).
+The model against ngspice, model less ngspice, with each half's figure the same as the
+differential one:
+
+| figure | tt | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|
+| NF (dB) | +0.006 | +0.032 | -0.005 | -0.014 |
+| S11, differential and each side (dB) | -0.001 | +0.142 | +0.038 | +0.072 |
+| gain, differential and each half (dB) | -0.071 | -0.174 | -0.018 | -0.221 |
+| Re(Zin), differential and each side | +0.44 % | +0.96 % | -0.14 % | -0.29 % |
+| Idd | -0.48 % | -1.39 % | -0.52 % | +0.39 % |
+| ibias_ota current | +0.15 % | +1.07 % | -1.57 % | -0.49 % |
+| least saturation margin (mV) | -0.63 | -1.68 | -4.09 | -2.41 |
+
+tests/test_predict.py holds each of these figures at the four corners twice. The first set holds
+them to the prediction rows: NF within 0.5 dB, gain within 1 dB and Re(Zin) within 10 %, and the
+figures that have no row of their own within the sizer's whole guard (S11 3 dB, Idd 10 %, the
+ibias_ota current 5 % and the margin 20 mV). The second holds every figure that the sizer guards
+within half its guard: NF 0.12 dB, S11 1.5 dB, gain 0.5 dB, Idd 5 %, the ibias_ota current 2.5 %
+and the margin 10 mV. An S11 that ngspice puts below -20 dB is a deep null, and there the model
+need only lie below -18.5 dB; no corner comes near it. The dc bench prints every core device's
+margin, and the test also holds the role of the device that sets the least margin (the tails at
+three corners and the cascodes at ff_hot), leaving the side open because the halves are alike.
+Every case holds, so the sizer's guards need not widen for any row. The largest gaps against half
+the guard are the gain at ff_hot (0.22 of 0.5 dB), the margin at ff_cold (4.1 of 10 mV) and the
+ibias_ota current at ff_cold (1.6 of 2.5 %).
+
+The gain is 0.02 to 0.22 dB low at every corner. At ss_hot, where it is 0.17 dB low, we compared
+the parts of the gain with a model that used two-terminal capacitances: there the input pair's
+current was 1.5 % low (6.76 against 6.86 uA a finger), and with it gm, and the output node, driven
+by a current at outp with the inputs on their sources, showed 123.1 fF against ngspice's 120.6 fF
+with nearly the same conductance (144.6 against 144.5 uS).
 
 Three steps brought the model there, each measured on this table. The first model interpolated
 the tables linearly and read every device off the 4 um table, and it ran the constant-gm
@@ -194,7 +219,7 @@ ss_hot` on the same netlist):
 tests/test_predict.py holds every term but the bias generator's within 10 % of ngspice. The bias
 generator's noise reaches both outputs alike and cancels in both. The planted fault
 drop_gamma_alpha removes the input pair's noise from a copy of the model. On that copy the pair
-term and NF at all three corners fail the test, and `signoff run` passes the fault.
+term and NF at every corner of the test fail, and `signoff run` passes the fault.
 
 ### The layout's share
 
