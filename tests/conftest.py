@@ -6,15 +6,23 @@ import pytest
 
 
 @pytest.fixture
-def fake_ngspice(tmp_path, monkeypatch):
-    """An ngspice on PATH (and nothing else) that runs the given Python in the deck's folder."""
-    def install(body):
+def fake_command(tmp_path, monkeypatch):
+    """A command of the given name on PATH (and nothing else) that runs the given Python."""
+    def install(name, body):
         folder = tmp_path / "bin"
-        folder.mkdir()
-        script = folder / "ngspice"
+        folder.mkdir(exist_ok=True)
+        script = folder / name
         script.write_text(f"#!{sys.executable}\nimport os, sys\n{body}\n")
         script.chmod(0o755)
         monkeypatch.setenv("PATH", str(folder))
+    return install
+
+
+@pytest.fixture
+def fake_ngspice(fake_command, tmp_path):
+    """An ngspice on PATH (and nothing else) that runs the given Python in the deck's folder."""
+    def install(body):
+        fake_command("ngspice", body)
         return tmp_path / "runs"
     return install
 

@@ -1,6 +1,4 @@
 """The comparison of the model with the benches: reading signoff's lines, the tolerances and the least margin."""
-import sys
-
 import pytest
 
 from clenza.lna import confirm, predict
@@ -33,18 +31,9 @@ def test_missing_or_garbled_line_fails(printed, says):
         confirm.parse(printed, "dc", "tt")
 
 
-def fake_signoff(tmp_path, monkeypatch, body):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    script = folder / "signoff"
-    script.write_text(f"#!{sys.executable}\nimport sys\n{body}\n")
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", str(folder))
-
-
-def test_both_benches_are_read_at_every_corner(tmp_path, monkeypatch):
+def test_both_benches_are_read_at_every_corner(tmp_path, fake_command):
     lines = [RF, DC, RF.replace("rf tt", "rf ss_hot"), DC.replace("dc tt", "dc ss_hot").replace("140.1", "131.5")]
-    fake_signoff(tmp_path, monkeypatch, f"print({chr(10).join(lines)!r}); sys.exit(1)")
+    fake_command("signoff", f"print({chr(10).join(lines)!r}); sys.exit(1)")
     found = confirm.simulate(["tt", "ss_hot"], tmp_path / "out", root=tmp_path)
     assert found["ss_hot"]["idd_ua"] == 131.5 and found["tt"]["idd_ua"] == 140.1
     assert found["tt"]["nf_db"] == 3.93
@@ -54,8 +43,8 @@ def test_both_benches_are_read_at_every_corner(tmp_path, monkeypatch):
     (f"print({RF!r})", "0 lines of dc at tt"),
     (f"print({RF!r}); print({DC!r}); sys.exit(2)", "exited 2"),
 ])
-def test_a_run_that_fails_or_lacks_a_bench_fails(tmp_path, monkeypatch, body, says):
-    fake_signoff(tmp_path, monkeypatch, body)
+def test_a_run_that_fails_or_lacks_a_bench_fails(tmp_path, fake_command, body, says):
+    fake_command("signoff", body)
     with pytest.raises(confirm.ConfirmError, match=says):
         confirm.simulate(["tt"], tmp_path / "out", root=tmp_path)
 
