@@ -22,9 +22,8 @@ class Tolerance:
     row is the prediction row's tolerance; guard is half the sizer's guard band on that figure, or
     None where the sizer holds no guard on it. A relative tolerance is a fraction of ngspice's value.
     """
-    bench: str
     row: float
-    guard: float
+    guard: float | None
     relative: bool = False
 
     def allowed(self, simulated, kind):
@@ -32,22 +31,23 @@ class Tolerance:
         return value * abs(simulated) if self.relative else value
 
 
-# Sizer guards: NF 0.25 dB, S11 3 dB, gain 1 dB, Idd 10 %, the ibias_ota current 5 % and the
-# saturation margin 20 mV. A figure with no prediction row of its own is held to the whole guard.
+# The rf bench prints the first ten figures and the dc bench the rest. The sizer's guards are NF
+# 0.25 dB, S11 3 dB, gain 1 dB, Idd 10 %, the ibias_ota current 5 % and the saturation margin
+# 20 mV; a figure with no prediction row of its own is held to the whole guard.
 FIGURES = {
-    "nf_db": Tolerance("rf", 0.5, 0.12),
-    "s11_db": Tolerance("rf", 3.0, 1.5),
-    "s11_p_db": Tolerance("rf", 3.0, 1.5),
-    "s11_n_db": Tolerance("rf", 3.0, 1.5),
-    "gain_db": Tolerance("rf", 1.0, 0.5),
-    "gain_p_db": Tolerance("rf", 1.0, 0.5),
-    "gain_n_db": Tolerance("rf", 1.0, 0.5),
-    "rezin_ohm": Tolerance("rf", 0.10, None, True),
-    "rezin_p_ohm": Tolerance("rf", 0.10, None, True),
-    "rezin_n_ohm": Tolerance("rf", 0.10, None, True),
-    "idd_ua": Tolerance("dc", 0.10, 0.05, True),
-    "iota_ua": Tolerance("dc", 0.05, 0.025, True),
-    "sat_margin_mv": Tolerance("dc", 20.0, 10.0),
+    "nf_db": Tolerance(0.5, 0.12),
+    "s11_db": Tolerance(3.0, 1.5),
+    "s11_p_db": Tolerance(3.0, 1.5),
+    "s11_n_db": Tolerance(3.0, 1.5),
+    "gain_db": Tolerance(1.0, 0.5),
+    "gain_p_db": Tolerance(1.0, 0.5),
+    "gain_n_db": Tolerance(1.0, 0.5),
+    "rezin_ohm": Tolerance(0.10, None, True),
+    "rezin_p_ohm": Tolerance(0.10, None, True),
+    "rezin_n_ohm": Tolerance(0.10, None, True),
+    "idd_ua": Tolerance(0.10, 0.05, True),
+    "iota_ua": Tolerance(0.05, 0.025, True),
+    "sat_margin_mv": Tolerance(20.0, 10.0),
 }
 # Below this, S11 is a deep null whose depth no guard relies on; the guard case then holds the
 # model below the same level less half the guard.
@@ -92,11 +92,6 @@ def simulate(corners, folder, config=CONFIG, root=ROOT):
                 for corner in corners}
     except ConfirmError as error:
         raise ConfirmError(f"{error}\n{printed}{done.stderr}") from None
-
-
-def missing(predicted, simulated):
-    """Figures that one side lacks."""
-    return sorted(name for name in FIGURES if name not in predicted or name not in simulated)
 
 
 def difference(figure, predicted, simulated):
