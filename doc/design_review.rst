@@ -59,8 +59,10 @@ Findings of the plan's review
      - high
      - Every bench couples each input through exactly 100 pF from 500 ohm (tests/cases/lna/rf.sp
        and dc.sp). The start-up budget gets a charging term, C V / I (case S1).
-     - The rf and dc benches in ``signoff run signoff/lna.toml``. The enable bench and its post
-       script with a drifting-envelope test are not built yet (lna:spec:ton_us).
+     - The rf, dc and enable benches in ``signoff run signoff/lna.toml``. The enable bench takes
+       its final value from the ac gain and prints no ton when the window's last 128 periods lie
+       more than 0.2 dB from it; ``tests/test_enable.py`` runs it on a flat envelope 9.5 dB low and
+       on one still drifting with a 3 us time constant, and both print no ton.
    * - 5
      - At ff_hot pfet_01v8_lvt leaks 145 nA per um at L = 0.35 um, so under 1 um of it on the
        ungated rail breaks the 100 nA power-down row.
@@ -209,7 +211,9 @@ recommended the change.
      - medium
      - The start-up budget gets a term (2 Cc + decoupling) x Vb / I for the gate-bias source. We
        removed the gate-bias decoupling capacitor from the first cut for this reason.
-     - Not built yet: the enable bench (lna:spec:ton_us).
+     - The enable bench measures the whole transient at every corner of ``signoff run
+       signoff/lna.toml``; the budget's terms come with the model's turn-on estimate, which is
+       not built yet (lna:spec:ton_us).
    * - R5
      - The stand-in draws 143.7 uA at ff_hot against 100.0 uA at ff_cold and 98.6 uA at
        ss_hot, and the plan holds the current budget at ss_hot and ff_cold only.
@@ -325,9 +329,10 @@ kept here in our words with what we ran or decided.
        was not chosen. The block's own bias brings the nfet to 1.002 us in the same run, because
        the gate-bias replica charges both Cc with 6 uA; its start-up drive must be made stiffer,
        and the charging terms go into the start-up budget and the sizer's constraints.
-     - The turn-on runs of ``python3 tests/cases/lna/study/run_study.py`` (LNA, Turn-on at ss_hot). The
-       enable bench is not built yet (lna:spec:ton_us); the sizer's turn-on constraint comes
-       with the sizer (clenza:sizer).
+     - The turn-on runs of ``python3 tests/cases/lna/study/run_study.py`` at 30cf5f8 (LNA,
+       Turn-on at ss_hot). The enable bench reads the present block at every corner of
+       ``signoff run signoff/lna.toml`` (LNA, Turn-on), where it misses the row at five corners
+       (lna:spec:ton_us); the sizer's turn-on constraint comes with the sizer (clenza:sizer).
    * - S2
      - The sequencer raises ready with the OTA release at 400 ns, while the LNA gain may settle
        only at 1 us and the OTA common mode is held only 2 us after release, and no row looks
@@ -345,10 +350,10 @@ kept here in our words with what we ran or decided.
      - medium
      - Five crossings are corners of signoff/lna.toml (ss_cold, ff_hot_low_vdd, ss_hot_res_low,
        ff_cold_res_high, ff_hot_res_high), so every row, the rf and dc benches among them,
-       is held to the locked limits there in every sign-off run. The enable and start-up
-       benches will run there as soon as they exist.
-     - ``signoff run signoff/lna.toml`` (spec at nine corners). The enable and start-up rows
-       are not built yet (lna:spec:ton_us, clenza:crossings).
+       is held to the locked limits there in every sign-off run. The enable bench runs there
+       too, and the start-up bench will as soon as it exists.
+     - ``signoff run signoff/lna.toml`` (spec at nine corners, the enable bench among them). The
+       start-up rows are not built yet (clenza:crossings).
    * - S4
      - The sequencer's clock has no stated range: a count of 4 at an assumed 10 MHz releases
        the OTA at 200 ns with a 20 MHz clock, and a 32 kHz clock gives no CMFB phase change
@@ -406,7 +411,7 @@ ngspice, never on the project's netlist.
        bias network's, so a tight hand check could fail or a loose one prove nothing; and
        ngspice reads ``x^3`` in a B source as abs(x)^3, which makes no third-order product.
      - medium
-     - The one-tone fit of the LNA at tt reads -16.32 dBm against the bench's -16.87 dBm on the
+     - The one-tone fit of the LNA at tt reads -16.52 dBm against the bench's -17.16 dBm on the
        schematic, and the test holds them within 1 dB, which still catches a factor of 2 in
        power (3 dB) or a product read as a tone. The stand-in cubic is written x*x*x, and its
        test fails if the bench sees no product.
@@ -417,9 +422,10 @@ ngspice, never on the project's netlist.
        reads 0.5 to 0.8 dB below 0.4 MHz, and would need a 5 us window, about the whole time
        budget of a corner.
      - low
-     - Not seen in the block: on the schematic at tt, 0.2 MHz reads -16.69 dBm against
-       -16.87 dBm at 0.4 MHz and -16.64 dBm at 1 MHz, so the bench keeps 0.4 MHz, and the
-       datasheet states the spacing with the figure. The sweep was not run at ss_hot.
+     - Not seen in the block: on the schematic at tt, 0.2 MHz reads -16.97 dBm against
+       -17.16 dBm at 0.4 MHz and -17.00 dBm at 1 MHz. On the extraction at ss_hot 1 MHz reads
+       1 dB high, so the bench's cut keeps the tones 0.5 MHz apart, which reads within 0.02 dB
+       of 0.4 MHz there, and the datasheet states the spacing with the figure.
      - The spacing rows of ``python3 tests/cases/lna/study/iip3_study.py``.
 
 The reviewer found no fault in the settling time (1 us reads within 0.06 dB of steady state for
@@ -457,9 +463,10 @@ clock range, and the crossings.
      - The start-up terms of the nfet first cut add to 1.26 us before the gate-bias charge, and a
        pfet stand-in settled only at 1.13 us with ideal bias.
      - high
-     - Not built yet. The budget is the enable transient itself, and the sizer holds a turn-on
-       estimate of each input type to 0.8 us.
-     - Not built yet (lna:spec:ton_us, clenza:sizer).
+     - Partly built. The budget is the enable transient itself, which the enable bench reads at
+       every corner; the sizer will hold a turn-on estimate of each input type to 0.8 us.
+     - The enable bench in ``signoff run signoff/lna.toml``; the estimate is not built yet
+       (lna:spec:ton_us, clenza:sizer).
    * - T3
      - At 4 MHz one cycle is 250 ns, so a one-cycle early release can land after the 300 ns bias
        settling and the planted fault passes.

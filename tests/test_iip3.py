@@ -13,10 +13,11 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests/cases/lna/iip3.sp"
 TONE_DECK = ROOT / "tests/cases/lna/tone.sp"
 PTONE = -40.0
-TONES = {"low": 433.2e6, "f1": 433.6e6, "f2": 434.0e6, "high": 434.4e6}
+TONES = {"low": 433.0e6, "f1": 433.5e6, "f2": 434.0e6, "high": 434.5e6}
 GAIN = 4.0
 CUBIC = 21.333333
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+BENCH_TRAN = "tran 250p 2.5u 0.5u 250p"
 
 pytestmark = pytest.mark.tools
 
@@ -51,8 +52,8 @@ def run_bench(tmp_path, block, deck=DECK, tran=None):
     (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     text = deck.read_text().replace("{vdd}", "1.2").replace(".end\n", block + ".end\n")
     if tran:
-        assert "tran 100p 3.5u 1u 100p\n" in text
-        text = text.replace("tran 100p 3.5u 1u 100p\n", tran + "\n")
+        assert f"{BENCH_TRAN}\n" in text
+        text = text.replace(f"{BENCH_TRAN}\n", tran + "\n")
     (tmp_path / deck.name).write_text(text)
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
     return {name: value for name, value in FIGURE.findall(run.stdout)}, run.stdout + run.stderr
@@ -81,14 +82,18 @@ def expected_iip3(tank=None, cubic=CUBIC):
     return sides
 
 
-def test_cubic_block_matches_the_hand_figures(tmp_path):
-    # the bench's 100 ps steps read this block 0.05 dB low; 10 ps steps read it within 0.01 dB
-    figures, log = run_bench(tmp_path, stub())
+# The bench's 250 ps steps read this block up to 0.18 dB low: linear interpolation between the
+# simulator's steps leaves errors in the products' bins, which lie 62 dB below the tones here
+# against 46 dB in the LNA. 10 ps steps read it within 0.01 dB.
+@pytest.mark.parametrize("tran, within", [(None, 0.25), ("tran 250p 2.5u 0.5u 10p", 0.01)],
+                         ids=["bench_steps", "steps_10ps"])
+def test_cubic_block_matches_the_hand_figures(tmp_path, tran, within):
+    figures, log = run_bench(tmp_path, stub(), tran=tran)
     expected = expected_iip3()
-    assert number(figures, "iip3_low_dbm", log) == pytest.approx(expected["low"], abs=0.08)
-    assert number(figures, "iip3_high_dbm", log) == pytest.approx(expected["high"], abs=0.08)
+    assert number(figures, "iip3_low_dbm", log) == pytest.approx(expected["low"], abs=within)
+    assert number(figures, "iip3_high_dbm", log) == pytest.approx(expected["high"], abs=within)
     iip3 = number(figures, "iip3_dbm", log)
-    assert iip3 == pytest.approx(-9.04, abs=0.08)
+    assert iip3 == pytest.approx(-9.04, abs=within)
 
     # two noisy 500 ohm terminations at 27 C against a 290 K source: F = 1 + 300.15 / 290
     nf = number(figures, "nf_db", log)
@@ -102,7 +107,7 @@ def test_the_worse_product_sets_the_figure(tmp_path, side):
     # The tank sits 0.8 MHz beyond the product on that side, where its skirt is steep. Its slope
     # makes the 100 ps steps of the flat LNA's run err by tenths of a dB here, so this run takes 10 ps.
     tank = TONES[side] + (-0.8e6 if side == "low" else 0.8e6)
-    figures, log = run_bench(tmp_path, stub(tank=tank), tran="tran 100p 3.5u 1u 10p")
+    figures, log = run_bench(tmp_path, stub(tank=tank), tran="tran 250p 2.5u 0.5u 10p")
     expected = expected_iip3(tank)
     other = "high" if side == "low" else "low"
     assert expected[side] < expected[other] - 0.2
@@ -125,10 +130,10 @@ def test_dead_block_prints_no_figure(tmp_path):
         assert value is None or not math.isfinite(float(value)), f"{name} = {value} from a dead block"
 
 
-@pytest.mark.parametrize("tran", ["tran 100p 3.4u 1u 100p", "tran 100p 3.6u 1u 100p"])
+@pytest.mark.parametrize("tran", ["tran 250p 2.4u 0.5u 250p", "tran 250p 2.6u 0.5u 250p"])
 def test_window_of_the_wrong_length_prints_no_figure(tmp_path, tran):
     figures, log = run_bench(tmp_path, stub(), tran=tran)
-    assert "not 25001; no figures" in log
+    assert "not 8001; no figures" in log
     assert not {"iip3_dbm", "iip3_low_dbm", "iip3_high_dbm", "sfdr_db"} & set(figures)
 
 
@@ -142,8 +147,8 @@ def test_one_tone_fit_of_the_cubic_block(tmp_path):
 
 def test_lna_two_tone_iip3_agrees_with_its_one_tone_fit(tmp_path):
     """At tt on the schematic: the bench's figure against the cubic fitted to the one-tone compression.
-    They differ because one tone moves the bias only by its rectified DC, not at the 400 kHz beat
-    (0.55 dB when this was written); a factor of 2 in power, or a product read as a tone, is 3 dB
+    They differ because one tone moves the bias only by its rectified DC, not at the 500 kHz beat
+    (0.64 dB when this was written); a factor of 2 in power, or a product read as a tone, is 3 dB
     or more."""
     for name in ("two", "one"):
         (tmp_path / name).mkdir()

@@ -5,11 +5,11 @@ ven en 0 {vdd}
 vota vdd ibias 0
 
 * Two tones of -40 dBm each, available from the 1000 ohm differential source (a^2 / 2000 W for a
-* per-side amplitude a). They and their third-order products at 433.2 and 434.4 MHz lie in the
-* band on a 400 kHz grid, so a 2.5 us window holds whole periods of all four. The figure moves
-* with the spacing, because some bias node follows the beat (0.2 dB better at 0.2 and 1 MHz, 7 dB
-* better at 4 MHz), and the level is low because it still moves 0.8 dB from -40 to -30 dBm.
-.param ptone=-40 atone={sqrt(2 * 10**(ptone / 10))} fone=433.6e6 ftwo=434.0e6
+* per-side amplitude a), at 433.5 and 434.0 MHz. They and their third-order products at 433.0 and
+* 434.5 MHz lie on a 500 kHz grid, so a 2 us window holds whole periods of all four. The figure
+* moves with the spacing, because some bias node follows the beat (1 dB better at 1 MHz on the
+* extraction at ss_hot), and the level is low because it still moves 0.8 dB from -40 to -30 dBm.
+.param ptone=-40 atone={sqrt(2 * 10**(ptone / 10))} fone=433.5e6 ftwo=434.0e6
 .csparam ptone={ptone}
 .csparam fone={fone}
 .csparam ftwo={ftwo}
@@ -34,21 +34,21 @@ let nf_db = 10 * log10(1 + onoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 1000 * 
 print nf_db
 set nf = "$&nf_db"
 
-* 1 us to settle, then the window on a 100 ps grid; KLU, which the noise run cannot use, is four
+* 0.5 us to settle, then the window on a 250 ps grid; KLU, which the noise run cannot use, is four
 * times faster than the default solver on the extracted netlist
 option klu
-tran 100p 3.5u 1u 100p
+tran 250p 2.5u 0.5u 250p
 linearize v(outp) v(outn)
 let y = v(outp) - v(outn)
 let t = time
 
-* amplitudes over the window's first 25000 points; linearize gives one more, at the window's end
+* amplitudes over the window's first 8000 points; linearize gives one more, at the window's end
 let points = length(y)
-if points <> 25001
-  echo "iip3 bench: the window holds $&points points, not 25001; no figures"
+if points <> 8001
+  echo "iip3 bench: the window holds $&points points, not 8001; no figures"
 else
-  let w = y[0,24999]
-  let tw = t[0,24999]
+  let w = y[0,7999]
+  let tw = t[0,7999]
   let freqs = vector(4)
   let freqs[0] = 2 * fone - ftwo
   let freqs[1] = fone

@@ -362,7 +362,7 @@ def main():
         for corner in CORNERS:
             results[(kind, corner)] = point(kind, size, corner, headers[corner], projects[corner])
 
-    lines = [f"# Written by {COMMAND}; do not edit.",
+    lines = [f"# Written by {COMMAND} at {commit}; do not edit. The figures are those of the block at that commit.",
              "# rf figures from tests/cases/lna/rf.sp (worst of 433.05, 433.92, 434.79 MHz) around the study block:",
              "# the sizing of each type (nfet design/lna/sizing.toml, pfet tests/cases/lna/study/pfet.toml) with its",
              "# constant-gm generator replaced by ideal reference currents. Each is the mpt or mpv count times the",
