@@ -46,8 +46,9 @@ def charging(tau):
     return stub([f"rc en c {tau / 1e-12:.6e}", "cc c 0 1p", f"eg g 0 c 0 {1 / 1.2:.9f}"])
 
 
-def run_bench(tmp_path, block, replace=()):
-    """The deck with `block` as its lna, after each (old, new) replacement; figures and log."""
+def run_bench(tmp_path, block, replace=(), clean=True):
+    """The deck with `block` as its lna, after each (old, new) replacement; figures and log. A clean
+    run has no ngspice error."""
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     text = DECK.read_text().replace("{vdd}", "1.2")
@@ -58,7 +59,7 @@ def run_bench(tmp_path, block, replace=()):
     (tmp_path / DECK.name).write_text(text)
     run = subprocess.run(["ngspice", "-b", DECK.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
     log = run.stdout + run.stderr
-    assert run.returncode == 0 and "rror" not in log, log[-3000:]
+    assert run.returncode == 0 and ("rror" not in log or not clean), log[-3000:]
     return {name: float(value) for name, value in FIGURE.findall(run.stdout)}, log
 
 
@@ -206,6 +207,18 @@ def test_missing_enable_edge_is_refused(tmp_path):
     figures, log = run_bench(tmp_path, step(0.5e-6), [("ven en 0 dc 1.2 pwl(0 0 {tedge - 5n} 0 {tedge + 5n} 1.2)",
                                                        "ven en 0 dc 1.2")])
     refused(figures, log, "en does not rise from 0 to vdd at the edge; no enable source; no ton")
+
+
+def test_deck_without_an_enable_source_is_refused(tmp_path):
+    line = "ven en 0 dc 1.2 pwl(0 0 {tedge - 5n} 0 {tedge + 5n} 1.2)\n"
+    figures, log = run_bench(tmp_path, step(0.5e-6), [(line, "")], clean=False)
+    refused(figures, log, "en does not rise from 0 to vdd at the edge; no enable source; no ton")
+
+
+def test_deck_without_a_tone_source_is_refused(tmp_path):
+    line = "vsp sp 0 dc 0 ac 0.5 sin(0 1m {ftone})\n"
+    figures, log = run_bench(tmp_path, step(0.5e-6), [(line, "")], clean=False)
+    refused(figures, log, "the source carries no 1 mV tone a side at 433.92 MHz; no ton")
 
 
 def test_window_shorter_than_three_limits_is_refused(tmp_path):

@@ -75,6 +75,10 @@ if ok & (points < needed)
   let ok = 0
 end
 if ok
+  * values that fail the check stand until en is read, so a deck without en fails it
+  let en_low = vdd
+  let en_half = 0
+  let en_high = 0
   let en_low = v(en)[0]
   let en_half = v(en)[before * samples]
   let en_high = v(en)[needed - 1]
