@@ -371,7 +371,9 @@ The plan's iip3 bench drives 433.42 and 434.42 MHz and reads an FFT of a 1 us wi
 as built drives 433.6 and 434.0 MHz at -40 dBm each and reads single-bin DFTs over a 2.5 us window
 after 1 us of settling (LNA, Linearity). The reviewer had the specification, the plan and
 the change, and worked its cases with numpy models and a plain common-gate stage of its own in
-ngspice, never on the project's netlist.
+ngspice, never on the project's netlist. The bench was later cut for the flow's time budget to
+433.5 and 434.0 MHz, 0.5 us of settling and a 2 us window on a 250 ps grid, after its study on the
+extraction at ss_hot (LNA, Linearity); the rows below say where that changes a fix or a test.
 
 .. list-table::
    :header-rows: 1
@@ -388,14 +390,15 @@ ngspice, never on the project's netlist.
        -33 dBm at every corner; Hann and Blackman-Harris windows are worse.
      - high
      - Fixed by the change: all four frequencies on a 400 kHz grid, whose 2.5 us window holds
-       whole periods of each.
-     - ``tests/test_iip3.py``: a cubic stage of known IIP3 reads within 0.08 dB.
+       whole periods of each; after the cut a 500 kHz grid and a 2 us window.
+     - ``tests/test_iip3.py``: a cubic stage of known IIP3 reads within 0.25 dB at the bench's
+       250 ps steps and within 0.01 dB at 10 ps.
    * - I2
      - linearize returns 25001 points over the 2.5 us window, and a mean over all of them
        raises the floor at the product bins to -89 dBc, which is 0.5 dB of IIP3 at -70 dBc.
      - medium
-     - Already handled: the DFT runs over the first 25000 points. The deck now also prints no
-       figure when the window holds any other count.
+     - Already handled: the DFT runs over the first 25000 points (8000 after the cut). The deck
+       now also prints no figure when the window holds any other count.
      - ``tests/test_iip3.py::test_window_of_the_wrong_length_prints_no_figure`` (windows 0.1 us
        short and long).
    * - I3
@@ -403,8 +406,10 @@ ngspice, never on the project's netlist.
        where the 100 ps transient's floor (-95 dBc in the reviewer's stage) is worth 0.25 dB,
        so a -4.8 dBm design may read below -5 dBm.
      - low
-     - None now: the block reads -15.8 to -21.5 dBm, with its products 49 dB above that floor.
-       A design that reads above -12 dBm must be re-run at -30 dBm per tone.
+     - None now: the block reads -15.7 to -21.5 dBm, with its products 49 dB above that floor.
+       The cut's 250 ps steps raise the floor: a cubic stage whose products lie 62 dB below its
+       tones reads up to 0.18 dB low. A design that reads above -12 dBm must be re-run at
+       -30 dBm per tone and with 10 ps steps.
      - The level rows of ``python3 tests/cases/lna/study/iip3_study.py``.
    * - I4
      - A cubic fitted to the stage has no memory, while the two-tone figure at 0.4 MHz has the

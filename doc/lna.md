@@ -38,11 +38,12 @@ generators for every other device.
 
 ## Datasheet
 
-The figures below come from `signoff run signoff/lna.toml` at commit 6474778 (signoff 1.6c, the
+The figures below come from `signoff run signoff/lna.toml` at commit b3d606e (signoff 1.6c, the
 extraction with wire resistance, nine corners: the four locked corners tt, ss_hot, ff_cold and
 ff_hot, and the crossings ss_cold, ff_hot_low_vdd, ss_hot_res_low, ff_cold_res_high and
-ff_hot_res_high). The verdict was SIGNOFF OPEN: drc, lvs, pex and the planted guard-ring fault
-passed, and every row that failed stands in signoff/pending. Mismatch rows are 30 samples at tt.
+ff_hot_res_high), run by `.ci/run` on a clean clone. The verdict was SIGNOFF OPEN: drc, lvs, pex
+and both planted faults (guard ring, drop gamma/alpha) passed, and every row that failed stands in
+signoff/pending. Mismatch rows are 30 samples at tt.
 
 | row | limit | worst | where | best | status |
 |---|---|---|---|---|---|
@@ -57,27 +58,28 @@ passed, and every row that failed stands in signoff/pending. Mismatch rows are 3
 | gain inn to outn, with mismatch | at least 12 dB | 12.53 dB | tt sample 27 | 16.12 dB | met |
 | least Vds - Vdsat of the core devices (own row) | at least 50 mV | 56.9 mV | ff_hot_res_high | 109.0 mV | met |
 | area (stretch) | at most 40000 um2 | 14555 um2 | bounding box | | met |
-| enable to settled gain | at most 1 us | | | | not measured, no enable bench yet |
+| enable to settled gain within 1 dB | at most 1 us | 1.461 us | ss_cold | 0.763 us | missed |
 | OTA release margin, OTA common mode at 2 us | at least 0 ns, at most 20 mV | | | | not measured, no start-up bench yet |
-| IIP3, two tones (stretch) | at least -5 dBm | -21.47 dBm | ss_cold | -15.67 dBm | missed |
-| SFDR (stretch) | at least 60 dB | 53.78 dB | ss_cold | 57.11 dB | missed |
+| IIP3, two tones (stretch) | at least -5 dBm | -21.55 dBm | ss_cold | -15.66 dBm | missed |
+| SFDR (stretch) | at least 60 dB | 53.73 dB | ss_cold | 57.09 dB | missed |
 
 Note that the gain has little margin: 0.40 dB at ss_cold and in the worst mismatch sample at tt.
-The same run at each corner, for the rf and dc rows (from the corner runs of the same commit,
-`signoff sim signoff/lna.toml rf|dc --corner C --samples 0`, which agree with the sign-off run
-where both exist). The last column is the current that the block sinks at ibias_ota.
+The same run at each corner, for the rf and dc rows (from the corner runs of commit 6474778,
+`signoff sim signoff/lna.toml rf|dc --corner C --samples 0`, which agree with the sign-off run of
+b3d606e where both exist, since the block has not changed). The column iota is the current that
+the block sinks at ibias_ota, and ton comes from the enable bench in the sign-off run of b3d606e.
 
-| corner | NF (dB) | S11 (dB) | gain (dB) | Re(Zin) (ohm) | Idd (uA) | margin (mV) | iota (uA) |
-|---|---|---|---|---|---|---|---|
-| tt | 4.21 | -13.74 | 14.65 | 789 | 137.1 | 94.7 | 2.00 |
-| ss_hot | 5.12 | -12.97 | 13.12 | 883 | 128.3 | 77.1 | 1.86 |
-| ff_cold | 3.24 | -12.89 | 16.07 | 686 | 144.4 | 103.3 | 2.17 |
-| ff_hot | 4.52 | -12.71 | 15.72 | 675 | 203.6 | 61.8 | 2.85 |
-| ss_cold | 3.85 | -12.27 | 12.40 | 930 | 84.2 | 70.5 | 1.32 |
-| ff_hot_low_vdd | 4.64 | -13.02 | 15.27 | 704 | 190.2 | 76.8 | 2.67 |
-| ss_hot_res_low | 4.95 | -13.39 | 14.55 | 760 | 170.8 | 57.5 | 2.49 |
-| ff_cold_res_high | 3.33 | -13.74 | 14.54 | 815 | 107.9 | 109.0 | 1.64 |
-| ff_hot_res_high | 4.61 | -13.82 | 14.19 | 795 | 153.3 | 56.9 | 2.15 |
+| corner | NF (dB) | S11 (dB) | gain (dB) | Re(Zin) (ohm) | Idd (uA) | margin (mV) | iota (uA) | ton (us) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4.21 | -13.74 | 14.65 | 789 | 137.1 | 94.7 | 2.00 | 1.014 |
+| ss_hot | 5.12 | -12.97 | 13.12 | 883 | 128.3 | 77.1 | 1.86 | 1.226 |
+| ff_cold | 3.24 | -12.89 | 16.07 | 686 | 144.4 | 103.3 | 2.17 | 0.786 |
+| ff_hot | 4.52 | -12.71 | 15.72 | 675 | 203.6 | 61.8 | 2.85 | 0.763 |
+| ss_cold | 3.85 | -12.27 | 12.40 | 930 | 84.2 | 70.5 | 1.32 | 1.461 |
+| ff_hot_low_vdd | 4.64 | -13.02 | 15.27 | 704 | 190.2 | 76.8 | 2.67 | 0.777 |
+| ss_hot_res_low | 4.95 | -13.39 | 14.55 | 760 | 170.8 | 57.5 | 2.49 | 0.878 |
+| ff_cold_res_high | 3.33 | -13.74 | 14.54 | 815 | 107.9 | 109.0 | 1.64 | 1.108 |
+| ff_hot_res_high | 4.61 | -13.82 | 14.19 | 795 | 153.3 | 56.9 | 2.15 | 1.076 |
 
 The benches are tests/cases/lna/rf.sp and dc.sp. Both drive each input from 500 ohm through
 100 pF and load each output with 100 fF. The rf bench reads NF as
@@ -105,6 +107,88 @@ nets sit near a ratio of 4 against the limit of 400, because they reach no metal
 except the MIM plates. tests/test_antenna.py plants a metal 3 strap on an input gate net of a
 copy of the layout and finds a strap of 1.1 times the limit's length caught and one of 0.9 times
 passed.
+
+## Turn-on
+
+The specification's ton row limits the time from the enable edge to the last time that the gain at
+433.92 MHz lies more than 1 dB from its final value. The gain is the row's own gain, from the
+input pins to the output pins. tests/cases/lna/enable.sp measures it. The block starts powered
+down and settled, because the transient's operating point is taken with en low, so the input
+nodes and the 100 pF coupling capacitors start at their disabled voltages. en rises with a 10 ns
+edge, and ton is counted from its midpoint. A 1 mV tone a side (-63 dBm from the 1000 ohm
+source) runs throughout. That is 46 dB below the iip3 bench's IIP3, so the stage stays linear.
+
+The deck reads the gain in every tone period of a 3.0006 us window (1302 periods) after the edge,
+as a single-bin DFT of the differential output over that of the input pins, on a grid of 16
+points a period. Dividing by the input read on the same grid also takes out the loss of
+interpolating between the simulator's steps. The final gain comes from an ac run of the same deck
+with en high, never from the end of the transient, because a coupling capacitor that is still
+charging would look settled. ton_us is the end of the last period that lies more than 1 dB from
+it. When the window's last 128 periods, read as one bin, lie more than 0.2 dB from it, the deck
+prints no ton, so the row fails. The same happens when en does not rise, when the source carries
+no tone, when the run stops early or when the window is shorter than three times the limit, each
+with a line that says which.
+
+The transient's trapezoidal steps answer a tone as the circuit does at a slightly higher
+frequency, tan(a) / a times the tone's with a = pi / 16, which is 1.3 % higher. The block's gain
+falls with frequency there, so the settled transient reads about 0.1 dB below the ac gain at
+433.92 MHz. Where the envelope hovers near 1 dB from the final gain, such a bias moves ton a long
+way: uncorrected, ff_cold_res_high on the extraction read 1.47 us at 24 points a period, 1.45 us
+at 32 and 1.11 us at 64. The deck therefore holds each period to the ac gain at that higher
+frequency (gain_grid_db) and prints the ac gain at 433.92 MHz as gain_final_db beside it. It
+refuses a step at which the two lie more than 0.2 dB apart. With the correction, 16, 24, 32 and
+64 points a period give the same ton within one period at all nine corners of the schematic, and
+16 and 24 points give the same ton at all nine corners of the extraction. The settled end then
+lies within 0.04 dB of the final gain, against 0.1 dB before. A corner of the extraction takes
+79 s of one core.
+
+| corner | ton on the extraction (us) | on the schematic (us) |
+|---|---|---|
+| tt | 1.014 | 0.906 |
+| ss_hot | 1.226 | 1.069 |
+| ff_cold | 0.786 | 0.740 |
+| ff_hot | 0.763 | 0.724 |
+| ss_cold | 1.461 | 1.376 |
+| ff_hot_low_vdd | 0.777 | 0.733 |
+| ss_hot_res_low | 0.878 | 0.659 |
+| ff_cold_res_high | 1.108 | 1.447 |
+| ff_hot_res_high | 1.076 | 1.037 |
+
+The figures come from `signoff sim signoff/lna.toml enable --samples 0` on the deck of commit
+b3d606e, on the extraction with wire resistance and with `--schematic`; the sign-off run of that
+commit reads the same on the extraction. The row misses at five corners of the extraction and at
+four of the schematic, so lna:spec:ton_us stays in signoff/pending. The slowest corners are
+ss_cold, which has the least bias current, and ss_hot. At ss_hot the input-device study found
+that the gate-bias replica charges both cross-coupling capacitors with 6 uA before the input
+nodes can charge (Turn-on at ss_hot); the present block's phases have not been measured on their
+own yet. At ff_cold_res_high the gain overshoots by up to 3.5 dB between 0.6 and 1.0 us and then
+undershoots, on the schematic to 1.08 dB below the final gain at 1.37 us. On the extraction the
+undershoot lies within a few hundredths of a dB of 1 dB, so a bias of that size moves the figure
+there between 1.11 and 1.45 us. The mend, a stiffer start-up drive of the gate bias and a turn-on
+estimate in the model held to this bench, is the next step of the plan.
+
+### Checks of the bench
+
+tests/test_enable.py runs the deck on stand-in blocks built from behavioural sources, whose
+output is the input times a gain that a control node sets. A gain step in the middle of period
+429 gives ton at the end of that period (0.991 us, inside the limit) and one in period 434 gives
+1.002 us, past it. Steps of 1.1 dB above and below the final gain are caught, while 0.9 dB steps
+are not. An RC of 400 ns gives its hand figure, tau times ln(K / (1 - 10^(-1/20))) with K close
+to 1 for the 10 ns edge, within one period. Of two dips, the later sets ton in both orders. A
+stage with a pole at 200 MHz settles in the transient to its ac gain at the higher frequency
+within 0.005 dB, 0.1 dB below its gain at 433.92 MHz, and at 8 points a period the deck refuses
+the step. A gain held 9.5 dB low from the edge to the end (the first look's 1 uF case), a gain
+still drifting with a 3 us time constant, a step inside the last 128 periods, an output at
+400 MHz, a level 0.21 dB off, a source without its tone, an enable without its edge, a deck
+without either source, an early stop and a short window each print no ton.
+
+`python -m clenza.lna.enable --corner C` reads ton a second way. It runs the bench through
+`signoff sim`, runs the same deck again with its raw waveform written, and takes half the
+peak-to-peak swing of the output and of the input pins in each period, each peak from a parabola
+through the largest sample and its neighbours. tests/test_enable_second.py holds the bench to it
+within 10 % or 50 ns at ss_hot on the schematic, where both read 1.0693 us, and holds the peak
+reading to hand figures on synthetic waves. At ff_cold_res_high on the schematic the bench reads
+1.4473 us and the peaks 1.4450 us, and at ss_hot on the extraction both read 1.2260 us.
 
 ## Model
 
@@ -445,22 +529,22 @@ cascode grew. These paths have not been tried yet, so the row stays open:
 ## Linearity
 
 The stretch rows ask for an IIP3 of at least -5 dBm and an SFDR of at least 60 dB. The block
-reaches -15.8 to -21.5 dBm and 53.8 to 57.1 dB, so both miss at every corner. They gate nothing,
+reaches -15.7 to -21.5 dBm and 53.7 to 57.1 dB, so both miss at every corner. They gate nothing,
 and signoff keeps no pending row for a stretch row.
 
 | corner | IIP3 (dBm) | lower product (dBm) | upper product (dBm) | NF at 433.92 MHz (dB) | SFDR (dB) |
 |---|---|---|---|---|---|
-| tt | -17.36 | -17.22 | -17.36 | 4.22 | 56.27 |
-| ss_hot | -17.87 | -17.68 | -17.87 | 5.17 | 55.30 |
-| ff_cold | -17.03 | -16.92 | -17.03 | 3.25 | 57.15 |
-| ff_hot | -17.02 | -16.83 | -17.02 | 4.54 | 56.29 |
-| ss_cold | -21.47 | -21.07 | -21.47 | 3.86 | 53.77 |
-| ff_hot_low_vdd | -17.06 | -16.90 | -17.06 | 4.68 | 56.17 |
-| ss_hot_res_low | -15.83 | -15.76 | -15.83 | 5.01 | 56.77 |
-| ff_cold_res_high | -19.69 | -19.46 | -19.69 | 3.33 | 55.31 |
-| ff_hot_res_high | -18.44 | -17.77 | -18.44 | 4.64 | 55.27 |
+| tt | -17.40 | -17.10 | -17.40 | 4.20 | 56.26 |
+| ss_hot | -17.87 | -17.37 | -17.87 | 5.11 | 55.34 |
+| ff_cold | -17.12 | -16.91 | -17.12 | 3.24 | 57.09 |
+| ff_hot | -17.42 | -17.10 | -17.42 | 4.52 | 56.04 |
+| ss_cold | -21.55 | -20.86 | -21.55 | 3.84 | 53.73 |
+| ff_hot_low_vdd | -17.33 | -17.04 | -17.33 | 4.63 | 56.02 |
+| ss_hot_res_low | -15.66 | -15.51 | -15.66 | 4.94 | 56.92 |
+| ff_cold_res_high | -19.78 | -19.34 | -19.78 | 3.33 | 55.26 |
+| ff_hot_res_high | -18.94 | -17.74 | -18.94 | 4.61 | 54.96 |
 
-The figures come from `signoff sim signoff/lna.toml iip3` at commit 3c23ef6 on the extraction
+The figures come from the iip3 bench in the sign-off run of commit b3d606e, on the extraction
 with wire resistance. The IIP3 is the lower of the two sides, each product against its
 neighbouring tone; the SFDR uses B = 200 kHz, SNRmin = 10 dB and the bench's own NF at the band
 centre.
@@ -468,51 +552,64 @@ centre.
 ### The bench
 
 tests/cases/lna/iip3.sp drives two tones of -40 dBm each (power available from the 1000 ohm
-source) at 433.6 and 434.0 MHz through the usual 500 ohm sources and 100 pF couplings, with
-100 fF on each output. The tones and their third-order products at 433.2 and 434.4 MHz all lie in
-the band on a 400 kHz grid. The transient settles for 1 us and then records a 2.5 us window on a
-100 ps grid, which holds whole periods of all four frequencies, so a single-bin DFT at each one
-reads its amplitude without leakage. The DFT runs in the deck's control section, so no post
-script is needed. The transient uses the KLU solver, which is about four times faster than the
-default on the extracted netlist (3 ms a time point with one thread); the noise run cannot use
-KLU and runs first. A corner takes two to three minutes of one core.
+source) at 433.5 and 434.0 MHz through the usual 500 ohm sources and 100 pF couplings, with
+100 fF on each output. The tones and their third-order products at 433.0 and 434.5 MHz lie on a
+500 kHz grid. The transient settles for 0.5 us and then records a 2 us window on a 250 ps grid,
+which holds whole periods of all four frequencies, so a single-bin DFT at each one reads its
+amplitude without leakage. The DFT runs in the deck's control section, so no post script is
+needed. The transient uses the KLU solver, which is about four times faster than the default on
+the extracted netlist; the noise run cannot use KLU and runs first. A corner of the extraction
+takes about 61 s of one core (`signoff sim signoff/lna.toml iip3 --corner ss_hot` on the deck of
+commit b3d606e), against 142 s for the bench before its cut (0.4 MHz spacing, 1 us settling and a
+2.5 us window at 100 ps, at commit f731279).
 
-The plan asked for tones at 433.42 and 434.42 MHz in a 1 us window. Those tones do not complete
-whole periods in 1 us, and in such a window they leak 27 to 37 dB above products 46 dB below the
-tones, so the tones moved to a common grid (Design review findings, Findings of the iip3 bench
-review). The choices were studied on the schematic at tt
-with `python3 tests/cases/lna/study/iip3_study.py` (tests/cases/lna/study/iip3_results.txt),
-changing one setting at a time from the bench's:
+The cut follows `python3 tests/cases/lna/study/iip3_study.py --jobs 4`
+(tests/cases/lna/study/iip3_results.txt), which runs the bench with other settings on the
+schematic at tt and on the extraction at ss_hot. Against the bench before its cut:
 
-| setting | IIP3 (dBm) |
-|---|---|
-| the bench (0.4 MHz spacing, -40 dBm, 1 us settling, 100 ps steps) | -16.87 |
-| 20 ps steps | -16.87 |
-| 0.5 us or 2.5 us settling | -16.79, -16.86 |
-| -45, -35 or -30 dBm per tone | -16.76, -17.15, -17.68 |
-| 0.2, 1, 2, 4 or 8 MHz spacing | -16.69, -16.64, -13.15, -9.59, -7.09 |
+| setting | tt, schematic (dBm) | ss_hot, extraction (dBm) |
+|---|---|---|
+| before the cut: 0.4 MHz, 1 us settling, 100 ps | -17.16 | -17.89 |
+| 20 ps (schematic) or 50 ps (extraction) largest steps | -17.16 | -17.88 |
+| 0.5 us settling | -17.09 | -17.76 |
+| 200 ps steps | -17.18 | -17.90 |
+| the bench: 0.5 MHz, 0.5 us settling, 250 ps | -17.16 | -17.87 |
+| 0.5 MHz, 1 us settling, 100 ps | | -18.01 |
+| 0.5 MHz, 0.25 us settling, 250 ps | | -17.68 |
+| 0.8 MHz, 0.5 us settling, 250 ps | | -17.65 |
+| 1 MHz, 0.5 us settling, 200 ps | -16.91 | -16.88 |
+| -45, -35 or -30 dBm per tone | -17.05, -17.47, -17.97 | |
+| 0.2, 1, 2, 4 or 8 MHz spacing | -16.97, -17.00, -13.67, -10.47, -8.49 | |
+
+The bench reads within 0.02 dB of the run before the cut at both points. The plan's two tones
+1 MHz apart would have read 1 dB high on the extraction at ss_hot, although they read within
+0.25 dB on the schematic at tt, so the tones stay close. At 0.5 MHz the shorter settling and the
+wider spacing move the figure by about 0.13 dB in opposite directions. The grid must divide the
+window, so the study runs 250 ps and not 300 ps steps.
 
 The figure depends strongly on the tone spacing, so some node of the block follows the beat
 between the tones and mixes it back into the products. The slow nodes are the gate bias behind
 the cross-coupling capacitors and the tail gates; which of them carries the beat has not been
 isolated yet. Tones a few MHz apart would overstate the IIP3 by 4 to 9 dB, while the interferers
-of a wake-up receiver can lie anywhere in the band. Of the spacings run, 0.4 MHz reads the worst
-figure at tt; the spacing was not swept at other corners. At -40 dBm the figure is within 0.11 dB of
+of a wake-up receiver can lie anywhere in the band. At -40 dBm the figure is within 0.11 dB of
 the -45 dBm figure, while -30 dBm already reads 0.8 dB low.
 
 ### Checks of the bench
 
 tests/test_iip3.py runs the bench on stand-in blocks built from behavioural sources, whose
 figures follow in closed form. A memoryless cubic stage, y = 4 x - 21.33 x^3, has an IIP3 of
--9.03 dBm, and the bench reads -9.09 dBm (the 100 ps steps cost 0.05 dB; 10 ps steps read it
-within 0.01 dB). A cubic four times stronger reads 6 dB lower, the noise figure of two noisy
-500 ohm terminations at 27 C reads 10 log10(1 + 300.15/290) and the SFDR follows its formula.
-A cubic stage followed by a tank tuned beyond either product makes that side the worse one, and
-the bench picks it in both orders. A stage whose outputs never move prints no figure.
+-9.04 dBm, and the bench reads -9.09 and -9.22 dBm on its two sides. The 250 ps steps cost up to
+0.18 dB here, because linear interpolation between the simulator's steps leaves errors in the
+products' bins, which lie 62 dB below the tones in this stage against 46 dB in the LNA; with
+10 ps steps the stage reads within 0.01 dB. A cubic four times stronger reads 6 dB lower, the
+noise figure of two noisy 500 ohm terminations at 27 C reads 10 log10(1 + 300.15/290) and the
+SFDR follows its formula. A cubic stage followed by a tank tuned beyond either product makes that
+side the worse one, and the bench picks it in both orders. A stage whose outputs never move
+prints no figure.
 
 On the LNA itself the test compares the bench with a cubic fitted to the one-tone compression
 (tests/cases/lna/tone.sp: the gain at 434 MHz at -60 and -30 dBm). On the schematic at tt the fit
-gives -16.32 dBm against the bench's -16.87 dBm, and the test holds the two within 1 dB. They
+gives -16.52 dBm against the bench's -17.16 dBm, and the test holds the two within 1 dB. They
 differ because one tone moves the bias only by its rectified DC, not at a beat frequency.
 
 ## Input-device choice
@@ -524,8 +621,11 @@ every core device held at least 50 mV above its Vdsat. The binding rows at ss_ho
 We chose the nfet pair. At ss_hot it meets all five binding rows (NF, S11, gain, Idd, ton). The best
 pfet point that holds its saturation margins at every corner meets two of them and misses NF by
 0.06 dB. Every simulated figure in this section comes from
-`python3 tests/cases/lna/study/run_study.py`, which writes tests/cases/lna/study/results.txt and
-takes about a minute on one core.
+`python3 tests/cases/lna/study/run_study.py` at commit 30cf5f8, which wrote
+tests/cases/lna/study/results.txt in about a minute on one core. The block has changed since (the
+stacked slices and the noise-figure attempts), so these are not the present block's figures, and
+the script no longer runs on the present netlist. The enable bench (Turn-on) measures the present
+block's turn-on.
 
 ### The two versions
 
