@@ -1,4 +1,4 @@
-"""Per-corner values of the kit's poly resistors, MIM capacitor and transistor junctions."""
+"""Per-corner values of the kit's poly and diffusion resistors, MIM capacitor and transistor junctions."""
 import argparse
 import json
 import math
@@ -16,7 +16,7 @@ from clenza import sizing, spice
 
 FOLDER = Path("build/tables")
 FILE_NAME = "passives.json"
-FORMAT = 1
+FORMAT = 2
 FREQUENCY = 433.92e6
 TIMEOUT = 120
 # the project's budget is two cores, whatever the machine shows
@@ -31,6 +31,12 @@ RESISTOR_LENGTHS = (2.0, 10.0, 50.0)
 SENSE_VOLTAGE = 1e-3
 # the capacitance to body is a line through the outer lengths, checked on the middle one
 LINE_TOLERANCE = 1e-4
+
+# diffusion resistors: the kit's res_generic_nd takes any width, and its body is a junction, so its
+# capacitance to body is measured at each reverse voltage of the junctions' grid
+DIFFUSION_KINDS = ("generic_nd",)
+DIFFUSION_WIDTHS = (0.5, 1.0, 2.0)
+DIFFUSION_LENGTHS = (5.0, 50.0, 200.0)
 
 # MIM capacitor: two squares give ca and dw, the rectangle checks them
 MIM_SQUARES = (5.0, 40.0)
@@ -55,7 +61,7 @@ UNITS = {"a": "ohm", "b": "ohm/um", "c": "ohm um", "capacitance_offset": "F", "c
          "ca": "F/um^2", "dw": "um", "reverse_v": "V", "cj": "F/um^2", "cjsw": "F/um", "cgate_edge": "F/um"}
 
 # fields of each kind of line that the deck prints, the kind included
-FIELDS = {"resistor": 5, "rcap": 5, "mim": 4, "junction": 8}
+FIELDS = {"resistor": 5, "rcap": 5, "dres": 5, "dcap": 6, "mim": 4, "junction": 8}
 
 
 class PassivesError(RuntimeError):
@@ -78,6 +84,9 @@ def deck_text(corner):
     resistors = [dict(name=f"{kind}_{tag}_{index}", kind=kind, tag=tag, length=f"{length:g}")
                  for kind in KINDS for tag in sizing.RESISTOR_WIDTHS.values()
                  for index, length in enumerate(RESISTOR_LENGTHS)]
+    diffusions = [dict(name=f"{kind}_{index}_{number}", kind=kind, w=f"{width:g}", length=f"{length:g}")
+                  for kind in DIFFUSION_KINDS for index, width in enumerate(DIFFUSION_WIDTHS)
+                  for number, length in enumerate(DIFFUSION_LENGTHS)]
     sizes = [(side, side) for side in MIM_SQUARES] + [MIM_CHECK]
     mims = [dict(name=str(index), w=f"{w:g}", l=f"{l:g}") for index, (w, l) in enumerate(sizes)]
     junctions = []
@@ -93,7 +102,7 @@ def deck_text(corner):
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     return environment.get_template("passives.sp.j2").render(
         corner=corner, header=spice.corner_header(corner).rstrip("\n"), sense=f"{SENSE_VOLTAGE:g}",
-        resistors=resistors, mims=mims, junctions=junctions, frequency=f"{FREQUENCY:.8g}",
+        resistors=resistors, diffusions=diffusions, mims=mims, junctions=junctions, frequency=f"{FREQUENCY:.8g}",
         reverse=" ".join(f"{value:g}" for value in REVERSE))
 
 
@@ -106,6 +115,11 @@ def _expected_keys():
             for length in RESISTOR_LENGTHS:
                 keys.add(("resistor", kind, tag, length))
                 keys.add(("rcap", kind, tag, length))
+    for kind in DIFFUSION_KINDS:
+        for width in DIFFUSION_WIDTHS:
+            for length in DIFFUSION_LENGTHS:
+                keys.add(("dres", kind, width, length))
+                keys.update(("dcap", kind, width, length, index) for index in range(REVERSE.size))
     for w, l in [(side, side) for side in MIM_SQUARES] + [MIM_CHECK]:
         keys.add(("mim", w, l))
     for model in JUNCTION_LENGTHS:
@@ -134,17 +148,27 @@ def _key(fields, where, line):
         if fields[1] in KINDS and fields[2] in sizing.RESISTOR_WIDTHS.values():
             length, value = _numbers(fields[3:], where, line)
             return (kind, fields[1], fields[2], length), [value]
+    elif kind in ("dres", "dcap"):
+        if fields[1] in DIFFUSION_KINDS:
+            width, length, *values = _numbers(fields[2:], where, line)
+            if kind == "dres":
+                return (kind, fields[1], width, length), values
+            return (kind, fields[1], width, length, _grid_index(values[0], where)), values[1:]
     elif kind == "mim":
         w, l, value = _numbers(fields[1:], where, line)
         return ("mim", w, l), [value]
     elif kind == "junction":
         if fields[1] in JUNCTION_LENGTHS and fields[2] in GEOMETRIES:
             reverse, *values = _numbers(fields[3:], where, line)
-            index = np.flatnonzero(np.abs(REVERSE - reverse) < 1e-6)
-            if index.size != 1:
-                raise PassivesError(f"reverse voltage {reverse:g} is not on the grid in {where}")
-            return ("junction", fields[1], fields[2], int(index[0])), values
+            return ("junction", fields[1], fields[2], _grid_index(reverse, where)), values
     raise PassivesError(f"unparsable line {where}: {line[:120]!r}")
+
+
+def _grid_index(reverse, where):
+    index = np.flatnonzero(np.abs(REVERSE - reverse) < 1e-6)
+    if index.size != 1:
+        raise PassivesError(f"reverse voltage {reverse:g} is not on the grid in {where}")
+    return int(index[0])
 
 
 def parse(path, corner):
@@ -173,8 +197,8 @@ def parse(path, corner):
     if missing or not finished:
         raise PassivesError(f"{label}: {len(missing)} measurements missing in {path}"
                             + ("" if finished else " and no end line; ngspice stopped early"))
-    return dict(resistors=_resistors(measured, label), mim=_mim(measured, label),
-                junctions=_junctions(measured, label))
+    return dict(resistors=_resistors(measured, label), diffusion=_diffusions(measured, label),
+                mim=_mim(measured, label), junctions=_junctions(measured, label))
 
 
 def _resistors(measured, label):
@@ -201,6 +225,36 @@ def _resistors(measured, label):
                                     f"{lengths[2]:g} um")
             result[kind][tag] = dict(a=float(a), b=float(b), c=float(c), capacitance_offset=float(offset),
                                      capacitance_per_um=float(slope))
+    return result
+
+
+def _diffusions(measured, label):
+    result = {}
+    lengths = np.array(DIFFUSION_LENGTHS)
+    for kind in DIFFUSION_KINDS:
+        result[kind] = {}
+        for width in DIFFUSION_WIDTHS:
+            name = f"res_{kind} w {width:g} um"
+            ohms = np.array([measured[("dres", kind, width, length)][0] for length in DIFFUSION_LENGTHS])
+            farads = np.array([[measured[("dcap", kind, width, length, index)][0] for length in DIFFUSION_LENGTHS]
+                               for index in range(REVERSE.size)])
+            if (ohms <= 0).any() or (farads <= 0).any():
+                raise PassivesError(f"{label}: {name} measured a resistance or capacitance that is not positive")
+            a, b, c = np.linalg.solve(np.stack([np.ones(3), lengths, 1 / lengths], axis=1), ohms)
+
+            # the capacitance to body is a line in the length at every reverse voltage
+            slopes = (farads[:, 2] - farads[:, 0]) / (lengths[2] - lengths[0])
+            offsets = farads[:, 0] - slopes * lengths[0]
+            lines = offsets + slopes * lengths[1]
+            worst = int(np.argmax(np.abs(farads[:, 1] - lines) / farads[:, 1]))
+            if abs(farads[worst, 1] - lines[worst]) > LINE_TOLERANCE * farads[worst, 1]:
+                raise PassivesError(f"{label}: {name} has {farads[worst, 1]:.6g} F to body at l {lengths[1]:g} um "
+                                    f"and {REVERSE[worst]:g} V, not the {lines[worst]:.6g} F of the line through "
+                                    f"{lengths[0]:g} and {lengths[2]:g} um")
+            result[kind][f"{width:g}"] = dict(a=float(a), b=float(b), c=float(c),
+                                              reverse_v=[float(value) for value in REVERSE],
+                                              capacitance_offset=[float(value) for value in offsets],
+                                              capacitance_per_um=[float(value) for value in slopes])
     return result
 
 
@@ -320,6 +374,7 @@ class Passives:
         self._check(document)
         self.document = document
         self.resistors = document["resistors"]
+        self.diffusion = document["diffusion"]
         self.mim_values = document["mim"]
         self.junctions = document["junctions"]
 
@@ -353,6 +408,20 @@ class Passives:
                 for name in ("a", "b", "c", "capacitance_offset", "capacitance_per_um"):
                     if not _number(entry("resistors", kind, tag, name)):
                         self._fail(f"missing entry resistors.{kind}.{tag}.{name}")
+        for kind in DIFFUSION_KINDS:
+            for width in DIFFUSION_WIDTHS:
+                where = f"diffusion.{kind}.{width:g}"
+                for name in ("a", "b", "c"):
+                    if not _number(entry("diffusion", kind, f"{width:g}", name)):
+                        self._fail(f"missing entry {where}.{name}")
+                grid = entry("diffusion", kind, f"{width:g}", "reverse_v")
+                if (not isinstance(grid, list) or len(grid) < 2 or not all(map(_number, grid))
+                        or any(high <= low for low, high in zip(grid, grid[1:]))):
+                    self._fail(f"missing or garbled entry {where}.reverse_v")
+                for name in ("capacitance_offset", "capacitance_per_um"):
+                    values = entry("diffusion", kind, f"{width:g}", name)
+                    if not isinstance(values, list) or len(values) != len(grid) or not all(map(_number, values)):
+                        self._fail(f"missing or garbled entry {where}.{name}")
         for name in ("ca", "dw"):
             if not _number(entry("mim", name)):
                 self._fail(f"missing entry mim.{name}")
@@ -384,8 +453,24 @@ class Passives:
             self._fail(f"{what} must be a positive number of um ({value!r})")
         return float(value)
 
+    def _diffusion(self, kind, width, length):
+        if kind not in DIFFUSION_KINDS:
+            self._fail(f"no resistor kind {kind!r} (kinds: {', '.join(KINDS + DIFFUSION_KINDS)})")
+        found = [value for value in DIFFUSION_WIDTHS if _number(width) and abs(width - value) < 1e-9]
+        if not found:
+            self._fail(f"res_{kind} was measured at widths {', '.join(f'{value:g}' for value in DIFFUSION_WIDTHS)} um "
+                       f"only, not {width!r}")
+        length = self._length(length, f"res_{kind} length")
+        low, high = DIFFUSION_LENGTHS[0], DIFFUSION_LENGTHS[-1]
+        if not low - 1e-9 <= length <= high + 1e-9:
+            self._fail(f"res_{kind} length {length:g} um lies outside the fit's {low:g} to {high:g} um")
+        return self.diffusion[kind][f"{found[0]:g}"], length
+
     def resistance(self, kind, width, length):
         """Zero-bias resistance of res_KIND of a drawn width (0.69 or "0p69") and length."""
+        if kind in DIFFUSION_KINDS:
+            entry, length = self._diffusion(kind, width, length)
+            return entry["a"] + entry["b"] * length + entry["c"] / length
         entry = self._resistor(kind, width)
         length = self._length(length, f"res_{kind} length")
         return entry["a"] + entry["b"] * length + entry["c"] / length
@@ -395,6 +480,18 @@ class Passives:
         entry = self._resistor(kind, width)
         length = self._length(length, f"res_{kind} length")
         return entry["capacitance_offset"] + entry["capacitance_per_um"] * length
+
+    def diffusion_capacitance(self, kind, width, length, reverse_v):
+        """Total capacitance of res_KIND to its body at a reverse voltage, by linear interpolation;
+        the kit puts half at each end."""
+        entry, length = self._diffusion(kind, width, length)
+        grid = np.array(entry["reverse_v"])
+        if not _number(reverse_v) or not grid[0] - VOLTAGE_SLACK <= reverse_v <= grid[-1] + VOLTAGE_SLACK:
+            self._fail(f"res_{kind} at {reverse_v!r} V: reverse voltage outside the measured {grid[0]:g} to "
+                       f"{grid[-1]:g} V")
+        voltage = min(max(reverse_v, grid[0]), grid[-1])
+        return float(np.interp(voltage, grid, entry["capacitance_offset"])
+                     + np.interp(voltage, grid, entry["capacitance_per_um"]) * length)
 
     def mim(self, w, l):
         w, l = self._length(w, "MIM w"), self._length(l, "MIM l")

@@ -1,4 +1,4 @@
-"""Why every resistor of the LNA is res_high_po: what ngspice makes of the kit's res_xhigh_po."""
+"""What ngspice makes of the kit's resistors: why none of the LNA is res_xhigh_po, and the noise of res_generic_nd."""
 import os
 import re
 import shutil
@@ -40,6 +40,24 @@ def test_res_xhigh_po_body_is_noiseless_and_turns_negative(tmp_path):
 
     # the voltage factor of its body goes negative, so 30 V drives current backwards
     assert figures["i30_xhigh_ua"] < 0
+
+
+@pytest.mark.tools
+def test_res_generic_nd_noise_is_4ktr_with_its_junctions(tmp_path):
+    deck = DECK.with_name("res_generic_nd_noise.sp")
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    shutil.copy(deck, tmp_path / deck.name)
+    compatibility(tmp_path)
+    (tmp_path / "corner.spice").write_text(f".lib {library} tt\n")
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M)}
+    for name in ("r_zero", "r_reverse", "ratio_zero", "ratio_reverse"):
+        assert name in figures, f"{name} not printed:\n{run.stdout[-2000:]}"
+
+    # the body adds no noise of its own: the whole resistor is noisy, at zero bias and at 1 V reverse
+    assert figures["ratio_zero"] == pytest.approx(1.0, abs=0.01)
+    assert figures["ratio_reverse"] == pytest.approx(1.0, abs=0.01)
+    assert figures["r_reverse"] == pytest.approx(figures["r_zero"], rel=0.01)
 
 
 def corners():

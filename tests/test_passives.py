@@ -21,7 +21,7 @@ def corner(name):
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("tables")
-    passives.build(folder, CORNERS, ["tt", "ss_hot", "ff_cold"])
+    passives.build(folder, CORNERS, ["tt", "ss_hot", "ff_cold", "ff_hot"])
     return folder
 
 
@@ -64,6 +64,37 @@ def test_resistor_capacitance_is_the_kits_formula(built):
     expected = (11.6 + 2.08) * (0.69 - 0.001) * 1.06e-4 * 1e-12
     assert passives.load("tt", built, CORNERS).resistor_capacitance("high_po", "0p69", 11.6) == pytest.approx(
         expected, rel=0.01)
+
+
+# ngspice applies rndiff's tc1 and tc2 from its own tnom of 27 C: the kit's tref of 30 C is not one
+# of its resistor model's parameters
+@pytest.mark.tools
+@pytest.mark.parametrize("name, sheet, activecd", [("tt", 120.0, 0.0), ("ss_hot", 132.0, 22.5e-3),
+                                                   ("ff_hot", 108.0, -22.5e-3)])
+def test_generic_nd_is_the_kits_formula(built, name, sheet, activecd):
+    # models_resistors.spice, rndiff: rsh sw_rdn (120 and 10 % more or less at res high and low,
+    # parameters_res_*.spice) over weff = w - 2 dw with dw = -sw_activecd - nfom_dw / 2 (nfom_dw
+    # 0.017 um, sw_activecd 22.5 nm at ss and -22.5 nm at ff), so the slow corner widens it
+    temperature = corner(name)["temp"] - 27
+    width = 1.0 + 2 * activecd + 0.017
+    expected = sheet * 132.2 / width * (1 + 1.422e-3 * temperature + 6.569e-7 * temperature ** 2)
+    assert passives.load(name, built, CORNERS).resistance("generic_nd", 1.0, 132.2) == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.tools
+def test_generic_nd_body_capacitance_matches_a_direct_run(built, tmp_path):
+    # one res_generic_nd at 0.6 V above its body, between the grid's lengths
+    header = spice.corner_header(corner("ss_hot"))
+    deck = "\n".join(["* res_generic_nd to body", header, "vt t 0 dc 0.6 ac 1",
+                      "xr t t 0 sky130_fd_pr__res_generic_nd w=1 l=132.2", ".control", "set num_threads=1",
+                      f"ac lin 1 {passives.FREQUENCY} {passives.FREQUENCY}",
+                      f"let cbody = -imag(i(vt)) / {OMEGA}", "print cbody", ".endc", ".end", ""])
+    (tmp_path / "body.sp").write_text(deck)
+    code, log = spice.run(tmp_path / "body.sp", 60)
+    assert code == 0, log[-2000:]
+    direct = float(next(line.split("=")[1] for line in log.splitlines() if line.startswith("cbody")))
+    measured = passives.load("ss_hot", built, CORNERS).diffusion_capacitance("generic_nd", 1.0, 132.2, 0.6)
+    assert measured == pytest.approx(direct, rel=1e-3)
 
 
 # one junction from a direct ngspice run
@@ -171,7 +202,11 @@ def _drop(*keys):
     (lambda document: document["corner"].update(temp=27.0), "built for another corner \\(temp 27.0, not 85.0\\)"),
     (lambda document: document["corner"].update(res=None), "built for another corner \\(res None, not 'high'\\)"),
     (_drop("corner", "cap"), "missing entry corner.cap"),
-    (lambda document: document.update(format=0), "format 0, not 1"),
+    (lambda document: document.update(format=0), f"format 0, not {passives.FORMAT}"),
+    (_drop("diffusion"), "missing entry diffusion.generic_nd.0.5.a"),
+    (_drop("diffusion", "generic_nd", "1", "c"), "missing entry diffusion.generic_nd.1.c"),
+    (lambda document: document["diffusion"]["generic_nd"]["2"]["capacitance_per_um"].pop(),
+     "entry diffusion.generic_nd.2.capacitance_per_um"),
     (_drop("resistors", "xhigh_po", "0p69"), "missing entry resistors.xhigh_po.0p69.a"),
     (_drop("resistors", "high_po", "5p73", "capacitance_per_um"), "missing entry resistors.high_po.5p73.capacitance_per_um"),
     (_drop("mim", "dw"), "missing entry mim.dw"),
@@ -194,6 +229,11 @@ def test_wrong_or_incomplete_file_raises(copy, change, says):
     (lambda reader: reader.resistance("high_po", 0.7, 10), "res_high_po has no width 0.7"),
     (lambda reader: reader.resistor_capacitance("xhigh_po", "0p7", 10), "res_xhigh_po has no width '0p7'"),
     (lambda reader: reader.resistance("high_po", 0.69, 0), "length must be a positive number"),
+    (lambda reader: reader.resistance("generic_nd", 0.7, 100), "res_generic_nd was measured at widths 0.5, 1, 2 um only"),
+    (lambda reader: reader.resistance("generic_nd", 1, 4.9), "res_generic_nd length 4.9 um lies outside the fit's 5 to 200 um"),
+    (lambda reader: reader.diffusion_capacitance("generic_nd", 1, 201, 0.3), "length 201 um lies outside"),
+    (lambda reader: reader.diffusion_capacitance("generic_nd", 1, 100, 1.300001), "reverse voltage outside"),
+    (lambda reader: reader.diffusion_capacitance("nokit", 1, 100, 0.3), "no resistor kind 'nokit'"),
     (lambda reader: reader.mim(32, -1), "MIM l must be a positive number"),
     (lambda reader: reader.junction("nokit", "source", 1, 10, 0.3), "nokit source at 0.3 V: no junctions of 'nokit'"),
     (lambda reader: reader.junction("nfet_01v8_lvt", "gate", 1, 10, 0.3), "nfet_01v8_lvt gate at 0.3 V: side"),
@@ -239,10 +279,14 @@ def synthetic(tmp_path):
     junctions["pfet_01v8"]["drain"] = dict(cj=[1.0e-15, 0.8e-15, 0.5e-15], cjsw=[0.1e-15, 0.09e-15, 0.07e-15],
                                            cgate_edge=[0.3e-15, 0.25e-15, 0.2e-15])
     resistor = dict(a=50.0, b=400.0, c=20.0, capacitance_offset=1e-16, capacitance_per_um=1e-17)
+    diffusion = dict(a=1.0, b=120.0, c=2.0, reverse_v=grid, capacitance_offset=[4e-16, 3e-16, 2e-16],
+                     capacitance_per_um=[1.5e-15, 1.2e-15, 1.0e-15])
     document = dict(format=passives.FORMAT, corner=dict(corner("ss_hot")), library="sky130.lib.spice",
                     frequency=passives.FREQUENCY, units=passives.UNITS,
                     resistors={kind: {tag: dict(resistor) for tag in sizing.RESISTOR_WIDTHS.values()}
                                for kind in passives.KINDS},
+                    diffusion={kind: {f"{width:g}": dict(diffusion) for width in passives.DIFFUSION_WIDTHS}
+                               for kind in passives.DIFFUSION_KINDS},
                     mim=dict(ca=2e-15, dw=0.15), junctions=junctions)
     (tmp_path / "ss_hot").mkdir()
     (tmp_path / "ss_hot" / passives.FILE_NAME).write_text(json.dumps(document))
@@ -259,6 +303,16 @@ def test_junction_is_the_sum_of_area_sidewall_and_gate_edge(synthetic, voltage, 
     reader = passives.load("ss_hot", synthetic, CORNERS)
     found = reader.junction("pfet_01v8", "drain", 2.0, 7.0, voltage, gate_width_um=3.0)
     assert found == pytest.approx(expected, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("voltage, expected", [
+    # (3.5e-16 + 1.35e-15 x 100) F halfway between 0 and 0.5 V, then on the grid at 1 V
+    (0.25, 1.3535e-13), (1.0, 1.002e-13)])
+def test_diffusion_capacitance_is_offset_and_length_interpolated(synthetic, voltage, expected):
+    reader = passives.load("ss_hot", synthetic, CORNERS)
+    assert reader.diffusion_capacitance("generic_nd", 1, 100, voltage) == pytest.approx(expected, rel=1e-9)
+    # 1 + 120 x 100 + 2 / 100 ohm
+    assert reader.resistance("generic_nd", 2, 100) == pytest.approx(12001.02, rel=1e-12)
 
 
 def test_junction_fit_gives_back_the_rates_it_was_made_of():
@@ -327,6 +381,13 @@ def test_unedited_output_parses(output):
      "junction line of 7 fields, not 8, in .*passives.txt:4"),
     (lambda lines: lines[:1] + lines, "printed twice"),
     (lambda lines: lines + ["mim 5 5 1e-12"], "line after the end"),
+    (lambda lines: lines[:3] + ["dres generic_nd 1 50"] + lines[3:], "dres line of 4 fields, not 5, in .*passives.txt:4"),
+    (lambda lines: lines[:3] + ["dcap generic_nd 1 50 0.6 1e-13 2"] + lines[3:],
+     "dcap line of 7 fields, not 6, in .*passives.txt:4"),
+    (lambda lines: [line for line in lines if not line.startswith("dcap generic_nd 2 200 1.3 ")],
+     "1 measurements missing"),
+    (lambda lines: [line.replace("dcap generic_nd 0.5 5 0.7 ", "dcap generic_nd 0.5 5 0.75 ") for line in lines],
+     "reverse voltage 0.75 is not on the grid"),
     (lambda lines: [line.replace("junction nfet_01v8 base 0.7 ", "junction nfet_01v8 base 0.75 ")
                     for line in lines], "reverse voltage 0.75 is not on the grid"),
 ])
@@ -359,6 +420,20 @@ def test_resistor_capacitance_off_its_line_raises(output, factor, fails):
     edited = _scaled(lines, "rcap xhigh_po 2p85 10 ", 4, factor)
     if fails:
         with pytest.raises(passives.PassivesError, match="res_xhigh_po_2p85 has .* F to body at l 10 um"):
+            parse(edited)
+    else:
+        parse(edited)
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("factor, fails", [(1 + 0.9 * passives.LINE_TOLERANCE, False),
+                                           (1 + 1.2 * passives.LINE_TOLERANCE, True),
+                                           (1 - 1.2 * passives.LINE_TOLERANCE, True)])
+def test_diffusion_capacitance_off_its_line_raises(output, factor, fails):
+    lines, parse = output
+    edited = _scaled(lines, "dcap generic_nd 1 50 0.6 ", 5, factor)
+    if fails:
+        with pytest.raises(passives.PassivesError, match="res_generic_nd w 1 um has .* F to body at l 50 um and 0.6 V"):
             parse(edited)
     else:
         parse(edited)

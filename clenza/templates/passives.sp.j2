@@ -8,6 +8,14 @@ xr_{{ resistor.name }} r_{{ resistor.name }} 0 0 sky130_fd_pr__res_{{ resistor.k
 vc_{{ resistor.name }} c_{{ resistor.name }} 0 dc 0 ac 1
 xc_{{ resistor.name }} c_{{ resistor.name }} c_{{ resistor.name }} 0 sky130_fd_pr__res_{{ resistor.kind }}_{{ resistor.tag }} l={{ resistor.length }}
 {% endfor %}
+* diffusion resistors: {{ sense }} V across for R; for the capacitance both ends held at 0 and the
+* body on bn, which the junctions' sweep reverses and drives
+{% for diffusion in diffusions -%}
+vdr_{{ diffusion.name }} dr_{{ diffusion.name }} 0 dc {{ sense }}
+xdr_{{ diffusion.name }} dr_{{ diffusion.name }} 0 0 sky130_fd_pr__res_{{ diffusion.kind }} w={{ diffusion.w }} l={{ diffusion.length }}
+vdc_{{ diffusion.name }} dc_{{ diffusion.name }} 0 0
+xdc_{{ diffusion.name }} dc_{{ diffusion.name }} dc_{{ diffusion.name }} bn sky130_fd_pr__res_{{ diffusion.kind }} w={{ diffusion.w }} l={{ diffusion.length }}
+{% endfor %}
 * MIM capacitors
 {% for mim in mims -%}
 vm_{{ mim.name }} m_{{ mim.name }} 0 dc 0 ac 1
@@ -32,6 +40,10 @@ op
 let value = -{{ sense }}/i(vr_{{ resistor.name }})
 echo "resistor {{ resistor.kind }} {{ resistor.tag }} {{ resistor.length }} $&value" >> passives.txt
 {% endfor -%}
+{% for diffusion in diffusions -%}
+let value = -{{ sense }}/i(vdr_{{ diffusion.name }})
+echo "dres {{ diffusion.kind }} {{ diffusion.w }} {{ diffusion.length }} $&value" >> passives.txt
+{% endfor -%}
 destroy all
 
 ac lin 1 {{ frequency }} {{ frequency }}
@@ -55,6 +67,10 @@ foreach reverse {{ reverse }}
   let csource = imag(i(vs_{{ junction.name }}))/omega
   let cdrain = imag(i(vd_{{ junction.name }}))/omega
   echo "junction {{ junction.model }} {{ junction.geometry }} $reverse $&csource $&cdrain $&@m.xj_{{ junction.name }}.msky130_fd_pr__{{ junction.model }}[capbs] $&@m.xj_{{ junction.name }}.msky130_fd_pr__{{ junction.model }}[capbd]" >> passives.txt
+  {% endfor -%}
+  {% for diffusion in diffusions -%}
+  let cbody = imag(i(vdc_{{ diffusion.name }}))/omega
+  echo "dcap {{ diffusion.kind }} {{ diffusion.w }} {{ diffusion.length }} $reverse $&cbody" >> passives.txt
   {% endfor -%}
   destroy all
 end

@@ -42,7 +42,9 @@ current per um moves with the finger width (8 % between 3 and 4 um fingers of nf
 start-up branch and the enable inverter, which the LNA model leaves out, get none. The build runs
 one single-threaded ngspice process per table, corner and length, two at a time, in its own
 folder under build/tables/runs. The same build measures, in one more deck per corner, the passives that the tables do not
-hold: each res_high_po and res_xhigh_po width's resistance and capacitance to its body, the MIM
+hold: each res_high_po and res_xhigh_po width's resistance and capacitance to its body, the
+diffusion resistor res_generic_nd's resistance and its capacitance to body against the reverse
+voltage at three widths, the MIM
 capacitor, and the transistors' junction capacitance per area and perimeter
 (build/tables/CORNER/passives.json; `python -m clenza.passives` remakes only these). A failed build
 leaves the previous tables in place and its runs in build/tables.failed. doc/tables.md says what
