@@ -185,6 +185,34 @@ pfet_01v8_lvt it reaches 1.23 % (ff_cold, L = 0.35 um, Vsb = 0.5 V, gm/ID = 5.1)
 "below 1 %" holds for the nfet but not for the lvt pfet in strong inversion at the cold corner.
 Even there it adds only 0.05 dB to the device's noise.
 
+## The diffusion resistor
+
+The constant-gm loop makes gm follow its bias resistor, so the resistor's corner spread sets how
+far the block's current moves. The passives deck measures the kit's n+ diffusion resistor,
+res_generic_nd, beside the poly resistors, at widths of 0.5, 1 and 2 um and lengths of 5, 50 and
+200 um: its resistance at zero bias as a + b l + c/l, and its capacitance to the body, which is a
+junction, at each reverse voltage of the junctions' grid. The reader refuses a length outside
+the measured 5 to 200 um. At l = 132.2 um, the length that matches RBIAS at tt at 1 um:
+
+| corner | w 0.5 um | w 1 um | w 2 um | RBIAS today, res_high_po 0.69 x 32 um |
+|---|---|---|---|---|
+| tt | 30685 ohm | 15599 ohm | 7865 ohm | 15597 ohm |
+| ss_hot | 1.098 of tt | 1.143 | 1.167 | 1.157 |
+| ff_cold | 0.895 | 0.855 | 0.836 | 0.843 |
+| ff_hot | 1.069 | 1.021 | 0.998 | 0.895 |
+
+The kit widens res_generic_nd by twice sw_activecd plus nfom_dw, so the slow corner, where the
+same parameter narrows the FET channels, widens the resistor by 62 nm and the fast one narrows it
+by 28 nm. That is why its spread depends on its width. ngspice applies its temperature
+coefficients from its own nominal 27 C, because the resistor model does not take the kit's tref
+of 30 C. tests/test_passives.py holds the resistance at tt, ss_hot and ff_hot to the kit's
+formula worked by hand, and the capacitance to a direct ngspice run of one resistor at 0.6 V
+reverse. The capacitance per um of length at 1 um width falls from 1.42 fF at 0 V to 1.11 fF at
+0.6 V reverse at tt. tests/cases/models/res_generic_nd_noise.sp shows that ngspice gives the whole
+resistor the thermal noise 4kT/R, at zero bias and at 1 V reverse, and that its junctions add
+none that shows at 1 MHz (tests/test_models.py). The figures come from `python -m clenza.passives`
+on the tables of commit c18e20b.
+
 ## Build time
 
 bench/time_tables.sh builds the whole set (3 devices, 4 corners, 40 ngspice processes) into
