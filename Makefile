@@ -9,7 +9,7 @@ SIZING := design/lna/sizing.toml
 TEMPLATES := $(wildcard clenza/templates/*.j2)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all venv tables netlist layout gds guard-ring antenna quick test signoff second estimate clean
+.PHONY: all venv tables netlist layout gds guard-ring antenna quick test signoff second rbias_nd estimate clean
 
 all: venv tables netlist gds quick
 
@@ -115,6 +115,27 @@ build/second/gds/lna.gds: build/second/lna.tcl
 # design's and sign-off's default target.
 build/second/extracted/lna.spice: build/second/gds/lna.gds build/second/lna.spice $(SECOND_CONFIG)
 	signoff extract $(SECOND_CONFIG) lna --to build/second/extracted
+
+# the n+ diffusion bias resistor's case, drawn and extracted
+RBIAS_ND_SIZING := tests/cases/lna/rbias_nd/sizing.toml
+RBIAS_ND_CONFIG := tests/cases/lna/rbias_nd/rbias_nd.toml
+
+rbias_nd: build/rbias_nd/extracted/lna.spice
+
+build/rbias_nd/lna.spice: $(RBIAS_ND_SIZING) $(TEMPLATES) clenza/netlist.py clenza/sizing.py | $(VENV)/.installed
+	$(PYTHON) -m clenza netlist $(RBIAS_ND_SIZING) build/rbias_nd/lna.spice
+
+build/rbias_nd/lna.tcl: $(RBIAS_ND_SIZING) $(TEMPLATES) $(wildcard clenza/layout/*.py) clenza/netlist.py clenza/sizing.py | $(VENV)/.installed
+	$(PYTHON) -m clenza layout $(RBIAS_ND_SIZING) build/rbias_nd/lna.tcl --gds build/rbias_nd/gds/lna.gds
+
+build/rbias_nd/gds/lna.gds: build/rbias_nd/lna.tcl
+	@mkdir -p build/rbias_nd/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) build/rbias_nd/lna.tcl </dev/null > build/rbias_nd/magic.log 2>&1 \
+		|| { tail -20 build/rbias_nd/magic.log; exit 1; }
+	@test -s $@ || { echo "make: magic wrote no $@ (build/rbias_nd/magic.log)"; exit 1; }
+
+build/rbias_nd/extracted/lna.spice: build/rbias_nd/gds/lna.gds build/rbias_nd/lna.spice $(RBIAS_ND_CONFIG)
+	signoff extract $(RBIAS_ND_CONFIG) lna --to build/rbias_nd/extracted
 
 clean:
 	rm -rf build

@@ -34,9 +34,9 @@ LINE_TOLERANCE = 1e-4
 
 # diffusion resistors: the kit's res_generic_nd takes any width, and its body is a junction, so its
 # capacitance to body is measured at each reverse voltage of the junctions' grid
-DIFFUSION_KINDS = ("generic_nd",)
-DIFFUSION_WIDTHS = (0.5, 1.0, 2.0)
-DIFFUSION_LENGTHS = (5.0, 50.0, 200.0)
+DIFFUSION_KINDS = sizing.DIFFUSION_KINDS
+DIFFUSION_WIDTHS = sizing.DIFFUSION_WIDTHS
+DIFFUSION_LENGTHS = sizing.DIFFUSION_LENGTHS
 
 # MIM capacitor: two squares give ca and dw, the rectangle checks them
 MIM_SQUARES = (5.0, 40.0)

@@ -11,7 +11,12 @@ DEVICE_MODELS = ("nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8")
 DEVICE_ROLES = ("m1", "m2", "mt", "mtr", "mvb", "mbn", "mbk", "mbp", "mpt", "mpv", "mota",
                 "msu", "msd", "msi", "mh", "mip", "min")
 RESISTOR_ROLES = ("rl", "rb", "rd", "rtr", "rbias", "rvb")
-RESISTOR_KINDS = ("xhigh_po", "high_po")
+RESISTOR_KINDS = ("xhigh_po", "high_po", "generic_nd")
+# The n+ diffusion resistor takes any drawn width; the design uses those that the passives deck
+# measures, over the lengths of its fit.
+DIFFUSION_KINDS = ("generic_nd",)
+DIFFUSION_WIDTHS = (0.5, 1.0, 2.0)
+DIFFUSION_LENGTHS = (5.0, 50.0, 200.0)
 CAPACITOR_ROLES = ("cc", "cdec")
 INPUT_TYPES = ("nfet", "pfet")
 LVT_MIN_LENGTH = 0.35
@@ -52,7 +57,17 @@ def check_slices(design):
 
 
 def load(path):
+    """The design of a sizing file; a refusal names the file and the field."""
     path = Path(path)
+    try:
+        return _load(path)
+    except SizingError as error:
+        if str(error).startswith(f"{path}:"):
+            raise
+        raise SizingError(f"{path}: {error}") from None
+
+
+def _load(path):
     try:
         data = tomllib.loads(path.read_text())
     except FileNotFoundError:
@@ -92,9 +107,18 @@ def load(path):
         if kind not in RESISTOR_KINDS:
             raise SizingError(f"{where}.kind: not one of {', '.join(RESISTOR_KINDS)} ({kind!r})")
         w = _number(table, "w", where)
+        length = _number(table, "l", where)
+        if kind in DIFFUSION_KINDS:
+            if w not in DIFFUSION_WIDTHS:
+                raise SizingError(f"{where}.w: res_{kind} is measured at widths {list(DIFFUSION_WIDTHS)} only ({w!r})")
+            low, high = DIFFUSION_LENGTHS[0], DIFFUSION_LENGTHS[-1]
+            if not low <= length <= high:
+                raise SizingError(f"{where}.l: res_{kind} is fitted from {low:g} to {high:g} um only ({length!r})")
+            resistors[role] = dict(kind=kind, w=w, l=length, tag=None)
+            continue
         if w not in RESISTOR_WIDTHS:
             raise SizingError(f"{where}.w: res_{kind} comes in widths {sorted(RESISTOR_WIDTHS)} only ({w!r})")
-        resistors[role] = dict(kind=kind, w=w, l=_number(table, "l", where), tag=RESISTOR_WIDTHS[w])
+        resistors[role] = dict(kind=kind, w=w, l=length, tag=RESISTOR_WIDTHS[w])
     for role in CAPACITOR_ROLES:
         table = data.get("capacitor", {}).get(role)
         where = f"capacitor.{role}"

@@ -57,3 +57,20 @@ def test_a_subcircuit_inside_lna_is_named():
 def test_the_deck_may_go_on_after_end():
     text = f".subckt lna a b\n{FINGER} ad=1 as=1 pd=1 ps=1\n.ends lna\n.end\nanything\n"
     assert len(circuit.parse(text, "nfet").fets) == 1
+
+
+def test_diffusion_resistor_is_read_with_its_width():
+    text = ".subckt lna a b\nXRBIAS rs vss vss sky130_fd_pr__res_generic_nd w=1 l=132.2\n.ends lna\n"
+    (resistor,) = circuit.parse(text, "nfet").resistors
+    assert (resistor.name, resistor.kind, resistor.width, resistor.length, resistor.ends, resistor.body) == \
+        ("RBIAS", "generic_nd", 1.0, 132.2, ("rs", "vss"), "vss")
+
+
+@pytest.mark.parametrize("line, says", [
+    ("XRBIAS rs vss vss sky130_fd_pr__res_generic_nd l=132.2", "no w"),
+    ("XRBIAS rs vss sky130_fd_pr__res_generic_nd w=1 l=132.2", "has 2 nodes, not 3"),
+    ("XRBIAS rs vss vss sky130_fd_pr__res_generic_nd w=one l=132.2", "is not a number"),
+])
+def test_garbled_diffusion_resistor_is_named(line, says):
+    with pytest.raises(circuit.CircuitError, match=says):
+        circuit.parse(f".subckt lna a b\n{line}\n.ends lna\n", "nfet")

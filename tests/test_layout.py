@@ -1,28 +1,32 @@
 """Layout generator: Tcl from the sizing file, mirrored halves, and the built GDS."""
+import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from clenza import cli, layout, sizing, stack
-from clenza.layout import devices, floorplan, routing, schematic
+from clenza.layout import devices, floorplan, routing, schematic, script
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "design/lna/sizing.toml"
+RBIAS_ND = ROOT / "tests/cases/lna/rbias_nd/sizing.toml"
 GDS = ROOT / "build/gds/lna.gds"
 PORTS = "inp inn outp outn en ibias_ota vdd vss".split()
 
 M1, M3, M4, CAPM, TAP = (68, 20), (70, 20), (71, 20), (89, 44), (65, 44)
+DIFF, DIFF_RESISTOR = (65, 20), (65, 13)
 LABELS = {(68, 5): M1, (69, 5): (69, 20), (70, 5): M3, (71, 5): M4, (72, 5): (72, 20)}
 VIA1_HALF = 0.13
 
 
-def edited(tmp_path, section, key, value):
-    """A copy of the sizing file with one key of one section set to value."""
-    text = SIZING.read_text()
+def edited(tmp_path, section, key, value, source=SIZING):
+    """A copy of a sizing file with one key of one section set to value."""
+    text = source.read_text()
     start = text.index(f"[{section}]\n")
     end = text.find("\n[", start + 1)
     end = len(text) if end < 0 else end
@@ -81,16 +85,18 @@ def test_tcl_follows_a_count(tmp_path, section, count, change):
 
 
 def test_sizing_error_stops_the_layout(tmp_path):
-    result = run_layout(edited(tmp_path, "device.m2", "w", -4.5), tmp_path)
+    path = edited(tmp_path, "device.m2", "w", -4.5)
+    result = run_layout(path, tmp_path)
     assert result.returncode == 2
-    assert "clenza layout: device.m2.w: must be positive" in result.stderr
+    assert f"clenza layout: {path}: device.m2.w: must be positive" in result.stderr
     assert not (tmp_path / "lna.tcl").exists()
 
 
 def test_unknown_model_in_the_sizing_stops_the_layout(tmp_path):
-    result = run_layout(edited(tmp_path, "device.mh", "model", '"nokit_pfet"'), tmp_path)
+    path = edited(tmp_path, "device.mh", "model", '"nokit_pfet"')
+    result = run_layout(path, tmp_path)
     assert result.returncode == 2
-    assert "clenza layout: device.mh.model: not one of" in result.stderr
+    assert f"clenza layout: {path}: device.mh.model: not one of" in result.stderr
 
 
 NETLIST = """.subckt lna a b vss
@@ -324,24 +330,28 @@ def test_transistor_geometry_matches_magic(kind):
             assert _covers(metal, -0.05, y - 0.05, 0.05, y + 0.05), name
 
 
+def _check_resistor(gds, cell, device, name):
+    """The device's pins, strap and extent against a resistor cell that Magic drew."""
+    metal = _region(gds, cell, M1)
+    assert _inside_extent(device, cell), name
+    pins = {pin.terminal: pin for pin in device.pins}
+    (top,) = pins["a"].ys
+    assert _centred_on(metal, 0, top) and _centred_on(metal, 0, -top), name
+    (strap,) = device.paint
+    assert strap.x0 <= pins["b"].x - VIA1_HALF and strap.y0 < -top < strap.y1 and strap.x1 > 0, name
+    assert _covers(metal, -0.05, strap.y0, 0.05, strap.y1), name
+    (ring_y,) = pins["body"].ys
+    ring = pins["body"]
+    assert not (metal & _box(ring.x - VIA1_HALF, ring_y - 0.05, ring.x, ring_y + 0.05)).is_empty(), name
+    taps = _region(gds, cell, TAP)
+    assert _covers(taps, ring.x - 0.05, 0, ring.x + 0.05, 0.1), name
+
+
 @pytest.mark.layout
 def test_resistor_geometry_matches_magic():
     gds, found = _cells_by_kind("res_")
     for device, name in found.values():
-        cell = gds.cell(name)
-        metal = _region(gds, cell, M1)
-        assert _inside_extent(device, cell), name
-        pins = {pin.terminal: pin for pin in device.pins}
-        (top,) = pins["a"].ys
-        assert _centred_on(metal, 0, top) and _centred_on(metal, 0, -top), name
-        (strap,) = device.paint
-        assert strap.x0 <= pins["b"].x - VIA1_HALF and strap.y0 < -top < strap.y1 and strap.x1 > 0, name
-        assert _covers(metal, -0.05, strap.y0, 0.05, strap.y1), name
-        (ring_y,) = pins["body"].ys
-        ring = pins["body"]
-        assert not (metal & _box(ring.x - VIA1_HALF, ring_y - 0.05, ring.x, ring_y + 0.05)).is_empty(), name
-        taps = _region(gds, cell, TAP)
-        assert _covers(taps, ring.x - 0.05, 0, ring.x + 0.05, 0.1), name
+        _check_resistor(gds, gds.cell(name), device, name)
 
 
 @pytest.mark.layout
@@ -433,3 +443,110 @@ def test_the_pair_channel_keeps_gates_and_inputs_apart():
 def test_stacked_slices_of_another_device_are_refused(model):
     with pytest.raises(schematic.LayoutError, match=re.escape(f"nfet_01v8_lvt input only, not {model}")):
         devices.stacked(model, 4.0, 0.35, 4)
+
+
+# the n+ diffusion resistor
+
+@pytest.mark.parametrize("w", sizing.DIFFUSION_WIDTHS)
+def test_diffusion_resistor_pins_and_extent(w):
+    device = devices.resistor("res_generic_nd", w, 132.2)
+    half_w, half_l = w / 2, 66.1
+    pins = {pin.terminal: (pin.x, pin.ys) for pin in device.pins}
+    assert device.terminals == ("a", "b", "body")
+    assert pins["a"] == (0.0, pytest.approx((half_l + 0.27,)))
+    assert pins["b"] == (pytest.approx(-half_w - 0.525), pytest.approx((-half_l - 0.27,)))
+    assert pins["body"] == (pytest.approx(half_w + 0.525), pytest.approx((half_l + 1.04,)))
+    assert device.extent == pytest.approx((-half_w - 0.76, -half_l - 1.345, half_w + 0.76, half_l + 1.345))
+    options = dict(device.options)
+    assert (options["w"], options["l"], options["snake"], options["guard"]) == (w, 132.2, 0, 1)
+
+
+@pytest.mark.parametrize("model, w, says", [
+    ("res_generic_nd", 0.75, "res_generic_nd is drawn at widths 0.5, 1, 2 um only, not 0.75"),
+    ("res_generic_pd", 1.0, "no generator is known for res_generic_pd"),
+])
+def test_diffusion_resistor_of_unknown_width_or_model_is_refused(model, w, says):
+    with pytest.raises(schematic.LayoutError, match=re.escape(says)):
+        devices.resistor(model, w, 20.0)
+
+
+def test_diffusion_resistor_of_unknown_width_stops_the_layout(tmp_path, monkeypatch, capsys):
+    text = ".subckt lna a b vss\nXR1 a b vss sky130_fd_pr__res_generic_nd w=0.75 l=20\n.ends lna\n"
+    monkeypatch.setattr(schematic.netlist, "render", lambda path: text)
+    code = cli.main(["layout", str(SIZING), str(tmp_path / "lna.tcl"), "--gds", str(tmp_path / "lna.gds")])
+    assert code == 2
+    assert "clenza layout: XR1: res_generic_nd is drawn at widths 0.5, 1, 2 um only, not 0.75" in capsys.readouterr().err
+    assert not (tmp_path / "lna.tcl").exists()
+
+
+def test_rbias_nd_case_draws_xrbias_with_the_diffusion_generator(tmp_path):
+    result = run_layout(RBIAS_ND, tmp_path)
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "lna.tcl").read_text()
+    prototypes = {key: line for key, line in re.findall(r"^prototype (\d+) (.*)$", text, re.M)}
+    keys = dict(re.findall(r"^place (\S+) (\d+) ", text, re.M))
+    line = prototypes[keys["XRBIAS"]]
+    assert line.startswith("sky130::sky130_fd_pr__res_generic_nd w 1.0 l 132.2 ")
+    assert " guard 1 " in line and " snake 0 " in line
+
+    # the other resistors keep their poly generators
+    others = [name for name in keys if name.startswith("XR") and name != "XRBIAS"]
+    assert others and all(prototypes[keys[name]].startswith("sky130::sky130_fd_pr__res_high_po_") for name in others)
+
+    _, rows, _ = layout.plan(RBIAS_ND)
+    (placement,) = [one for row in rows for one in row.placements if one.name == "XRBIAS"]
+    assert placement.nets == {"a": "rs", "b": "vss", "body": "vss"}
+
+
+def test_a_straight_diffusion_resistor_at_its_longest_keeps_the_area_row(tmp_path):
+    limits = tomllib.loads((ROOT / "signoff/lna.limits.toml").read_text())
+    (area,) = [row["max"] for row in limits["spec"] if row["name"] == "area_um2"]
+    longest = sizing.DIFFUSION_LENGTHS[-1]
+    _, rows, routed = layout.plan(edited(tmp_path, "resistor.rbias", "l", longest, source=RBIAS_ND))
+    (placement,) = [one for row in rows for one in row.placements if one.name == "XRBIAS"]
+    assert dict(placement.device.options)["l"] == longest
+    boxes = [row.extent for row in rows] + [(rect.x0, rect.y0, rect.x1, rect.y1) for rect in routed.rects]
+    width = max(box[2] for box in boxes) - min(box[0] for box in boxes)
+    height = max(box[3] for box in boxes) - min(box[1] for box in boxes)
+    assert width * height <= area
+
+
+def _magic(folder, lines):
+    pdk = os.environ.get("PDK_ROOT")
+    assert pdk, "PDK_ROOT is not set"
+    (folder / "draw.tcl").write_text("\n".join(lines + ["quit -noprompt", ""]))
+    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", f"{pdk}/sky130A/libs.tech/magic/sky130A.magicrc",
+                           "draw.tcl"], cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+
+
+@pytest.mark.tools
+def test_diffusion_resistor_geometry_matches_magic(tmp_path):
+    sizes = [(w, l) for w in sizing.DIFFUSION_WIDTHS for l in (sizing.DIFFUSION_LENGTHS[0], sizing.DIFFUSION_LENGTHS[-1])]
+    lines = [script.HEADER]
+    for index, (w, l) in enumerate(sizes):
+        device = devices.resistor("res_generic_nd", w, l)
+        lines += [f"load nd_{index}", f"prototype {index} {device.generator} {script.options(device)}",
+                  f"load $cell({index})", f"gds write nd_{index}.gds",
+                  "extract all", "ext2spice lvs", f"ext2spice -o nd_{index}.spice"]
+    _magic(tmp_path, lines)
+
+    for index, (w, l) in enumerate(sizes):
+        name = f"res_generic_nd w {w} l {l}"
+        device = devices.resistor("res_generic_nd", w, l)
+        gds = db.Layout()
+        gds.read(str(tmp_path / f"nd_{index}.gds"))
+        cell = gds.top_cell()
+        _check_resistor(gds, cell, device, name)
+
+        # the body is exactly w by l, inside a closed ring of tap
+        (body,) = [piece.bbox().to_dtype(gds.dbu) for piece in _region(gds, cell, DIFF_RESISTOR).each()]
+        assert (body.left, body.bottom, body.right, body.top) == pytest.approx((-w / 2, -l / 2, w / 2, l / 2)), name
+        (ring,) = list(_region(gds, cell, TAP).each())
+        assert ring.holes() == 1, name
+        hole = db.Region(db.Polygon(list(ring.each_point_hole(0))))
+        assert (_region(gds, cell, DIFF) - hole).is_empty(), name
+
+        # Magic extracts the w and l that the netlist writes
+        found = re.findall(r"sky130_fd_pr__res_generic_nd w=(\S+) l=(\S+)", (tmp_path / f"nd_{index}.spice").read_text())
+        assert [(float(a), float(b)) for a, b in found] == [(w, l)], name

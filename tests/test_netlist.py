@@ -268,3 +268,43 @@ def test_pfet_variant_has_its_own_netlist():
     assert lines["XRLP"][1:3] == ["outp", "vss"] and lines["XRDP"][1:3] == ["vcore", "tp"]
     assert lines["XMPT_0"][1:5] == ["ntr", "nb", "vss", "vss"]
     assert len([name for name in lines if name.startswith("XM1P_")]) == 14
+
+
+def with_rbias(tmp_path, kind, w, l):
+    """Copy the sizing file with RBIAS of another kind, width and length."""
+    text = SIZING.read_text()
+    head = "[resistor.rbias]\n"
+    start = text.index(head) + len(head)
+    end = text.find("\n[", start)
+    path = tmp_path / "sizing.toml"
+    path.write_text(text[:start] + f'kind = "{kind}"\nw = {w}\nl = {l}\n' + text[end:])
+    return path
+
+
+def test_diffusion_resistor_is_written_with_its_width(tmp_path):
+    text = netlist.render(with_rbias(tmp_path, "generic_nd", 1.0, 132.2))
+    line = next(line for line in text.splitlines() if line.startswith("XRBIAS "))
+    assert line == "XRBIAS rs vss vss sky130_fd_pr__res_generic_nd w=1 l=132.2"
+    # the poly resistors keep the width in the model's name
+    assert any(line.startswith("XRLP ") and "res_high_po_0p69 l=11.6" in line for line in text.splitlines())
+
+
+@pytest.mark.parametrize("kind, w, l, field", [
+    ("generic_nd", 0.69, 132.2, "resistor.rbias.w"),        # a poly width, not one the tables measure
+    ("generic_nd", 1.0, 200.5, "resistor.rbias.l"),         # just past the fit's longest length
+    ("generic_nd", 1.0, 4.9, "resistor.rbias.l"),           # just short of its shortest
+    ("generic_pd", 1.0, 132.2, "resistor.rbias.kind"),      # a kind that neither the kit list nor the tables hold
+    ("high_po", 1.0, 32, "resistor.rbias.w"),               # a diffusion width on a poly resistor
+])
+def test_bad_diffusion_resistor_names_the_field_and_the_file(tmp_path, kind, w, l, field):
+    path = with_rbias(tmp_path, kind, w, l)
+    with pytest.raises(sizing.SizingError) as raised:
+        netlist.render(path)
+    assert field in str(raised.value) and str(path) in str(raised.value)
+    result = run_cli("netlist", path, tmp_path / "out.spice")
+    assert result.returncode == 2 and field in result.stderr and str(path) in result.stderr
+
+
+@pytest.mark.parametrize("l", [5.0, 200.0])
+def test_diffusion_resistor_at_the_ends_of_the_fit_is_taken(tmp_path, l):
+    assert sizing.load(with_rbias(tmp_path, "generic_nd", 2.0, l))["resistors"]["rbias"]["l"] == l

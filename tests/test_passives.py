@@ -315,6 +315,31 @@ def test_diffusion_capacitance_is_offset_and_length_interpolated(synthetic, volt
     assert reader.resistance("generic_nd", 2, 100) == pytest.approx(12001.02, rel=1e-12)
 
 
+@pytest.mark.parametrize("first, second", [(0.25, 1.0), (1.0, 0.25)])
+def test_diffusion_resistor_ends_take_their_own_reverse_voltage(synthetic, first, second):
+    from clenza.lna import circuit, parts
+    reader = parts.Parts(passives.load("ss_hot", synthetic, CORNERS), devices={})
+    resistor = circuit.Resistor("RBIAS", "generic_nd", 1.0, 100.0, ("a", "b"), "body")
+    # the body sits at 0.1 V, so the ends see 0.25 and 1.0 V of reverse bias in either order
+    voltages = {"a": first + 0.1, "b": second + 0.1, "body": 0.1}
+    at_first, at_second = reader.resistor_end_capacitances(resistor, voltages)
+    expected = {0.25: 1.3535e-13 / 2, 1.0: 1.002e-13 / 2}
+    assert at_first == pytest.approx(expected[first], rel=1e-9)
+    assert at_second == pytest.approx(expected[second], rel=1e-9)
+    # a poly resistor puts its fixed total half at each end whatever the voltages
+    poly = circuit.Resistor("RL", "high_po", 0.69, 10.0, ("a", "b"), "body")
+    assert reader.resistor_end_capacitances(poly, voltages) == pytest.approx((1e-16, 1e-16), rel=1e-12)
+
+
+def test_diffusion_resistor_end_off_the_grid_fails(synthetic):
+    from clenza.lna import circuit, parts
+    reader = parts.Parts(passives.load("ss_hot", synthetic, CORNERS), devices={})
+    resistor = circuit.Resistor("RBIAS", "generic_nd", 1.0, 100.0, ("a", "b"), "body")
+    # an end below its body forward-biases the junction, which the grid does not hold
+    with pytest.raises(passives.PassivesError, match="reverse voltage outside"):
+        reader.resistor_end_capacitances(resistor, {"a": -0.2, "b": 0.5, "body": 0.0})
+
+
 def test_junction_fit_gives_back_the_rates_it_was_made_of():
     gate_edge = passives.FINGERS * passives.FINGER
     truth, measured = {}, {}

@@ -7,6 +7,7 @@ import dataclasses
 import math
 import re
 
+from clenza import sizing
 from clenza.layout.schematic import LayoutError
 from clenza.stack import CONTACTED, SHARED
 
@@ -108,21 +109,44 @@ def mos(model, w, l, nf, guard):
     return Device(f"sky130::sky130_fd_pr__{model}", options, terminals, extent, pins, paint)
 
 
+# where each kind's cell puts its ring's centre lines and its end contacts, beyond the body's half
+# width (x) and half length (y)
+RESISTOR_OFFSETS = {
+    "poly": dict(ring_x=0.565, ring_y=2.645, terminal_y=1.04),
+    "diffusion": dict(ring_x=0.525, ring_y=1.04, terminal_y=0.27),
+}
+DIFFUSION_RESISTORS = ("res_generic_nd",)
+
+
 def resistor(model, w, l):
-    """A straight poly resistor (res_high_po or res_xhigh_po) in its p-tap ring, current along y."""
-    if not re.fullmatch(r"res_x?high_po_\dp\d\d", model):
+    """A straight resistor in its own p-tap ring, current along y.
+
+    The poly resistors (res_high_po, res_xhigh_po) come in drawn widths; the n+ diffusion resistor
+    res_generic_nd is drawn at the widths that the sizing file allows. Even at its longest (200 um)
+    a straight diffusion resistor keeps the block within the area row, so none is drawn as a snake.
+    """
+    if re.fullmatch(r"res_x?high_po_\dp\d\d", model):
+        offsets = RESISTOR_OFFSETS["poly"]
+        special = [("n_guard", 0), ("hv_guard", 0)]
+    elif model in DIFFUSION_RESISTORS:
+        if w not in sizing.DIFFUSION_WIDTHS:
+            widths = ", ".join(f"{width:g}" for width in sizing.DIFFUSION_WIDTHS)
+            raise LayoutError(f"{model} is drawn at widths {widths} um only, not {w:g}")
+        offsets = RESISTOR_OFFSETS["diffusion"]
+        special = [("roverlap", 0), ("endcov", 100)]
+    else:
         raise LayoutError(f"no generator is known for {model}")
-    terminal_y = l / 2 + 1.04
-    ring_y = l / 2 + 2.645
-    ring_x = w / 2 + 0.565
+    terminal_y = l / 2 + offsets["terminal_y"]
+    ring_y = l / 2 + offsets["ring_y"]
+    ring_x = w / 2 + offsets["ring_x"]
 
     # the lower end is brought over the ring to a stub of its own on the left
     paint = [Rect("m1", -ring_x - 0.18, -terminal_y - 0.13, 0.13, -terminal_y + 0.13)]
     pins = [Pin("a", 0.0, (terminal_y,)), Pin("b", -ring_x, (-terminal_y,)), Pin("body", ring_x, (ring_y,))]
-    extent = (-w / 2 - 0.8, -l / 2 - 2.95, w / 2 + 0.8, l / 2 + 2.95)
+    extent = (-ring_x - 0.235, -ring_y - 0.305, ring_x + 0.235, ring_y + 0.305)
     options = [("w", snap(w)), ("l", snap(l)), ("m", 1), ("nx", 1), ("dummy", 0),
                ("guard", 1), ("glc", 1), ("grc", 1), ("gtc", 1), ("gbc", 1), ("snake", 0),
-               ("full_metal", 1), ("n_guard", 0), ("hv_guard", 0), ("vias", 1),
+               ("full_metal", 1), *special, ("vias", 1),
                ("viagb", 0), ("viagt", 100), ("viagl", 0), ("viagr", 0)]
     return Device(f"sky130::sky130_fd_pr__{model}", options, ("a", "b", "body"), extent, pins, paint)
 
@@ -167,6 +191,12 @@ def of(instance, guard=True):
     if re.fullmatch(r"[np]fet_01v8(_lvt)?", model):
         nf = int(instance.value("nf"))
         return mos(model, instance.value("w") / nf, instance.value("l"), nf, guard)
+    if model in DIFFUSION_RESISTORS:
+        w, l = instance.value("w"), instance.value("l")
+        try:
+            return resistor(model, w, l)
+        except LayoutError as error:
+            raise LayoutError(f"{instance.name}: {error}") from None
     if model.startswith("res_"):
         tag = re.fullmatch(r"res_x?high_po_(\d)p(\d\d)", model)
         if not tag:

@@ -65,6 +65,11 @@ def _tcl_word(text):
     return "{" + text + "}" if any(c in text for c in " $[]\"\\;") else text
 
 
+def options(device):
+    """The generator's options of a device, as the prototype proc passes them to magic::gencell."""
+    return " ".join(f"{name} {value}" for name, value in device.options)
+
+
 def text(rows, routed, ports, source, gds_path):
     keys, lines = {}, [f"# Written by clenza layout from {source}; do not edit.", HEADER]
     placements = [one for row in rows for one in row.placements]
@@ -78,8 +83,7 @@ def text(rows, routed, ports, source, gds_path):
             if not one.device.generator:
                 painted.append(one.device)
                 continue
-            options = " ".join(f"{name} {value}" for name, value in one.device.options)
-            lines.append(f"prototype {keys[one.device.key]} {one.device.generator} {options}")
+            lines.append(f"prototype {keys[one.device.key]} {one.device.generator} {options(one.device)}")
 
     # cells that no generator draws, painted from the kit's layers
     for device in painted:

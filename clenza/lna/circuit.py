@@ -6,6 +6,8 @@ from clenza import netlist, sizing
 
 PREFIX = "sky130_fd_pr__"
 RESISTOR = re.compile(r"^res_(x?high_po)_(\d)p(\d+)$")
+# the n+ diffusion resistor carries its width as a parameter
+DIFFUSION = re.compile(r"^res_(generic_nd)$")
 # a stacked slice's own cascode node; the slices of a side are equal, so the model joins them
 SLICE_NODE = re.compile(r"^(d1[pn])_\d+$")
 PARAMETER = re.compile(r"^(\w+)=(\S+)$")
@@ -160,6 +162,12 @@ def parse(text, input_type):
                 raise CircuitError(f"line {number}: {name} has {len(nodes)} nodes, not 3")
             width = float(f"{match.group(2)}.{match.group(3)}")
             resistors.append(Resistor(base_name(name), match.group(1), width, values["l"], tuple(nodes[:2]), nodes[2]))
+        elif DIFFUSION.match(kind):
+            values = _parameters(fields[at + 1:], number, ("w", "l"))
+            if len(nodes) != 3:
+                raise CircuitError(f"line {number}: {name} has {len(nodes)} nodes, not 3")
+            resistors.append(Resistor(base_name(name), DIFFUSION.match(kind).group(1), values["w"], values["l"],
+                                      tuple(nodes[:2]), nodes[2]))
         else:
             values = _parameters(fields[at + 1:], number, ("w", "l", "nf", "ad", "as", "pd", "ps"))
             if len(nodes) != 4:

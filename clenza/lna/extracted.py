@@ -157,7 +157,7 @@ def read(path, cell=CELL):
             if len(nodes) != 2:
                 raise ExtractedError(f"{where}: {head} has {len(nodes)} nodes, not 2")
             mims.append((number, head, nodes[0], nodes[1], values["w"], values["l"]))
-        elif circuit_module.RESISTOR.match(kind):
+        elif circuit_module.RESISTOR.match(kind) or circuit_module.DIFFUSION.match(kind):
             values = _parameters(rest, where, ("l",))
             if len(nodes) != 3:
                 raise ExtractedError(f"{where}: {head} has {len(nodes)} nodes, not 3")

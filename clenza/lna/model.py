@@ -255,9 +255,9 @@ def build(circuit, point, parts, options=Options(), layout=None):
         first, second = resistor.ends
         network.conductance(first, second, 1 / ohms)
         if options.capacitance:
-            half = parts.resistor_capacitance(resistor) / 2
-            network.capacitance(first, resistor.body, half)
-            network.capacitance(second, resistor.body, half)
+            at_first, at_second = parts.resistor_end_capacitances(resistor, point.voltages)
+            network.capacitance(first, resistor.body, at_first)
+            network.capacitance(second, resistor.body, at_second)
         if noisy(resistor.name):
             network.noise(resistor.name, first, second, 4 * BOLTZMANN * kelvin / ohms)
 

@@ -1,5 +1,5 @@
 """The kit's passives and junctions for the elements of the model's circuit."""
-from clenza import stack
+from clenza import passives, stack
 from clenza.lna import op
 
 
@@ -15,6 +15,20 @@ class Parts:
 
     def resistor_capacitance(self, resistor):
         return self.passives.resistor_capacitance(resistor.kind, resistor.width, resistor.length)
+
+    def resistor_end_capacitances(self, resistor, voltages):
+        """Capacitance from each end to the body, in F, the kit's half of the total at each end.
+
+        A poly resistor's is fixed; the diffusion resistor's body is a junction, so each half is
+        taken at that end's own reverse voltage.
+        """
+        if resistor.kind not in passives.DIFFUSION_KINDS:
+            half = self.resistor_capacitance(resistor) / 2
+            return half, half
+        body = voltages[resistor.body]
+        return tuple(self.passives.diffusion_capacitance(resistor.kind, resistor.width, resistor.length,
+                                                         voltages[end] - body) / 2
+                     for end in resistor.ends)
 
     def mim(self, capacitor):
         return self.passives.mim(capacitor.width, capacitor.length)

@@ -17,7 +17,11 @@ X{{ name }}{% if dev.count > 1 %}_{{ k }}{% endif %} {{ d }} {{ g }} {{ s }} {{ 
 {%- endmacro %}
 {%- macro res(name, role, a, b) %}
 {%- set r = resistors[role] %}
+{%- if r.tag is none %}
+X{{ name }} {{ a }} {{ b }} vss sky130_fd_pr__res_{{ r.kind }} w={{ fmt(r.w) }} l={{ fmt(r.l) }}
+{%- else %}
 X{{ name }} {{ a }} {{ b }} vss sky130_fd_pr__res_{{ r.kind }}_{{ r.tag }} l={{ fmt(r.l) }}
+{%- endif %}
 {%- endmacro %}
 {%- macro cap(name, role, top, bottom) %}
 {%- set c = capacitors[role] %}

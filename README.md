@@ -77,6 +77,12 @@ has no layout yet. `make estimate` fits that file to the LNA's own extraction wi
 estimate`, and the model refuses an estimate fitted to another version of the layout generator.
 `make second` draws and extracts a held-out sizing with twelve slices a side
 (tests/cases/lna/estimate/sizing.toml) against which the estimate is checked.
+`make rbias_nd` draws and extracts tests/cases/lna/rbias_nd/sizing.toml, the LNA with its bias
+resistor rbias as the n+ diffusion resistor res_generic_nd (1 um by 132.2 um). The layout draws it
+as it draws the poly resistors, straight and in a p-tap ring of its own, through Magic's generator.
+A straight one keeps the block within the area row even at 200 um, the longest that the sizing
+allows. `signoff run tests/cases/lna/rbias_nd/rbias_nd.toml --only drawn` checks its DRC, LVS and
+extraction.
 
 The enable bench (tests/cases/lna/enable.sp, bench `enable` in signoff/lna.toml) reads the turn-on
 that the specification's ton row limits. The block starts from its disabled operating point, en
