@@ -19,3 +19,15 @@ the schematic and on the extraction, for the LNA and for the held-out second siz
 (tests/cases/lna/estimate/sizing.toml, twelve slices a side, built by `make second`). For the
 second sizing it adds the per-slice estimate. It reads the LNA's extraction from
 build/estimate/lna.spice, which `make estimate` writes.
+
+`bench/resistor_choice.py` compares res_high_po with res_generic_nd as the bias resistor (doc/lna.md,
+Bias resistor kind). It runs seven seeded optuna TPE searches of 4000 trials on the model with the
+layout estimate, one for res_high_po and one for res_generic_nd at 0.5, 1 and 2 um with the kit's
+width term and with it reversed. For the reversed case it writes a copy of the kit's rndiff line,
+runs the passives deck with it and builds build/choice/tables_reversed. It prints each search's
+front (least worst-corner NF at a worst-corner Idd of 200, 225 and 250 uA), picks the kind and runs
+the best trial of each kind at 225 uA on the rf, dc and enable benches at nine corners. Everything
+it writes goes to build/choice, and its report to bench/resistor_choice_results.txt, whose first
+line names the commit. Run it as `taskset -c 2-5 .venv/bin/python bench/resistor_choice.py`. It
+took 1637 s on those four cores (nproc 8), of which 1545 s were the searches in four processes.
+With `--reuse` it reads the saved searches back and repeats only the pick and the benches.

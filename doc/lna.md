@@ -612,6 +612,188 @@ On the LNA itself the test compares the bench with a cubic fitted to the one-ton
 gives -16.52 dBm against the bench's -17.16 dBm, and the test holds the two within 1 dB. They
 differ because one tone moves the bias only by its rectified DC, not at a beat frequency.
 
+## Bias resistor kind
+
+The constant-gm generator makes gm follow 1/RBIAS, so the bias resistor's corner sets how far the
+block's current moves. With RBIAS as res_high_po (0.69 x 32 um) the schematic draws 131.5 uA at
+ss_hot, where NF is worst, and 207.6 uA at ff_hot, 1.58 times as much. The n+ diffusion resistor
+res_generic_nd moves less between those two corners (The diffusion resistor, doc/tables.md). With
+it, the block could carry more current at ss_hot for the same worst-case Idd. That gain rests on
+the kit's width term for the resistor, so we searched both kinds on the model, the diffusion
+resistor once with the kit's term and once with it reversed. We keep res_high_po: the diffusion
+resistor wins only with the kit's term, and its best sizing loses the cascode's saturation at
+ff_hot_res_high.
+
+### The width term
+
+The tables and signoff load the kit's combined library. There res_generic_nd is a subcircuit
+around the resistor model rndiff (continuous/models_resistors.spice), whose width term is
+dw = -sw_activecd - nfom_dw/2, and ngspice takes its width as w - 2 dw. nfom_dw is 0.017 um at every
+corner, and sw_activecd is the same parameter that narrows the FET channels at ss (it adds to their
+wint). Note that the line with dw = -tol_nfom/2 - nfom_dw/2 in
+libs.tech/ngspice/sky130_fd_pr__model__r+c.model.spice is not part of the combined library, so it
+plays no part here. For the reversed case, bench/resistor_choice.py writes a copy of the rndiff
+line into build/choice/model/ with the corner part of dw negated about its tt value,
+dw_reversed = 2 dw(tt) - dw = sw_activecd - nfom_dw/2.
+
+| process | sw_activecd | dw, kit | dw, reversed |
+|---|---|---|---|
+| tt | 0 | -8.5 nm | -8.5 nm |
+| ss | +22.5 nm | -31.0 nm | +14.0 nm |
+| ff | -22.5 nm | +14.0 nm | -31.0 nm |
+
+ngspice keeps the first .model of a name and passes over a later one without a warning, so the
+script includes its copy just before the kit's models_resistors.spice, after the parameter files
+that the copy names. It runs the passives deck with the copy at the four locked corners and builds
+build/choice/tables_reversed, whose device tables are links to build/tables. The poly resistors,
+MIM capacitor and junctions of the new passives.json must equal the kit's, and so must the whole
+file at tt. One direct ngspice run shows that the copy is taken: a 1 x 132.2 um res_generic_nd at
+ss_hot reads 17822.5 ohm with the kit and 19472.7 ohm with the copy, against 17823.2 and
+19473.5 ohm by hand.
+
+| corner, of tt | res_high_po 0.69 x 32 um | nd 0.5 um, kit | reversed | nd 1 um, kit | reversed | nd 2 um, kit | reversed |
+|---|---|---|---|---|---|---|---|
+| ss_hot | 1.157 | 1.098 | 1.307 | 1.143 | 1.248 | 1.167 | 1.220 |
+| ff_cold | 0.843 | 0.895 | 0.751 | 0.855 | 0.782 | 0.836 | 0.799 |
+| ff_hot | 0.895 | 1.069 | 0.898 | 1.021 | 0.935 | 0.998 | 0.955 |
+
+The diffusion resistors are 100 um long in this table. With the kit's term the narrow resistor
+rises least at ss_hot and even rises at ff_hot, which is what flattens the current. Reversed, it
+rises most at ss_hot, where NF is worst.
+
+### The searches
+
+`bench/resistor_choice.py` runs seven seeded searches with optuna's TPE sampler (seed 433, 4000
+trials each, the first 100 at random), one for res_high_po and one for each of the three diffusion
+widths with each width term. A trial writes its sizing (design/lna/sizing.toml with the trial's
+values) into build/choice/CASE/trials/ and evaluates it with the model and the per-slice layout
+estimate at tt, ss_hot, ff_cold and ff_hot. The sampler minimises the worst-corner NF and the
+worst-corner Idd together, under the bare rows at every corner: S11 and each side at most -10 dB,
+gain and each half at least 12 dB, Idd at most 250 uA, the least saturation margin at least
+50 mV, and the ibias_ota current within 5 % of 2 uA at tt. NF at most 5 dB is the objective's own
+row, so a front point above it is shown as a miss. Finger widths and lengths stay on today's,
+since the tables are built per finger width.
+
+| parameter | searched | today |
+|---|---|---|
+| slices a side (m1 and m2 count) | 4, 8, 12 or 16 | 8 |
+| tail instances (mt count, 2 fingers of 3 um) | 3 to 10 | 4 |
+| RL length, 0.69 um res_high_po | 5 to 25 um | 11.6 um |
+| RBIAS length | 8 % either side of the length that gives today's 15597 ohm at tt | 32 um |
+| Rb length, 0.35 um res_high_po | 10 to 50 um | 24.73 um |
+| Rd length, 1.41 um res_high_po | 2 to 12 um | 4.59 um |
+| Cc side | 16 to 32 um in 0.5 um steps | 32 um |
+
+Cc stays at or below today's 32 um, because the model has no turn-on estimate yet. The iota row
+pins RBIAS at tt to about 2.5 %, so its range is narrow: 29.44 to 34.56 um for res_high_po, 61.82
+to 72.57 um at 0.5 um and 121.61 to 142.76 um at 1 um. At 2 um the resistance needs 262.2 um,
+beyond the 200 um that the passives deck fits, so that width was searched at 184 to 200 um. There
+the ibias_ota current at tt is 2.66 to 2.90 uA, and no trial meets the iota row. Up to 8 trials per
+search found no operating point in the model and count as infeasible. The one we ran on the
+schematic lies far outside the rows: build/choice/high_po_w0.69_kit/trials/00026.toml has no model
+point at ss_hot, and ngspice gives it a least margin of -290 mV there.
+
+### Fronts
+
+The least worst-corner NF of a feasible trial at a worst-corner Idd of at most 200, 225 and 250 uA:
+
+| RBIAS | width term | 200 uA | 225 uA | 250 uA |
+|---|---|---|---|---|
+| res_high_po 0.69 um | kit | 5.08 dB (199.9 uA), misses NF | 4.96 dB (224.7 uA) | 4.91 dB (244.8 uA) |
+| res_generic_nd 0.5 um | kit | 4.71 dB (200.0 uA) | 4.71 dB (202.3 uA) | 4.71 dB (202.3 uA) |
+| res_generic_nd 0.5 um | reversed | 5.30 dB (199.7 uA), misses NF | 5.17 dB (224.9 uA), misses NF | 5.08 dB (249.8 uA), misses NF |
+| res_generic_nd 1 um | kit | 4.83 dB (199.8 uA) | 4.73 dB (224.2 uA) | 4.72 dB (231.9 uA) |
+| res_generic_nd 1 um | reversed | 5.14 dB (200.0 uA), misses NF | 5.02 dB (224.7 uA), misses NF | 4.95 dB (249.7 uA) |
+| res_generic_nd 2 um | kit | no feasible trial | no feasible trial | no feasible trial |
+| res_generic_nd 2 um | reversed | no feasible trial | no feasible trial | no feasible trial |
+
+Every front point has its worst NF at ss_hot. The 0.5 um kit search found nothing better above
+202.3 uA, so its 225 and 250 uA caps share one point.
+
+### The pick
+
+The script's pick lets res_generic_nd win only at a width where it wins with both width terms. A
+front wins when its NF at 225 uA is lower by more than 0.12 dB (or only it has a feasible trial
+there), and at no cap is it higher by more than 0.12 dB or without a feasible trial where the poly
+front has one. 0.12 dB is the model's NF tolerance against ngspice that the sizer's guard relies
+on (clenza/lna/confirm.py), so a smaller lead is not taken as a win. With the kit's term both 0.5
+and 1 um win (0.25 and 0.23 dB lower at 225 uA). Reversed, neither wins (0.21 and 0.06 dB higher
+at 225 uA), and 2 um has no feasible trial at all, so the pick is res_high_po. The diffusion
+resistor's advantage rests entirely on the direction of the kit's width term.
+
+### Candidates at nine corners
+
+Before the kind was drawn, the best trial of each kind at 225 uA ran on the rf, dc and enable
+benches on its schematic at the four locked corners and the five crossings of signoff/lna.toml
+(`signoff sim CONFIG rf dc enable --corner ... --schematic --samples 0 -j 4`, with the kit's
+model). The diffusion candidate is the 0.5 um one, whose kit front is the lower at 225 uA. Both
+keep every other device of today's sizing, and the committed dc bench serves them because its
+replicas are single instances, which the candidates do not change.
+
+| parameter | today | res_high_po candidate (trial 3455) | res_generic_nd candidate (trial 2106) |
+|---|---|---|---|
+| slices a side | 8 | 8 | 8 |
+| tail instances | 4 | 7 | 4 |
+| RL | 0.69 x 11.6 um | 0.69 x 10.69 um | 0.69 x 11.9 um |
+| RBIAS | res_high_po 0.69 x 32 um | res_high_po 0.69 x 32.77 um | res_generic_nd 0.5 x 65.76 um |
+| Rb | 0.35 x 24.73 um | 0.35 x 49.13 um | 0.35 x 49.48 um |
+| Rd | 1.41 x 4.59 um | 1.41 x 5.16 um | 1.41 x 3.12 um |
+| Cc | 32 x 32 um | 29.5 x 29.5 um | 30 x 30 um |
+| model, worst NF and Idd | 5.10 dB, 208.4 uA | 4.96 dB, 224.7 uA | 4.71 dB, 202.3 uA |
+
+On the schematic the two halves are equal, so each side's S11 and gain equal the differential
+figures at every corner. NF, S11 and gain are in dB, Idd and iota in uA, the margin in mV and ton
+in us. A figure in bold misses its row.
+
+| corner | design | NF | S11 | S11 p | S11 n | gain | gain p | gain n | Idd | iota | margin | ton |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | today | 3.93 | -15.38 | -15.38 | -15.38 | 16.00 | 16.00 | 16.00 | 140.1 | 2.017 | 96.2 | 0.906 |
+| tt | high_po | 3.81 | -14.32 | -14.32 | -14.32 | 16.53 | 16.53 | 16.53 | 152.3 | 1.970 | 79.6 | 0.876 |
+| tt | generic_nd | 3.75 | -13.69 | -13.69 | -13.69 | 17.23 | 17.23 | 17.23 | 166.2 | 2.059 | 92.9 | 0.807 |
+| ss_hot | today | 4.78 | -15.66 | -15.66 | -15.66 | 14.51 | 14.51 | 14.51 | 131.5 | 1.857 | 77.2 | **1.069** |
+| ss_hot | high_po | 4.63 | -15.14 | -15.14 | -15.14 | 15.10 | 15.10 | 15.10 | 143.5 | 1.813 | 60.5 | 0.901 |
+| ss_hot | generic_nd | 4.42 | -14.91 | -14.91 | -14.91 | 15.51 | 15.51 | 15.51 | 164.9 | 1.998 | 54.9 | **1.143** |
+| ff_cold | today | 3.04 | -13.18 | -13.18 | -13.18 | 17.37 | 17.37 | 17.37 | 146.9 | 2.214 | 106.2 | 0.740 |
+| ff_cold | high_po | 2.94 | -12.18 | -12.18 | -12.18 | 17.83 | 17.83 | 17.83 | 159.2 | 2.163 | 90.4 | 0.714 |
+| ff_cold | generic_nd | 3.00 | -12.02 | -12.02 | -12.02 | 18.24 | 18.24 | 18.24 | 162.3 | 2.129 | 97.6 | 0.733 |
+| ff_hot | today | 4.25 | -12.91 | -12.91 | -12.91 | 17.01 | 17.01 | 17.01 | 207.6 | 2.891 | 59.8 | 0.724 |
+| ff_hot | high_po | 4.14 | -12.03 | -12.03 | -12.03 | 17.34 | 17.34 | 17.34 | 223.9 | 2.824 | 52.7 | 0.698 |
+| ff_hot | generic_nd | 4.35 | -13.01 | -13.01 | -13.01 | 16.92 | 16.92 | 16.92 | 202.6 | 2.477 | 50.1 | 0.721 |
+| ss_cold | today | 3.56 | -15.05 | -15.05 | -15.05 | 13.81 | 13.81 | 13.81 | 86.5 | 1.309 | 69.9 | **1.376** |
+| ss_cold | high_po | 3.41 | -14.98 | -14.98 | -14.98 | 14.55 | 14.55 | 14.55 | 95.4 | 1.276 | 54.4 | **1.321** |
+| ss_cold | generic_nd | 3.08 | -14.76 | -14.76 | -14.76 | 16.53 | 16.53 | 16.53 | 123.3 | 1.581 | 79.8 | **1.182** |
+| ff_hot_low_vdd | today | 4.37 | -13.59 | -13.59 | -13.59 | 16.55 | 16.55 | 16.55 | 193.9 | 2.709 | 75.0 | 0.733 |
+| ff_hot_low_vdd | high_po | 4.25 | -12.59 | -12.59 | -12.59 | 16.92 | 16.92 | 16.92 | 210.4 | 2.646 | 65.5 | 0.714 |
+| ff_hot_low_vdd | generic_nd | 4.45 | -13.71 | -13.71 | -13.71 | 16.54 | 16.54 | 16.54 | 189.4 | 2.319 | 65.7 | 0.742 |
+| ss_hot_res_low | today | 4.64 | -14.62 | -14.62 | -14.62 | 15.90 | 15.90 | 15.90 | 176.0 | 2.489 | 58.1 | 0.659 |
+| ss_hot_res_low | high_po | 4.51 | -13.44 | -13.44 | -13.44 | 16.41 | 16.41 | 16.41 | 193.1 | 2.428 | **42.0** | 0.636 |
+| ss_hot_res_low | generic_nd | 4.52 | -13.45 | -13.45 | -13.45 | 16.68 | 16.68 | 16.68 | 199.2 | 2.451 | 51.0 | 0.740 |
+| ff_cold_res_high | today | 3.10 | -15.83 | -15.83 | -15.83 | 15.86 | 15.86 | 15.86 | 109.1 | 1.670 | 111.6 | **1.447** |
+| ff_cold_res_high | high_po | 3.00 | -14.97 | -14.97 | -14.97 | 16.38 | 16.38 | 16.38 | 117.7 | 1.632 | 95.8 | **1.044** |
+| ff_cold_res_high | generic_nd | 2.89 | -13.91 | -13.91 | -13.91 | 17.51 | 17.51 | 17.51 | 134.3 | 1.750 | 114.2 | **1.021** |
+| ff_hot_res_high | today | 4.33 | -15.62 | -15.62 | -15.62 | 15.48 | 15.48 | 15.48 | 155.4 | 2.180 | 56.0 | **1.037** |
+| ff_hot_res_high | high_po | 4.21 | -14.75 | -14.75 | -14.75 | 15.90 | 15.90 | 15.90 | 166.5 | 2.131 | 52.4 | 0.991 |
+| ff_hot_res_high | generic_nd | 4.21 | -14.60 | -14.60 | -14.60 | 14.97 | 14.97 | 14.97 | 168.6 | 2.040 | **-5.0** | **1.083** |
+
+The diffusion candidate holds its current flatter over the locked corners (164.9 uA at ss_hot and
+202.6 uA at ff_hot, 1.23 times as much) and has the lowest NF at ss_hot. At ff_hot_res_high,
+however, its cascodes M2P and M2N are 5.0 mV short of saturation. The loads are poly and rise by
+33 % from ff_hot to ff_hot_res_high, while the 0.5 um diffusion RBIAS rises by only 22 % (a run
+of clenza.passives.measure at ff_hot_res_high against the tables' ff_hot). The current therefore falls less than the loads rise, and the drop
+across the loads grows. With poly in both places the current falls with the loads and the drop
+stays nearly the same. The model holds only the four locked corners, where the resistor corner
+follows the process, so the search could not see this. The poly candidate was pushed to 50.5 mV
+of margin at the locked corners and falls to 42.0 mV (MTP) at ss_hot_res_low. The ton row is
+missed at some corner by today's sizing and by both candidates. At ss_hot the schematic's NF lies
+about 0.3 dB below the model's worst-corner NF, which includes the layout estimate (4.78 against
+5.10 dB today, 4.63 against 4.96 dB and 4.42 against 4.71 dB for the candidates). Neither
+candidate replaces design/lna/sizing.toml.
+
+The figures come from `taskset -c 2-5 .venv/bin/python bench/resistor_choice.py` on commit
+efd10fe, with the script not yet committed (bench/resistor_choice_results.txt). It took 1637 s
+on four cores: 1 s for the reversed passives decks, 1545 s for the searches in four processes and
+90 s for the nine-corner benches.
+
 ## Input-device choice
 
 The LNA is a capacitor cross-coupled common-gate stage, and its input pair can be built from
