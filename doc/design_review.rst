@@ -9,7 +9,9 @@ of the change that finding 10 caused.
 Findings L1 onward are from the design review of the tails at L 0.35 um.
 S1 to S4 are the cases of the plan's second review. Findings I1 onward are from the design review
 of the iip3 bench's change of tones and window. T1 to T5 are the findings of the plan's third
-review, and C1 onward those of the design review of the stacked cascode. Where the covering test is not built yet, the
+review, and C1 onward those of the design review of the stacked cascode. B1 to B3 are the plan's
+review of the bias resistor change, and N1 onward the design review of the n+ diffusion bias
+resistor. Where the covering test is not built yet, the
 row says so and the item stands in signoff/pending.
 
 Findings of the plan's review
@@ -560,3 +562,149 @@ one painted unit through Magic, the KLayout deck and netgen, in a clone of its o
        OTA issue must size its bias for this spread at its own pin voltage.
      - ``tests/test_ota_bias.py`` (the dc bench at tt on the extraction); the datasheet lists
        iota at nine corners.
+
+Findings of the plan's review of the bias resistor change
+---------------------------------------------------------
+
+The plan's review of the bias resistor change (B1 to B3) read the requirements, the plan's
+paragraph on the bias resistor's kind and the work items that build it. Its figures for the
+width term come from the kit's ngspice line for res_generic_nd, whose dw follows tol_nfom of the
+resistor corner. The tables and signoff load the combined library instead, where the model rndiff
+takes dw = -sw_activecd - nfom_dw/2 and sw_activecd comes with the transistor corner (-31.0 nm at
+ss, +14.0 nm at ff, LNA document, The width term). The term still widens the resistor at ss, so
+the finding stands as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - B1
+     - At 1 um the kit's width term makes res_generic_nd 0.958 of nominal at ss and 1.046 at ff,
+       against the sense in which the same parameter moves the FET channels, and the model's four
+       locked corners are the two where the term helps.
+     - high
+     - The choice searched res_generic_nd at 0.5, 1 and 2 um with the kit's term and with it
+       reversed in a copy of the model line in build/choice, and lets the kind win only where it
+       wins both. It won with the kit's term at 0.5 and 1 um and lost reversed at every width,
+       so res_high_po stays. Both candidates ran on the benches at nine corners.
+     - ``bench/resistor_choice.py`` (bench/resistor_choice_results.txt at dcd4a9e, with a direct
+       ngspice run that shows the copy is taken); ``tests/test_resistor_choice.py`` (the pick with
+       unequal fronts in both orders, the reversed dw against a hand figure);
+       ``tests/test_passives.py`` holds res_generic_nd to the kit's formula at ss_hot and ff_hot.
+   * - B2
+     - ss_hot_res_low's ton rose from 0.662 to 0.788 us with res_generic_nd of the same tt value,
+       and a search that varies Cc changes the gate-bias phase that the model cannot estimate.
+     - medium
+     - Cc was held at most at 32 um in the searches, and the enable bench ran on both candidates
+       at nine corners before the kind was chosen. The drawn kind and sizing are unchanged, so
+       ton is unchanged and the rule on the slowest corner holds.
+     - The nine-corner benches of ``bench/resistor_choice.py`` (LNA document, Candidates at nine
+       corners); the enable bench in ``signoff run signoff/lna.toml``.
+   * - B3
+     - The kit gives res_generic_nd no mismatch term, so the 30 samples would hold RBIAS fixed.
+     - medium
+     - The kind is not drawn, and the LNA document says plainly that its own mismatch would stand
+       in no sample. A device without a mismatch term printed with zero sigma belongs to the
+       mismatch prediction, which is not built yet.
+     - None in this change; the mismatch prediction's own tests will hold it.
+
+Design review of the n+ diffusion bias resistor
+-----------------------------------------------
+
+Before a kind was drawn, one reviewer with only the plan, the locked limits, the nine corners, the
+kit and the present netlist worked the change (RBIAS as res_generic_nd of the same tt value, 1 x
+132.2 um) on ngspice benches of its own. It composed each corner from the kit's sky130.lib.spice
+sections and r+c files, while the tables and signoff load the combined library's continuous
+parameters, so its base figures differ from ours: res_high_po 0.69 x 32 um reads 16120 ohm at tt
+there against 15597 ohm in our tables, and the worst NF 4.88 against 4.78 dB on the schematic. It
+also found res_high_po noiseless in its composition, which finding 10 shows is not so in the
+library that we use. Its differences between variants are what we weigh.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - N1
+     - In the kit's hh and ll files the n+ sheet sits at 2.8 sigma (rdn 128.4 and 111.6 ohm/sq)
+       while poly sits at 4 sigma; at equal sigma the worst NF with res_generic_nd is 5.01 dB at
+       ss_hot.
+     - high
+     - Not so in the library that the tables and signoff load: its parameters_res_high and
+       parameters_res_low set sw_rdn to 132 and 108 ohm/sq, the values the reviewer calls 4
+       sigma, so the searches compared the kinds at its equal sigma. The pick keeps res_high_po.
+     - ``tests/test_passives.py`` (res_generic_nd against the kit's formula at ss_hot and ff_hot
+       on the combined library); ``bench/resistor_choice.py``.
+   * - N2
+     - The kit varies the poly and n+ sheets on their own, so RL and a diffusion RBIAS can sit at
+       opposite corners. The reviewer read NF 5.04 to 5.16 dB at ss_hot_res_low and cascode
+       margins of -33 to -14 mV at ff_hot_res_high so crossed.
+     - high
+     - Confirmed on our library and model: with the n+ RBIAS, NF 5.47 dB at ss_hot_res_low with
+       the n+ sheet high, 5.04 dB at ff_hot with it high, and -21.1 mV of cascode margin at
+       ff_hot_res_high with it low (ngspice's dc bench -22.4 mV). RBIAS stays res_high_po, so the
+       gain and the headroom rest on a ratio of one kind and one width.
+     - ``bench/resistor_crossing.py`` (bench/resistor_crossing_results.txt at 36b7696);
+       ``tests/test_resistor_crossing.py``;
+       ``tests/test_netlist.py::test_gain_resistors_share_a_kind`` and
+       ``test_gain_resistors_share_a_width``.
+   * - N3
+     - The n+ resistor's temperature coefficient (tc1 1.422e-3) lowers the loop's gm 16 % from
+       -40 to 85 C against 6 % with poly, which moves current from the hot corners to the cold
+       ones, the wrong way for NF at ss_hot.
+     - medium
+     - The passives tables hold each resistor at its corner's temperature, so the searches and
+       the benches weighed NF at ss_hot with it. No change; the kind is not drawn.
+     - ``tests/test_passives.py`` (the kit's formula with its temperature factor);
+       ``bench/resistor_choice.py``.
+   * - N4
+     - The kit's width term runs in the FETs' sense and widens the spread (ss_hot over ff_hot
+       1.265 at 1 um, 1.151 without the term).
+     - medium
+     - Holds for the ngspice line that the reviewer read, not for the combined library's rndiff,
+       whose term widens the resistor at ss (plan review B1). The choice searched both senses
+       and took the kind only where it won both.
+     - ``bench/resistor_choice.py`` with its reversed model line.
+   * - N5
+     - 1 x 132.2 um reads 15532 ohm at 27 C against 16120 ohm for RBIAS, 3.6 % low.
+     - medium
+     - Not so in our tables: 15599 against 15597 ohm at tt. The searches set RBIAS's length from
+       the tables at each width.
+     - ``make tables`` (build/tables/tt/passives.json); the tables document, The diffusion
+       resistor.
+   * - N6
+     - The junction adds 79 to 101 fF at rs; the loop still starts from zero and from a supply
+       ramp at four corners and settles as before.
+     - low
+     - None needed.
+     - The reviewer's enable and start-up runs only; the kind is not drawn.
+   * - N7
+     - ton hardly moves with the swap, and at ss_cold the envelope overshoots by 0.9 to 1.0 dB near
+       1.1 us, so ton jumps between 0.67 and 1.09 us for nearly equal cases.
+     - low
+     - The ton row stays pending on the start-up drive. An overshoot figure on the enable bench is
+       not built.
+     - None yet; the ton row in ``signoff run signoff/lna.toml``.
+   * - N8
+     - The kit gives the n+ resistor no mismatch term, and 30 samples cannot show that it is
+       missing (poly's own term is worth about 0.74 % of Idd).
+     - low
+     - As B3. The LNA document says so.
+     - None; the kind is not drawn.
+   * - N9
+     - Power-down current is unchanged (0.40 nA at ff_hot); a long n+ resistor needs its own
+       p-tap ring away from the input pair.
+     - low
+     - The layout generator draws res_generic_nd in a p-tap ring of its own; the rbias_nd case
+       is clean in DRC, LVS and extraction.
+     - ``tests/test_layout.py`` (the generator against Magic at 0.5, 1 and 2 um);
+       ``tests/test_rbias_nd.py`` (drawn checks and the model against the rf and dc benches).

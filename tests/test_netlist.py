@@ -168,6 +168,13 @@ def test_gain_resistors_share_a_width():
     assert resistor_width("rl") == resistor_width("rbias")
 
 
+def test_gain_resistors_share_a_kind():
+    # the kit varies each kind's sheet on its own, so a ratio of two kinds spreads at crossed
+    # resistor corners (LNA document, Resistor corners crossed)
+    resistors = sizing.load(SIZING)["resistors"]
+    assert resistors["rl"]["kind"] == resistors["rbias"]["kind"]
+
+
 @pytest.mark.xfail(strict=True, reason="RD is drawn 1.41 um wide and RTR 0.35 um, so the tail mirror's "
                    "degeneration ratio moves with the corner (listed as clenza:misses:tail_resistor_widths)")
 def test_mirror_resistors_share_a_width():

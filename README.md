@@ -47,8 +47,8 @@ diffusion resistor res_generic_nd's resistance and its capacitance to body again
 voltage at three widths, the MIM
 capacitor, and the transistors' junction capacitance per area and perimeter
 (build/tables/CORNER/passives.json; `python -m clenza.passives` remakes only these). A failed build
-leaves the previous tables in place and its runs in build/tables.failed. doc/tables.md says what
-the tables show.
+leaves the previous tables in place and its runs in build/tables.failed. The tables document says
+what the tables show.
 
 `clenza predict [SIZING]` prints the model's figures of a sizing at every corner of the locked
 corner file: S11 and gain differentially and for each half, Re(Zin), NF with its named noise
@@ -67,7 +67,7 @@ at ss_hot to ngspice's own per-device noise, which `python -m clenza.lna.referen
 from the same bench run through clenza's own ngspice runner with the corner sections that
 sign-off loads. The planted fault drop_gamma_alpha removes the input pair's noise from a copy of
 the model, and the prediction test, called through `signoff sim` from inside `signoff run`, fails
-on that copy. doc/lna.md (Model) shows predicted beside simulated figures.
+on that copy. The LNA document (Model) shows predicted beside simulated figures.
 
 `clenza predict --layout extracted` adds the layout's parasitics from the netlist that `signoff
 extract` writes (`--extraction`, build/extracted/lna.spice by default): the wiring capacitance per

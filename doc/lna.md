@@ -617,12 +617,12 @@ differ because one tone moves the bias only by its rectified DC, not at a beat f
 The constant-gm generator makes gm follow 1/RBIAS, so the bias resistor's corner sets how far the
 block's current moves. With RBIAS as res_high_po (0.69 x 32 um) the schematic draws 131.5 uA at
 ss_hot, where NF is worst, and 207.6 uA at ff_hot, 1.58 times as much. The n+ diffusion resistor
-res_generic_nd moves less between those two corners (The diffusion resistor, doc/tables.md). With
+res_generic_nd moves less between those two corners (tables document, The diffusion resistor). With
 it, the block could carry more current at ss_hot for the same worst-case Idd. That gain rests on
 the kit's width term for the resistor, so we searched both kinds on the model, the diffusion
 resistor once with the kit's term and once with it reversed. We keep res_high_po: the diffusion
-resistor wins only with the kit's term, and its best sizing loses the cascode's saturation at
-ff_hot_res_high.
+resistor wins only with the kit's term, its best sizing loses the cascode's saturation at
+ff_hot_res_high, and where its sheet moves against the poly loads' the NF and margin rows fail.
 
 ### The width term
 
@@ -789,10 +789,61 @@ about 0.3 dB below the model's worst-corner NF, which includes the layout estima
 5.10 dB today, 4.63 against 4.96 dB and 4.42 against 4.71 dB for the candidates). Neither
 candidate replaces design/lna/sizing.toml.
 
-The figures come from `taskset -c 2-5 .venv/bin/python bench/resistor_choice.py` on commit
-efd10fe, with the script not yet committed (bench/resistor_choice_results.txt). It took 1637 s
-on four cores: 1 s for the reversed passives decks, 1545 s for the searches in four processes and
-90 s for the nine-corner benches.
+The searches ran once in full, `taskset -c 2-5 .venv/bin/python bench/resistor_choice.py` on
+commit efd10fe with the script not yet committed, in 1637 s on four cores (1 s for the reversed
+passives decks, 1545 s for the searches in four processes and 90 s for the nine-corner benches).
+bench/resistor_choice_results.txt is the `--reuse` run on commit dcd4a9e, which read those searches
+back from build/choice, gave the same fronts and pick, and ran the nine-corner benches again (the
+table above).
+
+### Resistor corners crossed
+
+A corner of signoff/lna.toml moves every resistor of the kit to the same resistor corner. The kit
+varies the poly sheet (sw_rp1) and the n+ sheet (sw_rdn) with terms of their own, though, so on a
+die the loads can sit at one end of their spread and a diffusion RBIAS at the other. With both in
+poly, gain and headroom rest on the ratio RL/RBIAS of one kind and one width, and that ratio holds
+over every corner. With RBIAS in n+ diffusion they rest on a ratio of two kinds that move apart.
+`bench/resistor_crossing.py` gives the model a passives file whose poly resistors, MIM capacitors
+and junctions come from one resistor corner and whose diffusion resistor comes from the other, on
+the transistor tables of a locked corner. It compares today's sizing with the rbias_nd case
+(RBIAS as res_generic_nd, 1 x 132.2 um, the same resistance at tt):
+
+| crossing | design | NF (dB) | gain (dB) | Idd (uA) | least margin (mV) |
+|---|---|---|---|---|---|
+| ss_hot_res_low, n+ high | today | 4.92 | 14.64 | 173.6 | 57.9 (MTN) |
+| ss_hot_res_low, n+ high | rbias_nd | 5.47 | 12.69 | 128.4 | 48.5 (MTN) |
+| ff_hot_res_high, n+ low | today | 4.57 | 14.01 | 156.0 | 53.1 (M2N) |
+| ff_hot_res_high, n+ low | rbias_nd | 4.29 | 13.73 | 182.1 | -21.1 (M2N) |
+| ff_hot, n+ high | today | 4.48 | 15.63 | 208.4 | 57.4 (M2N) |
+| ff_hot, n+ high | rbias_nd | 5.04 | 13.96 | 145.2 | 76.4 (MTN) |
+
+The figures are the model's with the per-slice layout estimate (bench/resistor_crossing_results.txt,
+at commit 36b7696). Today's rows are today's own corners, since none of its resistors is in n+.
+With the n+ resistor, NF passes 5 dB at two crossings and the cascodes leave saturation at the
+third. The script repeats the ff_hot_res_high crossing with ngspice's dc bench, its
+parameters_res_high.spice copied into build/crossing with the sw_rdn line of
+parameters_res_low.spice: ngspice reads -22.4 mV against the model's -21.1 mV. signoff cannot
+run such a crossing, since a corner names one resistor corner for the whole kit.
+
+### The drawn kind and its sizing
+
+We draw res_high_po, 0.69 x 32 um, with the hand sizing of design/lna/sizing.toml unchanged. The
+pick alone keeps res_high_po, and the crossings rule out the diffusion resistor at any width,
+because its loads stay in poly. The script's res_high_po candidate at 225 uA is not drawn either.
+It misses the 50 mV margin row at ss_hot_res_low on the schematic (42.0 mV, MTP), and its lower
+NF comes from 12 uA more current at ss_hot, which the headroom at the crossings cannot carry.
+`bench/candidate_variants.py` runs the candidate and hand variants of it on the model at the
+locked corners and at ss_hot_res_low, ff_hot_res_high and ff_cold_res_high
+(bench/candidate_variants_results.txt, at commit 3b99119). A shorter Rd lifts the current and takes
+the cascodes at ff_hot_res_high to 18.6 mV or less. Fewer tails or a longer Rd restore the tail's
+margin, and the first variant that holds 50 mV everywhere (five tails, 52.4 mV at ss_hot_res_low)
+reads a worst NF of 5.11 dB, no better than today's 5.10 dB on the same model. The model agrees
+with the nine-corner benches on the candidate's margin within 4 mV (41.5 against 42.0 mV at
+ss_hot_res_low, 48.8 against 52.4 mV at ff_hot_res_high).
+
+Note that the kit gives res_generic_nd no mismatch term, unlike res_high_po. Had it been drawn,
+the 30 mismatch samples would have held RBIAS fixed, and its own mismatch would have stood in no
+sample and no model. With res_high_po the samples vary RBIAS as before.
 
 ## Input-device choice
 
