@@ -38,10 +38,11 @@ generators for every other device.
 
 ## Datasheet
 
-The figures below come from `signoff run signoff/lna.toml` at commit b3d606e (signoff 1.6c, the
-extraction with wire resistance, nine corners: the four locked corners tt, ss_hot, ff_cold and
+The figures below come from `signoff run signoff/lna.toml -j 4` at commit dcd4a9e (signoff 1.6c,
+the extraction with wire resistance, nine corners: the four locked corners tt, ss_hot, ff_cold and
 ff_hot, and the crossings ss_cold, ff_hot_low_vdd, ss_hot_res_low, ff_cold_res_high and
-ff_hot_res_high), run by `.ci/run` on a clean clone. The verdict was SIGNOFF OPEN: drc, lvs, pex
+ff_hot_res_high). The block is the one of b3d606e, since the bias resistor's kind and the hand
+sizing stay (Bias resistor kind), and every figure equals that run's. The verdict was SIGNOFF OPEN: drc, lvs, pex
 and both planted faults (guard ring, drop gamma/alpha) passed, and every row that failed stands in
 signoff/pending. Mismatch rows are 30 samples at tt.
 
@@ -64,22 +65,20 @@ signoff/pending. Mismatch rows are 30 samples at tt.
 | SFDR (stretch) | at least 60 dB | 53.73 dB | ss_cold | 57.09 dB | missed |
 
 Note that the gain has little margin: 0.40 dB at ss_cold and in the worst mismatch sample at tt.
-The same run at each corner, for the rf and dc rows (from the corner runs of commit 6474778,
-`signoff sim signoff/lna.toml rf|dc --corner C --samples 0`, which agree with the sign-off run of
-b3d606e where both exist, since the block has not changed). The column iota is the current that
-the block sinks at ibias_ota, and ton comes from the enable bench in the sign-off run of b3d606e.
+The same sign-off run at each corner, read from its own logs (build/signoff/lna/spec/BENCH/CORNER).
+The column iota is the current that the block sinks at ibias_ota.
 
-| corner | NF (dB) | S11 (dB) | gain (dB) | Re(Zin) (ohm) | Idd (uA) | margin (mV) | iota (uA) | ton (us) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 4.21 | -13.74 | 14.65 | 789 | 137.1 | 94.7 | 2.00 | 1.014 |
-| ss_hot | 5.12 | -12.97 | 13.12 | 883 | 128.3 | 77.1 | 1.86 | 1.226 |
-| ff_cold | 3.24 | -12.89 | 16.07 | 686 | 144.4 | 103.3 | 2.17 | 0.786 |
-| ff_hot | 4.52 | -12.71 | 15.72 | 675 | 203.6 | 61.8 | 2.85 | 0.763 |
-| ss_cold | 3.85 | -12.27 | 12.40 | 930 | 84.2 | 70.5 | 1.32 | 1.461 |
-| ff_hot_low_vdd | 4.64 | -13.02 | 15.27 | 704 | 190.2 | 76.8 | 2.67 | 0.777 |
-| ss_hot_res_low | 4.95 | -13.39 | 14.55 | 760 | 170.8 | 57.5 | 2.49 | 0.878 |
-| ff_cold_res_high | 3.33 | -13.74 | 14.54 | 815 | 107.9 | 109.0 | 1.64 | 1.108 |
-| ff_hot_res_high | 4.61 | -13.82 | 14.19 | 795 | 153.3 | 56.9 | 2.15 | 1.076 |
+| corner | NF (dB) | S11 (dB) | gain (dB) | Re(Zin) (ohm) | Idd (uA) | margin (mV) | iota (uA) | ton (us) | IIP3 (dBm) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 4.21 | -13.74 | 14.65 | 789 | 137.1 | 94.7 | 2.00 | 1.014 | -17.40 |
+| ss_hot | 5.12 | -12.97 | 13.12 | 883 | 128.3 | 77.1 | 1.86 | 1.226 | -17.87 |
+| ff_cold | 3.24 | -12.89 | 16.07 | 686 | 144.3 | 103.3 | 2.17 | 0.786 | -17.12 |
+| ff_hot | 4.52 | -12.71 | 15.72 | 675 | 203.6 | 61.8 | 2.85 | 0.763 | -17.42 |
+| ss_cold | 3.85 | -12.27 | 12.40 | 930 | 84.2 | 70.5 | 1.32 | 1.461 | -21.55 |
+| ff_hot_low_vdd | 4.64 | -13.02 | 15.27 | 704 | 190.2 | 76.8 | 2.67 | 0.777 | -17.33 |
+| ss_hot_res_low | 4.95 | -13.39 | 14.55 | 760 | 170.8 | 57.5 | 2.49 | 0.878 | -15.66 |
+| ff_cold_res_high | 3.33 | -13.74 | 14.54 | 815 | 107.9 | 109.0 | 1.64 | 1.108 | -19.78 |
+| ff_hot_res_high | 4.61 | -13.82 | 14.19 | 795 | 153.3 | 56.9 | 2.15 | 1.076 | -18.94 |
 
 The benches are tests/cases/lna/rf.sp and dc.sp. Both drive each input from 500 ohm through
 100 pF and load each output with 100 fF. The rf bench reads NF as
