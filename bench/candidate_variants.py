@@ -12,9 +12,17 @@ sys.path.insert(0, str(ROOT))
 from clenza import corners as corner_file  # noqa: E402
 from clenza.lna import predict  # noqa: E402
 
-SPEC = importlib.util.spec_from_file_location("resistor_crossing", ROOT / "bench/resistor_crossing.py")
-crossing = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(crossing)
+
+
+def _bench(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / f"bench/{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+crossing = _bench("resistor_crossing")
+choice = _bench("resistor_choice")
 
 SIZING = ROOT / "design/lna/sizing.toml"
 FOLDER = ROOT / "build/variants"
@@ -47,22 +55,6 @@ CROSSINGS = {"ss_hot_res_low": ("ss_hot", "low"), "ff_hot_res_high": ("ff_hot", 
 BENCH_MARGINS = {"ss_hot_res_low": 42.0, "ff_hot_res_high": 52.4}
 
 
-def edited(text, changes):
-    """A sizing text with each (section, field) set; a section or field that is not there fails."""
-    for (section, field), value in changes.items():
-        head = f"[{section}]\n"
-        if head not in text:
-            raise KeyError(f"no section [{section}] in the sizing")
-        start = text.index(head) + len(head)
-        end = text.find("\n[", start)
-        end = len(text) if end < 0 else end
-        body, count = re.subn(rf"^{field} = .*$", f"{field} = {value}", text[start:end], count=1, flags=re.M)
-        if not count:
-            raise KeyError(f"no field {section}.{field} in the sizing")
-        text = text[:start] + body + text[end:]
-    return text
-
-
 def main():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     locked = {corner["name"]: corner for corner in corner_file.load(CORNERS)}
@@ -78,7 +70,7 @@ def main():
     checked = None
     for label, changes in VARIANTS.items():
         path = FOLDER / (re.sub(r"\W+", "_", label) + ".toml")
-        path.write_text(edited(SIZING.read_text(), {**CANDIDATE, **changes}))
+        path.write_text(choice.sized_text(SIZING.read_text(), {**CANDIDATE, **changes}))
         rows = {name: predict.evaluate(path, base, folder, CORNERS, layout=estimate).summary()
                 for name, (folder, base) in folders.items()}
         least = min(rows, key=lambda name: rows[name]["sat_margin_mv"])

@@ -60,25 +60,3 @@ def test_crossed_parameters_refuse_a_garbled_file(poly, diffusion):
 def test_check_holds_the_model_to_the_tolerance(model, bench, holds):
     assert crossing.agrees(model, bench) == holds
 
-
-VARIANTS_SPEC = importlib.util.spec_from_file_location("candidate_variants", ROOT / "bench/candidate_variants.py")
-variants = importlib.util.module_from_spec(VARIANTS_SPEC)
-VARIANTS_SPEC.loader.exec_module(variants)
-
-TEXT = "[device.mt]\nw = 3.0\ncount = 4\n\n[resistor.rd]\nkind = \"high_po\"\nl = 4.59\n"
-
-
-def test_variant_sets_each_field_in_its_own_section():
-    text = variants.edited(TEXT, {("device.mt", "count"): 7, ("resistor.rd", "l"): 5.16})
-    assert text == "[device.mt]\nw = 3.0\ncount = 7\n\n[resistor.rd]\nkind = \"high_po\"\nl = 5.16\n"
-
-
-@pytest.mark.parametrize("changes, says", [
-    ({("device.mq", "count"): 7}, "no section"),
-    ({("device.mt", "nf"): 2}, "no field device.mt.nf"),
-    # l is a field of the resistor's section only, never of the one before it
-    ({("device.mt", "l"): 1.0}, "no field device.mt.l"),
-])
-def test_variant_refuses_what_the_sizing_lacks(changes, says):
-    with pytest.raises(KeyError, match=says):
-        variants.edited(TEXT, changes)
