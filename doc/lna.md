@@ -833,7 +833,7 @@ It misses the 50 mV margin row at ss_hot_res_low on the schematic (42.0 mV, MTP)
 NF comes from 12 uA more current at ss_hot, which the headroom at the crossings cannot carry.
 `bench/candidate_variants.py` runs the candidate and hand variants of it on the model at the
 locked corners and at ss_hot_res_low, ff_hot_res_high and ff_cold_res_high
-(bench/candidate_variants_results.txt, at commit 3b99119). A shorter Rd lifts the current and takes
+(bench/candidate_variants_results.txt, at commit 80f0b33). A shorter Rd lifts the current and takes
 the cascodes at ff_hot_res_high to 18.6 mV or less. Fewer tails or a longer Rd restore the tail's
 margin, and the first variant that holds 50 mV everywhere (five tails, 52.4 mV at ss_hot_res_low)
 reads a worst NF of 5.11 dB, no better than today's 5.10 dB on the same model. The model agrees
