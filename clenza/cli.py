@@ -43,11 +43,21 @@ def main(argv=None):
     est.add_argument("sizing", nargs="?", default="design/lna/sizing.toml")
     est.add_argument("--extraction", default="build/extracted/lna.spice")
     est.add_argument("--out", default="design/lna/layout_estimate.toml")
+    mis = commands.add_parser("mismatch", help="the predicted mismatch sigmas against sign-off's samples")
+    mis.add_argument("sizing", nargs="?", default="design/lna/sizing.toml")
+    mis.add_argument("--values", required=True, help="a spec/values.csv with the per-half rows' samples")
+    mis.add_argument("--dc-runs", help="the dc bench's run folders, whose samples give Idd")
+    mis.add_argument("--tables", default="build/tables")
+    mis.add_argument("--corners", default="signoff/corners.limits.toml")
+    mis.add_argument("--layout", choices=("none", "estimate", "extracted"), default="none")
+    mis.add_argument("--estimate", default="design/lna/layout_estimate.toml")
+    mis.add_argument("--extraction", default="build/extracted/lna.spice")
+    mis.add_argument("--pending", default="signoff/pending", help="the list whose clenza:misses rows are listed misses")
     args = parser.parse_args(argv)
 
     if args.command in ("tables", "probe"):
         return _simulate(args)
-    if args.command in ("predict", "estimate"):
+    if args.command in ("predict", "estimate", "mismatch"):
         return _predict(args)
 
     try:
@@ -70,8 +80,10 @@ def main(argv=None):
 
 def _predict(args):
     from clenza import passives, tables
-    from clenza.lna import circuit, estimate, extracted, op, predict
+    from clenza.lna import circuit, estimate, extracted, mismatch, op, predict
     try:
+        if args.command == "mismatch":
+            return _mismatch(args)
         if args.command == "estimate":
             design = circuit.from_sizing(args.sizing)
             share = extracted.load(args.extraction, design)
@@ -82,9 +94,24 @@ def _predict(args):
         return 0
     except (corners.CornerError, sizing.SizingError, tables.TableError, passives.PassivesError,
             circuit.CircuitError, op.OperatingPointError, predict.PredictError, extracted.ExtractedError,
-            estimate.EstimateError) as error:
+            estimate.EstimateError, mismatch.MismatchError) as error:
         print(f"clenza {args.command}: {error}", file=sys.stderr)
         return 2
+
+
+def _mismatch(args):
+    from clenza.lna import mismatch, predict
+    samples, netlist_kind = mismatch.read_samples(args.values, predict.MISMATCH_CORNER)
+    idd = mismatch.read_dc_runs(args.dc_runs, predict.MISMATCH_CORNER) if args.dc_runs else None
+    sampled = mismatch.sampled_sigmas(samples, idd)
+    layout = predict.layout_source(args.layout, args.estimate, args.extraction)
+    result = predict.spread(args.sizing, predict.MISMATCH_CORNER, args.tables, args.corners, layout)
+    count = len(next(iter(samples.values())))
+    lines, holds = mismatch.check(result, sampled, netlist_kind, mismatch.pending_keys(args.pending))
+    print(f"clenza mismatch: {args.sizing}, model {predict.LAYOUTS[args.layout]}, {count} samples "
+          f"from {args.values}" + (f" and {args.dc_runs}" if args.dc_runs else ""))
+    print("\n".join(lines))
+    return 0 if holds else 1
 
 
 def _simulate(args):

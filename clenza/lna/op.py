@@ -181,8 +181,10 @@ def terminal_values(fet, voltages):
     return sign * (gate - source), sign * (drain - source), sign * (source - body), reversed_
 
 
-def element(device, fet, voltages, strict=False):
+def element(device, fet, voltages, strict=False, offset=0.0):
+    """The element's values at the node voltages; offset raises its threshold magnitude, V."""
     vgs, vds, vsb, reversed_ = terminal_values(fet, voltages)
+    vgs -= offset
     if strict:
         device.check(fet.name, fet.length, vgs, vds, vsb)
     per_um = device.point(fet.length, vgs, vds, vsb)
@@ -259,7 +261,7 @@ class Group:
 
 
 class Solver:
-    def __init__(self, circuit, devices, resistances, corner, seeds):
+    def __init__(self, circuit, devices, resistances, corner, seeds, offsets=None):
         self.circuit = circuit
         self.devices = devices
         self.resistances = resistances
@@ -280,6 +282,12 @@ class Solver:
         self.unknown = sorted(nodes - set(self.fixed))
         self.index = {node: position for position, node in enumerate(self.unknown)}
         self.seed = np.array([seeds.get(node, 0.5) * corner["vdd"] for node in self.unknown])
+        offsets = offsets or {}
+        unknown = set(offsets) - {fet.name for fet in self.fets}
+        if unknown:
+            raise OperatingPointError(f"threshold offsets for elements the solve does not hold: "
+                                      f"{', '.join(sorted(unknown))}")
+        self.thresholds = np.array([offsets.get(fet.name, 0.0) for fet in self.fets])
         self._arrange()
 
     def _arrange(self):
@@ -330,7 +338,7 @@ class Solver:
         along = signs * (drain - source)
         reversed_ = along < 0
         source = np.where(reversed_, drain, source)
-        bias = np.array((signs * (gate - source), np.abs(along), signs * (source - body)))
+        bias = np.array((signs * (gate - source) - self.thresholds, np.abs(along), signs * (source - body)))
 
         if len(self.groups) == 1:
             found = self.groups[0].currents(bias.reshape(3, -1), count).reshape(along.shape)
@@ -396,10 +404,13 @@ def check_core_on(biases, corner):
                                   f"(input pair at {min(currents, default=0.0):.3g} A)")
 
 
-def solve(circuit, devices, resistances, corner, seeds):
-    solver = Solver(circuit, devices, resistances, corner, seeds)
+def solve(circuit, devices, resistances, corner, seeds, offsets=None):
+    """The operating point; offsets (V, by element) raise the threshold magnitude of single elements."""
+    offsets = offsets or {}
+    solver = Solver(circuit, devices, resistances, corner, seeds, offsets)
     voltages = solver.solve()
-    biases = {fet.name: element(devices[device_key(fet)], fet, voltages, strict=True) for fet in solver.fets}
+    biases = {fet.name: element(devices[device_key(fet)], fet, voltages, strict=True,
+                                offset=offsets.get(fet.name, 0.0)) for fet in solver.fets}
     check_core_on(biases, corner)
     # supply current: what enters every instance on vdd or on a pin the bench ties to it
     supplied = {"vdd"} | {node for node, tied in BENCH_TIES.items() if tied == "vdd"}

@@ -5,7 +5,7 @@ from pathlib import Path
 from clenza import corners as corner_file
 from clenza import passives, tables
 from clenza.lna import circuit as circuit_module
-from clenza.lna import estimate, extracted, model, op, parts
+from clenza.lna import estimate, extracted, mismatch, model, op, parts
 
 # Seeds of the node voltages as fractions of vdd; they keep the constant-gm generator off its
 # zero-current state.
@@ -18,6 +18,8 @@ SEEDS = {
                  tp=0.93, tn=0.93),
 }
 CORE = ("M1P", "M1N", "M2P", "M2N", "MTP", "MTN")
+# sign-off's mismatch samples run at the typical corner
+MISMATCH_CORNER = "tt"
 
 
 class PredictError(RuntimeError):
@@ -84,6 +86,17 @@ def every_corner(sizing_path, folder=tables.FOLDER, corners_path=corner_file.COR
             for corner in corner_file.load(corners_path)]
 
 
+def spread(sizing_path, corner_name="tt", folder=tables.FOLDER, corners_path=corner_file.CORNERS_FILE,
+           layout=None, kit=None):
+    """The mismatch spread at one corner: each element shifted by one sigma of its kit term."""
+    design_circuit, share = _circuit(sizing_path, layout)
+    corner = corner_file.find(corner_file.load(corners_path), corner_name)
+    devices = devices_for(design_circuit, corner["name"], folder, corners_path)
+    corner_parts = parts.Parts(passives.load(corner["name"], folder, corners_path), devices)
+    return mismatch.spread(design_circuit, share, corner, devices, corner_parts,
+                           SEEDS[design_circuit.input_type], kit)
+
+
 # heading, figure and decimals of each column of the report
 COLUMNS = [("S11 dB", "s11_db", 2), ("S11 p", "s11_p_db", 2), ("S11 n", "s11_n_db", 2), ("gain dB", "gain_db", 2),
            ("gain p", "gain_p_db", 2), ("gain n", "gain_n_db", 2), ("ReZin", "rezin_ohm", 1), ("NF dB", "nf_db", 2),
@@ -130,4 +143,8 @@ def report(predictions, sizing_path, kind="none"):
 def main(sizing_path, folder, corners_path, kind="none", estimate_path=estimate.FILE,
          extraction_path="build/extracted/lna.spice"):
     layout = layout_source(kind, estimate_path, extraction_path)
-    return report(every_corner(Path(sizing_path), folder, corners_path, layout), sizing_path, kind)
+    text = report(every_corner(Path(sizing_path), folder, corners_path, layout), sizing_path, kind)
+    names = [corner["name"] for corner in corner_file.load(corners_path)]
+    if MISMATCH_CORNER not in names:
+        raise PredictError(f"no corner {MISMATCH_CORNER} in {corners_path} for the mismatch spread")
+    return text + "\n\n" + mismatch.report(spread(Path(sizing_path), MISMATCH_CORNER, folder, corners_path, layout))
