@@ -9,7 +9,7 @@ SIZING := design/lna/sizing.toml
 TEMPLATES := $(wildcard clenza/templates/*.j2)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all venv tables netlist layout gds guard-ring antenna quick test signoff second rbias_nd estimate clean
+.PHONY: all venv tables netlist layout gds guard-ring antenna quick test signoff mismatch second rbias_nd estimate clean
 
 all: venv tables netlist gds quick
 
@@ -89,9 +89,29 @@ test: all
 	$(PYTHON) -m pytest -q
 	$(MAKE) antenna
 	$(MAKE) signoff
+	$(MAKE) mismatch
 
 signoff: netlist gds
 	signoff run signoff/lna.toml
+
+# The model's mismatch sigmas at tt against sign-off's 30 samples on the extraction (with the layout
+# estimate), then against 30 samples of the rf and dc benches on the schematic (without it). Both
+# comparisons run before the target fails.
+SAMPLES := build/signoff/lna/spec/values.csv
+
+mismatch: netlist gds
+	@test -s $(SAMPLES) || { echo "make mismatch: no $(SAMPLES); run make signoff first"; exit 1; }
+	@test $(SAMPLES) -nt build/gds/lna.gds -a $(SAMPLES) -nt netlist/lna.spice \
+		|| { echo "make mismatch: $(SAMPLES) is older than the layout or the netlist; run make signoff"; exit 1; }
+	signoff sim signoff/lna.toml rf --corner tt --schematic --samples 30 > build/mismatch_rf.log \
+		|| { tail -5 build/mismatch_rf.log; exit 1; }
+	signoff sim signoff/lna.toml dc --corner tt --schematic --samples 30 > build/mismatch_dc.log \
+		|| { tail -5 build/mismatch_dc.log; exit 1; }
+	status=0; \
+	$(PYTHON) -m clenza mismatch $(SIZING) --layout estimate --values $(SAMPLES) || status=1; \
+	$(PYTHON) -m clenza mismatch $(SIZING) --values build/signoff/lna.sim.rf/spec/values.csv \
+		--dc-runs build/signoff/lna.sim.dc/spec/dc || status=1; \
+	exit $$status
 
 # held-out second sizing, drawn and extracted
 SECOND_SIZING := tests/cases/lna/estimate/sizing.toml
