@@ -550,3 +550,38 @@ def test_diffusion_resistor_geometry_matches_magic(tmp_path):
         # Magic extracts the w and l that the netlist writes
         found = re.findall(r"sky130_fd_pr__res_generic_nd w=(\S+) l=(\S+)", (tmp_path / f"nd_{index}.spice").read_text())
         assert [(float(a), float(b)) for a, b in found] == [(w, l)], name
+
+
+def _centre(one):
+    x0, _, x1, _ = one.extent
+    return (x0 + x1) / 2
+
+
+@pytest.mark.parametrize("outer, inner, counts", [("MBK", "MBN", (6, 1)), ("MBP", "MBM", (2, 2))])
+def test_loop_devices_share_a_centroid(tmp_path, outer, inner, counts):
+    path = edited(tmp_path, "device.mbk", "count", 6)
+    path = edited(tmp_path, "device.mbp", "count", 2, source=path)
+    _, rows, _ = layout.plan(path)
+    placements = [one for row in rows for one in row.placements]
+    outers = [one for one in placements if re.fullmatch(rf"X{outer}(_\d+)?", one.name)]
+    inners = [one for one in placements if re.fullmatch(rf"X{inner}(_\d+)?", one.name)]
+    assert (len(outers), len(inners)) == counts
+
+    # contiguous, the inner device in the middle, and both centroids on one point
+    row = next(row for row in rows if outers[0] in row.placements)
+    order = [one.name for one in sorted(row.placements, key=_centre)]
+    names = [one.name for one in sorted(outers + inners, key=_centre)]
+    start = order.index(names[0])
+    assert order[start:start + len(names)] == names
+    half = len(outers) // 2
+    assert names[half:half + len(inners)] == [one.name for one in inners]
+    middle = sum(map(_centre, inners)) / len(inners)
+    assert abs(sum(map(_centre, outers)) / len(outers) - middle) < 0.01
+    for one in outers + inners:
+        mirror = [other for other in outers + inners if abs(_centre(other) + _centre(one) - 2 * middle) < 0.01]
+        assert mirror and (mirror[0] is one or mirror[0].flip != one.flip), one.name
+
+
+def test_a_row_without_the_loop_keeps_its_order():
+    centre = [floorplan.Placement(name, None, {}) for name in ("XMTR", "XMVB", "XMOTA")]
+    assert floorplan.centroid_order(centre) == (centre, [])

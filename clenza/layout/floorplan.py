@@ -42,6 +42,11 @@ ROWS = (
     RowSpec("pfets", shared="pfet", gap=1.4),
 )
 
+# The constant-gm loop's devices are drawn as common-centroid groups in the middle of their rows:
+# the outer device's instances split in two about the inner's, so that a gradient across the row
+# moves both by the same amount.
+CENTROID = (("MBK", "MBN"), ("MBP", "MBM"))
+
 # Capacitance on the input (drain of mt) costs noise figure at 433 MHz, and on the output (second
 # end of rl) gain. Those terminals take the inner diffusion strips of a transistor, or the upper end
 # of a resistor, whose stub is the shortest.
@@ -159,14 +164,41 @@ def _twins(found, role):
     return pairs
 
 
+def _base(name):
+    return re.sub(r"_\d+$", "", name[1:] if name[:1].upper() == "X" else name).upper()
+
+
+def centroid_order(centre):
+    """The row's shared devices with a common-centroid group in the middle, and its members."""
+    for outer, inner in CENTROID:
+        outers = [one for one in centre if _base(one.name) == outer]
+        inners = [one for one in centre if _base(one.name) == inner]
+        if not (outers and inners):
+            continue
+        half = len(outers) // 2
+        group = outers[:half] + inners + outers[half:]
+        members = {id(one) for one in group}
+        others = [one for one in centre if id(one) not in members]
+        middle = len(others) // 2
+        return others[:middle] + group + others[middle:], group
+    return list(centre), []
+
+
 def device_row(spec, found):
-    centre = [one for (kind, side, _), one in found if not side and kind == spec.shared]
+    centre, group = centroid_order([one for (kind, side, _), one in found if not side and kind == spec.shared])
     total = sum(map(_width, centre)) + spec.gap * max(len(centre) - 1, 0)
-    cursor = -total / 2
+    cursor, lefts = -total / 2, []
     for one in centre:
-        width = _width(one)
-        _put(one, cursor, cursor + width / 2 > 0)
-        cursor += width + spec.gap
+        lefts.append(cursor)
+        cursor += _width(one) + spec.gap
+
+    # a group mirrors about its own middle, every other device about x = 0
+    middle, members = 0.0, {id(one) for one in group}
+    if group:
+        start = lefts[next(k for k, one in enumerate(centre) if one is group[0])]
+        middle = start + (lefts[next(k for k, one in enumerate(centre) if one is group[-1])] + _width(group[-1]) - start) / 2
+    for one, left in zip(centre, lefts):
+        _put(one, left, left + _width(one) / 2 > (middle if id(one) in members else 0))
     placements = list(centre)
 
     cursor = total / 2 + spec.gap if centre else spec.gap / 2

@@ -59,8 +59,8 @@ def main():
              f"# Each phase is the last time after the enable edge that its node lies more than 2 % from",
              f"# its final value (startup.sp); ton is the enable bench's. Schematic, `signoff sim {CONFIG}`.",
              "# loop: v(rs), the loop current; tail: v(ntr); vb: the cascode gate bias; gate: v(gp);",
-             "# start: the first time the node lies within 2 % of its final value.",
              "# input: v(inp), the input node behind its 100 pF capacitor.",
+             "# start: the first time the node lies within 2 % of its final value.",
              "",
              f"{'corner':18s}" + "".join(f"{name.replace('_us', ''):>12s}" for name in PHASES + ("ton_us",))]
     for corner in corners:
