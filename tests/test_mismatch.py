@@ -252,3 +252,66 @@ def test_dc_run_without_its_line_fails(tmp_path):
         mismatch.read_dc_runs(folder)
     with pytest.raises(mismatch.MismatchError, match="no tt mismatch runs"):
         mismatch.read_dc_runs(tmp_path / "nothing")
+
+
+# the study of one group at a time
+
+STUDY = ROOT / "tests/cases/lna/study/mismatch_groups_results.txt"
+NETLIST = ROOT / "netlist/lna.spice"
+
+
+def study_text(netlist_text, rows):
+    digest = mismatch.hashlib.sha256(netlist_text.encode()).hexdigest()
+    header = "run " + " ".join(mismatch.STUDY_COLUMNS)
+    return "\n".join([f"# netlist/lna.spice sha256 {digest}", "", "sigma", header, *rows, ""]) + "\n"
+
+
+def study_rows(common):
+    return [f"{group} 1.0 {value} 0.0 0.5 0.0 {value} {value} 0.5 0.5" for group, value in common.items()]
+
+
+@pytest.mark.parametrize("first, second", [(0.6, 0.3), (0.3, 0.6)])
+def test_study_largest_group_in_both_orders(tmp_path, first, second):
+    groups = list(mismatch.GROUPS)
+    common = {group: 0.01 for group in groups}
+    common[groups[0]], common[groups[2]] = first, second
+    path = tmp_path / "study.txt"
+    path.write_text(study_text("netlist", study_rows(common)))
+    shares = {group: row["gain_cm"] for group, row in mismatch.read_study(path, "netlist").items()}
+    assert mismatch.largest_group(shares) == (groups[0] if first > second else groups[2])
+
+
+def test_study_tie_is_undecided():
+    with pytest.raises(mismatch.MismatchError, match="tie"):
+        mismatch.largest_group({"a": 0.5, "b": 0.5, "c": 0.1})
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("sha256", "sha1"), "no netlist digest"),
+    (lambda text: text.replace("sigma\n", "sigmas\n"), "no sigma table"),
+    (lambda text: text.replace(" 0.25 ", " x ", 1), "not a row of numbers"),
+    (lambda text: text.replace(" 0.25 ", " nan ", 1), "not a row of numbers"),
+    (lambda text: text.replace("gain_cm", "gain_common"), "columns"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("core ")), "no run for core"),
+])
+def test_garbled_study_fails(tmp_path, change, message):
+    common = {group: 0.25 for group in mismatch.GROUPS}
+    path = tmp_path / "study.txt"
+    path.write_text(change(study_text("netlist", study_rows(common))))
+    with pytest.raises(mismatch.MismatchError, match=message):
+        mismatch.read_study(path, "netlist")
+
+
+def test_study_of_another_netlist_fails(tmp_path):
+    path = tmp_path / "study.txt"
+    path.write_text(study_text("netlist", study_rows({group: 0.1 for group in mismatch.GROUPS})))
+    with pytest.raises(mismatch.MismatchError, match="another netlist"):
+        mismatch.read_study(path, "netlist, changed")
+    with pytest.raises(mismatch.MismatchError, match="no study results"):
+        mismatch.read_study(tmp_path / "none.txt", "netlist")
+
+
+def test_largest_common_gain_group_is_the_studys(spread):
+    study = mismatch.read_study(STUDY, NETLIST.read_text())
+    sampled = mismatch.largest_group({group: row["gain_cm"] for group, row in study.items()})
+    assert mismatch.largest_group(spread.groups("gain_common")) == sampled

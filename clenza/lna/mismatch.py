@@ -2,6 +2,7 @@
 import ast
 import csv
 import dataclasses
+import hashlib
 import math
 import os
 import re
@@ -540,3 +541,55 @@ def pending_keys(path):
     if not path.is_file():
         raise MismatchError(f"no pending list at {path}")
     return {line.split()[0] for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")}
+
+
+# the study's one-group runs
+
+STUDY_COLUMNS = ("idd_%", "gain_cm", "gain_diff", "s11_cm", "s11_diff", "gain_p", "gain_n", "s11_p", "s11_n")
+
+
+def read_study(path, netlist_text):
+    """Group -> column -> sampled sigma from the study's results, which must be of this netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise MismatchError(f"{path}: no study results")
+    lines = path.read_text().splitlines()
+    digest = hashlib.sha256(netlist_text.encode()).hexdigest()
+    stamp = next((line.split()[-1] for line in lines if re.match(r"^# \S+ sha256 \w+$", line)), None)
+    if stamp is None:
+        raise MismatchError(f"{path}: no netlist digest")
+    if stamp != digest:
+        raise MismatchError(f"{path}: made on another netlist (sha256 {stamp[:12]}, now {digest[:12]}); "
+                            "run the study again")
+    try:
+        start = lines.index("sigma")
+    except ValueError:
+        raise MismatchError(f"{path}: no sigma table") from None
+    header = lines[start + 1].split()
+    if header[1:] != list(STUDY_COLUMNS):
+        raise MismatchError(f"{path}: sigma table's columns are {' '.join(header[1:])}")
+    found = {}
+    for number, line in enumerate(lines[start + 2:], start + 3):
+        if not line.strip():
+            break
+        words = line.split()
+        name = " ".join(words[:-len(STUDY_COLUMNS)])
+        try:
+            values = [float(word) for word in words[-len(STUDY_COLUMNS):]]
+        except ValueError:
+            raise MismatchError(f"{path}:{number}: not a row of numbers: {line.strip()}") from None
+        if len(words) <= len(STUDY_COLUMNS) or not all(math.isfinite(value) for value in values):
+            raise MismatchError(f"{path}:{number}: not a row of numbers: {line.strip()}")
+        found[name] = dict(zip(STUDY_COLUMNS, values))
+    missing = [group for group in GROUPS if group not in found]
+    if missing:
+        raise MismatchError(f"{path}: no run for {', '.join(missing)}")
+    return {group: found[group] for group in GROUPS}
+
+
+def largest_group(shares):
+    """The group with the largest share, from group -> sigma; a tie is undecided and fails."""
+    ranked = sorted(shares.items(), key=lambda item: -item[1])
+    if len(ranked) > 1 and ranked[0][1] == ranked[1][1]:
+        raise MismatchError(f"groups {ranked[0][0]} and {ranked[1][0]} tie at {ranked[0][1]:g}")
+    return ranked[0][0]

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Spread of the LNA's gain, S11 and supply current with the mismatch of one device group at a time.
 import csv
+import hashlib
 import math
 import os
 import re
@@ -284,10 +285,11 @@ def committed_state():
     return commit, changed
 
 
-def report(commit, changed, models, results, reference_gap):
+def report(commit, changed, models, results, reference_gap, digest):
     state = f"at {commit}" + (f" with uncommitted changes to {', '.join(changed)}" if changed else "")
     lines = [
         f"# Written by {COMMAND} {state}; do not edit.",
+        f"# {NETLIST} sha256 {digest}",
         f"# It ran `signoff sim {CONFIG} rf dc --corner {CORNER} --schematic --samples {SAMPLES} "
         f"-D group=NAME` once for each run below, on a copy of {NETLIST} in which the instances",
         "# outside the run's group use the kit's subcircuits renamed with __nomm and with MC_MM_SWITCH "
@@ -361,7 +363,8 @@ def main():
         raise StudyError(f"{IDD} spans {min(idd)} to {max(idd)} uA with every instance on the __nomm copies")
     print(f"{name}: done", flush=True)
 
-    text = report(commit, changed, models, results, reference_gap)
+    digest = hashlib.sha256(netlist.encode()).hexdigest()
+    text = report(commit, changed, models, results, reference_gap, digest)
     RESULTS.write_text(text)
     print(text, end="")
 
