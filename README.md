@@ -95,6 +95,19 @@ same deck again with its waveform written, and reads ton a second way, from the 
 each period. tests/test_enable.py runs the deck on stand-in blocks whose turn-on follows by hand,
 and tests/test_enable_second.py holds the bench to the peaks at ss_hot on the schematic.
 
+`clenza predict` also prints the mismatch spread at tt: each element's sigma from the kit's own
+mismatch terms (read from the combined library under $PDK_ROOT), the sigmas of Idd, each half's
+gain and S11 and their common part and difference, each with its three largest contributors, and
+the share of each device group. An element whose kit model has no mismatch term is printed with
+zero sigma. `clenza mismatch SIZING --values CSV [--dc-runs FOLDER] [--layout estimate]` holds
+those sigmas within 25 % of sampled ones, and `make mismatch` (part of `make test`) runs it twice:
+against sign-off's 30 samples on the extraction with the layout estimate, and against 30 samples of
+the rf and dc benches on the schematic without it. A miss that signoff/pending lists as
+clenza:misses:mismatch_NETLIST_FIGURE is printed and passes. tests/cases/lna/study/mismatch_groups.py
+runs the same samples with the kit's mismatch kept on one device group at a time, and
+startup_phases.py times the bias loop, the tail reference, the gate bias and the input nodes after
+the enable edge.
+
 `clenza probe DEVICE L W NF` runs one operating point of exactly that instance (W the total width,
 as the netlist writes it) at every corner and prints whether ngspice accepts it, with ngspice's
 own message where it refuses. It exits 1 when any corner refuses.
