@@ -12,20 +12,28 @@ XMH vcore enb vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=32
 + ad=24.65 as=23.2 pd=179.9 ps=169.3
 
 * constant-gm bias generator with start-up
-XMBN nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=2
-+ ad=1.74 as=0.87 pd=13.16 ps=6.58
-XMBK_0 pb nb rs vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=2
-+ ad=1.74 as=0.87 pd=13.16 ps=6.58
-XMBK_1 pb nb rs vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=2
-+ ad=1.74 as=0.87 pd=13.16 ps=6.58
-XMBK_2 pb nb rs vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=2
-+ ad=1.74 as=0.87 pd=13.16 ps=6.58
-XMBK_3 pb nb rs vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=2
-+ ad=1.74 as=0.87 pd=13.16 ps=6.58
-XRBIAS rs vss vss sky130_fd_pr__res_high_po_0p69 l=32
-XMBP pb pb vcore vcore sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2
+XMBN nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=2 nf=4
++ ad=2.61 as=1.74 pd=19.74 ps=13.16
+XMBK_0 pb nb rs vss sky130_fd_pr__nfet_01v8_lvt w=12 l=2 nf=4
++ ad=2.61 as=1.74 pd=19.74 ps=13.16
+XMBK_1 pb nb rs vss sky130_fd_pr__nfet_01v8_lvt w=12 l=2 nf=4
++ ad=2.61 as=1.74 pd=19.74 ps=13.16
+XMBK_2 pb nb rs vss sky130_fd_pr__nfet_01v8_lvt w=12 l=2 nf=4
++ ad=2.61 as=1.74 pd=19.74 ps=13.16
+XMBK_3 pb nb rs vss sky130_fd_pr__nfet_01v8_lvt w=12 l=2 nf=4
++ ad=2.61 as=1.74 pd=19.74 ps=13.16
+XMBK_4 pb nb rs vss sky130_fd_pr__nfet_01v8_lvt w=12 l=2 nf=4
++ ad=2.61 as=1.74 pd=19.74 ps=13.16
+XMBK_5 pb nb rs vss sky130_fd_pr__nfet_01v8_lvt w=12 l=2 nf=4
++ ad=2.61 as=1.74 pd=19.74 ps=13.16
+XRBIAS rs vss vss sky130_fd_pr__res_high_po_0p69 l=40
+XMBP_0 pb pb vcore vcore sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2
 + ad=1.16 as=0.58 pd=9.16 ps=4.58
-XMBM nb pb vcore vcore sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2
+XMBP_1 pb pb vcore vcore sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2
++ ad=1.16 as=0.58 pd=9.16 ps=4.58
+XMBM_0 nb pb vcore vcore sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2
++ ad=1.16 as=0.58 pd=9.16 ps=4.58
+XMBM_1 nb pb vcore vcore sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2
 + ad=1.16 as=0.58 pd=9.16 ps=4.58
 XMSU st vss vcore vcore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -35,10 +43,10 @@ XMSI pb st nb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail reference, gate bias and the OTA bias sink
-XMPT_0 ntr pb vcore vcore sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2
-+ ad=1.16 as=0.58 pd=9.16 ps=4.58
-XMPT_1 ntr pb vcore vcore sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2
-+ ad=1.16 as=0.58 pd=9.16 ps=4.58
+XMPT_0 ntr pb vcore vcore sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=4
++ ad=1.74 as=1.16 pd=13.74 ps=9.16
+XMPT_1 ntr pb vcore vcore sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=4
++ ad=1.74 as=1.16 pd=13.74 ps=9.16
 XMTR ntr ntr rtr vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 nf=1
 + ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRTR rtr vss vss sky130_fd_pr__res_high_po_0p35 l=11.4
@@ -50,8 +58,8 @@ XMPV_1 vb pb vcore vcore sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2
 XMVB vb vb vbs vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.35 nf=2
 + ad=1.392 as=0.696 pd=10.76 ps=5.38
 XRVB vbs vss vss sky130_fd_pr__res_high_po_0p35 l=41
-XMOTA ibias_ota nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2.88 l=1 nf=1
-+ ad=0.8352 as=0.8352 pd=6.34 ps=6.34
+XMOTA ibias_ota nb vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=2
++ ad=1.74 as=0.87 pd=13.16 ps=6.58
 
 * inp half
 XM1P_0 d1p_0 gp inp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1
