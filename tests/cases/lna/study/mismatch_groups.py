@@ -25,7 +25,10 @@ INPUTS = (NETLIST, CONFIG, "tests/cases/lna/study/mismatch_groups.py", "tests/ca
 STUDY = ROOT / "build" / "mismatch_study"
 RESULTS = HERE / "mismatch_groups_results.txt"
 CORNER = "tt"
-SAMPLES = 30
+# Sign-off draws 30 samples, but the sample sigma of 30 is itself uncertain by about 13 %, which can
+# swap two groups 15 % apart (the loop's first 30 read 0.216 dB, its 300 0.288 dB), so the study
+# draws 300 with the same seeds, of which sign-off's 30 are the first.
+SAMPLES = 300
 SUFFIX = "__nomm"
 PREFIX = "sky130_fd_pr__"
 
