@@ -74,7 +74,7 @@ def test_tcl_places_every_instance_and_the_dummies(tmp_path):
     assert painted[True] == {"ndiff", "poly", "nfetlvt", "ndc", "pc", "li", "mcon", "m1"}
 
 
-@pytest.mark.parametrize("section, count, change", [("device.mt", 3, -2), ("device.mt", 5, 2), ("device.mbk", 2, -2)])
+@pytest.mark.parametrize("section, count, change", [("device.mt", 3, -2), ("device.mt", 5, 2), ("device.mbk", 4, -2)])
 def test_tcl_follows_a_count(tmp_path, section, count, change):
     counts = []
     for folder, sizing_path in ((tmp_path / "before", SIZING), (tmp_path / "after", edited(tmp_path, section, "count", count))):

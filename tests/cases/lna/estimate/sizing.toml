@@ -79,9 +79,10 @@ l = 1.0
 nf = 2
 count = 2
 
+# 3 um rather than the drawn LNA's former 2.88 um, a finger width that the tables still measure
 [device.mota]
 model = "nfet_01v8_lvt"
-w = 2.88
+w = 3.0
 l = 1.0
 nf = 1
 count = 1
