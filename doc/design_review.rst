@@ -11,7 +11,8 @@ S1 to S4 are the cases of the plan's second review. Findings I1 onward are from 
 of the iip3 bench's change of tones and window. T1 to T5 are the findings of the plan's third
 review, and C1 onward those of the design review of the stacked cascode. B1 to B3 are the plan's
 review of the bias resistor change, and N1 onward the design review of the n+ diffusion bias
-resistor. Where the covering test is not built yet, the
+resistor. W1 to W3 are the plan's review of the mismatch and start-up changes, and D1 onward the
+design review of the loop sized for matching. Where the covering test is not built yet, the
 row says so and the item stands in signoff/pending.
 
 Findings of the plan's review
@@ -609,9 +610,12 @@ the finding stands as written.
      - The kit gives res_generic_nd no mismatch term, so the 30 samples would hold RBIAS fixed.
      - medium
      - The kind is not drawn, and the LNA document says plainly that its own mismatch would stand
-       in no sample. A device without a mismatch term printed with zero sigma belongs to the
-       mismatch prediction, which is not built yet.
-     - None in this change; the mismatch prediction's own tests will hold it.
+       in no sample. The mismatch prediction gives an element whose kit model has no mismatch
+       term zero sigma and prints it as such; a transistor whose term is removed from a copy of
+       the kit's models fails with the device and the file named.
+     - ``tests/test_mismatch.py::test_kind_without_a_term_is_printed_not_skipped`` (the
+       rbias_nd sizing's RBIAS printed with zero sigma by ``clenza predict``) and
+       ``test_removed_transistor_term_fails``.
 
 Design review of the n+ diffusion bias resistor
 -----------------------------------------------
@@ -708,3 +712,125 @@ library that we use. Its differences between variants are what we weigh.
        is clean in DRC, LVS and extraction.
      - ``tests/test_layout.py`` (the generator against Magic at 0.5, 1 and 2 um);
        ``tests/test_rbias_nd.py`` (drawn checks and the model against the rf and dc benches).
+
+Findings of the plan's review of the mismatch and start-up changes
+------------------------------------------------------------------
+
+The plan's review of the mismatch and start-up changes (W1 to W3) read the requirements and the
+plan's paragraphs on the mismatch prediction, the turn-on estimate and the loop sized for
+matching.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - W1
+     - The turn-on estimate charges an nfet pair's input nodes with the tail current, which reads
+       1.7 us at ss_cold against 1.38 us on the schematic.
+     - high
+     - Not built yet: the turn-on estimate and the stiffer gate-bias drive come with the next
+       issue. The phases are measured on their own now (loop current, tail reference, gate bias,
+       input nodes) at ss_cold, ff_cold_res_high, ss_hot and tt.
+     - ``tests/cases/lna/study/startup_phases.py`` (its results file); the estimate's check
+       against the enable bench is not built (lna:spec:ton_us).
+   * - W2
+     - The per-half gain sigma on the schematic is 0.66 dB, so an allowance of 2.5 sigma
+       (1.66 dB) does not cover the extracted worst sample, 2.25 dB below nominal.
+     - high
+     - The predicted sigmas are held within 25 % to sign-off's 30 samples on the extraction (its
+       spec/values.csv) with the layout estimate in the model, and to 30 schematic samples
+       without it. The sizer's allowance of 3 times the predicted sigma comes with the sizer.
+     - ``make mismatch`` (part of ``make test``), whose misses stand in signoff/pending as
+       clenza:misses:mismatch_*; ``tests/test_mismatch.py`` for the window, the sums and the
+       readers; the allowance is in clenza:sizer.
+   * - W3
+     - Halving the whole common spread needs about 17 times the loop's area, off the tables'
+       length grid.
+     - medium
+     - The aim is the loop's own share, halved. MBN and MBK went to L 2 um with K from 4 to 6 and
+       RBIAS from 32 to 40 um (one unit of its own width), and the pfet mirror and MPT to L 2 um
+       at the same W/L. The loop's share of the common gain fell from 0.589 to 0.226 dB at tt on
+       the schematic (LNA document, Mismatch).
+     - ``tests/cases/lna/study/mismatch_groups.py`` (its results file);
+       ``tests/test_mismatch.py::test_largest_common_gain_group_is_the_studys``; the 30 samples
+       in ``signoff run signoff/lna.toml``; the enable bench at nine corners.
+
+Design review of the loop sized for matching
+--------------------------------------------
+
+Before the loop was drawn, one fresh reviewer with only the plan, the locked limits, the kit and
+the netlist worked the proposed change on ngspice on the schematic: MBN and MBK at L 2 um with K
+6 and RBIAS 40 um, MBP, MBM, MPT and MPV at L 2 um at the same W/L, and MOTA at L 2 um. It ran
+the rf, dc and enable benches at nine corners, 30 samples at tt and the study of one group at a
+time, before and after. The proposal met its matching aim (the loop's share of the common gain
+0.589 to 0.226 dB) and every row of the rf and dc benches, and failed the turn-on rule. The
+drawn loop differs from the proposal in one device, MPV, which stays at L 1 um (D1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - D1
+     - The slowest corner's ton rises by 83 ns on the schematic (ff_cold_res_high 1.447 to
+       1.530 us), past the 50 ns allowed, because the gates on pb grow from 24 to 96 um2 and the
+       loop current settles in 182 ns instead of 88 ns. Putting the whole pfet side back at L 1 um
+       keeps ton but loses the halving (MBP and MBM give 0.478 dB).
+     - high
+     - MPV, which only feeds the gate-bias replica and whose mismatch moves the common gain by
+       less than 0.01 dB, stays at L 1 um. On the schematic the slowest corner then reads
+       1.438 us (ff_cold_res_high), 9 ns faster than before, and every corner that met 1 us
+       still does. A larger start-up injector MSI (2 and 4 um) changed nothing.
+     - The enable bench at nine corners in ``signoff run signoff/lna.toml``;
+       ``tests/cases/lna/study/startup_phases.py`` before and after (LNA document, Mismatch).
+   * - D2
+     - At ff_hot_res_high the envelope dips late to -1.04 dB near 1.4 us after the change
+       (-0.69 dB before), so ton there jumps from 1.037 to 1.436 us on the schematic; ton sits on
+       a cliff at that corner and at ff_cold_res_high.
+     - medium
+     - The dip belongs to the gate-bias and input-node settling that the next issue's start-up
+       drive mends. With MPV at L 1 um the schematic reads 1.413 us there, still under the
+       slowest corner. A figure for the largest error after the first entry into the 1 dB band
+       is not built.
+     - The enable bench at nine corners; the ton row stays in signoff/pending (lna:spec:ton_us).
+   * - D3
+     - The model's least saturation margin (87.8 mV, ff_hot) lies 23 mV above ngspice's least
+       over nine corners (64.6 mV, the tails at ss_hot_res_low).
+     - medium
+     - The model runs the four locked corners only, so the two figures are taken over different
+       corners. At ss_hot, the locked corner where ngspice's least lies, the model reads 82.8 mV
+       against 85.0 mV. The crossings are held by the dc bench alone until the model has them
+       (review of the work items, I2).
+     - ``tests/test_predict.py`` (the margin at tt, ss_hot and ff_cold within 10 mV of the dc
+       bench); the sat_margin_mv row at nine corners in ``signoff run signoff/lna.toml``.
+   * - D4
+     - MPV at L 2 um leaves saturation at the low-rail corners (-14 mV at ss_hot_res_low, +4 mV
+       before), so vb would follow vcore there.
+     - low
+     - MPV stays at L 1 um, so its margin is what it was. It is still -4 mV at ff_hot_low_vdd,
+       as before the change, and no row holds it.
+     - None; the dc bench prints the core devices' margins only.
+   * - D5
+     - The model predicts the loop's share 27 to 49 % above the study (0.748 against 0.589 dB
+       before, 0.337 against 0.226 dB after).
+     - low
+     - The high side is safe for the rows. The per-device shifts agree with ngspice within 3 %
+       (LNA document, Mismatch), so the gap lies between one-sigma sums and 30 samples.
+     - ``make mismatch``; the group study's results beside ``clenza predict``.
+   * - D6
+     - The OTA sink reads 1.98 uA at tt with its pin at vdd, but 1.82 uA at 0.6 V and 1.76 uA at
+       0.4 V, because MOTA's drain voltage differs from MBN's.
+     - low
+     - None now. L 2 um halves the error of L 1 um; MOTA is trimmed at the OTA's own input voltage
+       when the OTA is designed.
+     - ``tests/test_ota_bias.py`` at the dc bench's pin voltage; the OTA's row in
+       signoff/pending.

@@ -150,8 +150,8 @@ def copy_tables(tmp_path, corner="ss_hot"):
 
 def test_missing_finger_table_is_named(tmp_path):
     folder = copy_tables(tmp_path)
-    (folder / "ss_hot/nfet_01v8_lvt_f3.npz").unlink()
-    with pytest.raises(tables.TableError, match="nfet_01v8_lvt at ss_hot: no table of 3 um fingers"):
+    (folder / "ss_hot/nfet_01v8_lvt_f4.npz").unlink()
+    with pytest.raises(tables.TableError, match="nfet_01v8_lvt at ss_hot: no table of 4 um fingers"):
         evaluate(folder=folder)
 
 

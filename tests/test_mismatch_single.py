@@ -14,8 +14,8 @@ DECK = ROOT / "tests/cases/models/mismatch_single.sp"
 DEVICE = "sky130_fd_pr__nfet_01v8_lvt"
 INSTANCE = "XMBN"
 COUNT = 200
-# MBN is diode-connected at about 0.52 V and 3.6 uA in the LNA at tt
-BIAS = 0.52
+# MBN is diode-connected at about 0.50 V and 3.6 uA in the LNA at tt
+BIAS = 0.50
 TIMEOUT = 120
 SWITCH_OFF = ".param MC_MM_SWITCH=0"
 

@@ -32,11 +32,11 @@ def test_grid_is_the_plans():
 
 def test_unit_finger_is_the_widest_roles():
     fingers = tables.unit_fingers(SIZING)
-    assert fingers == {"nfet_01v8_lvt": 4.0, "pfet_01v8_lvt": 2.0, "pfet_01v8": 5.0}
+    assert fingers == {"nfet_01v8_lvt": 3.0, "pfet_01v8_lvt": 2.0, "pfet_01v8": 5.0}
 
 
 def test_other_finger_widths_are_those_the_model_solves():
-    assert tables.finger_widths(SIZING) == {"nfet_01v8_lvt": [2.4, 2.88, 3.0], "pfet_01v8_lvt": [],
+    assert tables.finger_widths(SIZING) == {"nfet_01v8_lvt": [2.4, 4.0], "pfet_01v8_lvt": [],
                                             "pfet_01v8": []}
     # the start-up and inverter roles get none of their own
     assert set(tables.WITHOUT_TABLE) == {"msu", "msd", "msi", "mip", "min"}
@@ -47,7 +47,7 @@ def test_unit_finger_of_an_unused_device_is_five_um(tmp_path):
     sizing = tmp_path / "sizing.toml"
     sizing.write_text(SIZING.read_text().replace('"pfet_01v8_lvt"', '"nfet_01v8"'))
     fingers = tables.unit_fingers(sizing)
-    assert fingers["nfet_01v8_lvt"] == 4.0
+    assert fingers["nfet_01v8_lvt"] == 3.0
     assert fingers["pfet_01v8_lvt"] == tables.DEFAULT_FINGER
 
 
@@ -269,7 +269,7 @@ def test_every_finger_width_of_the_sizing_has_its_table():
                 table = tables.load(device, corner["name"], built(), CORNERS, finger)
                 assert table.metadata["finger_width"] == finger
                 assert table.path.name == tables.file_name(device, finger)
-    unit = tables.load("nfet_01v8_lvt", "ss_hot", built(), CORNERS, 4.0)
+    unit = tables.load("nfet_01v8_lvt", "ss_hot", built(), CORNERS, 3.0)
     assert unit.path.name == "nfet_01v8_lvt.npz"
 
 
