@@ -482,12 +482,12 @@ nominal gain, and the gains of the two halves correlated at 0.94.
 
 Each device has four times its former gate area at the same W/L, so its threshold sigma halves.
 The larger ratio K (6 against 4) and the longer RBIAS put more voltage across RBIAS (55 to 82 mV
-over the corners against 41 to 70 mV), which lowers the loop current's sensitivity to the
-offsets, and RBIAS was lengthened to keep the current. MPV stays at L 1 um (Start-up phases). The
-layout draws MBK_0 to MBK_2, MBN and MBK_3 to MBK_5 in one row about a common centroid, and
-MBP_0, MBM_0, MBM_1 and MBP_1 likewise, each group mirrored about its own middle
-(tests/test_layout.py::test_loop_devices_share_a_centroid). The block's area went from 14555 to
-20434 um2.
+over the nine corners against 41 to 70 mV, in the design review's runs), which lowers the loop
+current's sensitivity to the offsets, and RBIAS was lengthened to keep the current. MPV stays at
+L 1 um (Start-up phases). The layout draws MBK_0 to MBK_2, MBN and MBK_3 to MBK_5 in one row about
+a common centroid, and MBP_0, MBM_0, MBM_1 and MBP_1 likewise, each group mirrored about its own
+middle (tests/test_layout.py::test_loop_devices_share_a_centroid). The block's area went from
+14555 um2 in the former datasheet to 20434 um2.
 
 ### The model's prediction
 
