@@ -58,8 +58,10 @@ XMPV_1 vb pb vcore vcore sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2
 XMVB vb vb vbs vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.35 nf=2
 + ad=1.392 as=0.696 pd=10.76 ps=5.38
 XRVB vbs vss vss sky130_fd_pr__res_high_po_0p35 l=41
-XMOTA ibias_ota nb vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=2
-+ ad=1.74 as=0.87 pd=13.16 ps=6.58
+XMOTA_0 ibias_ota nb vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 nf=1
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMOTA_1 ibias_ota nb vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 nf=1
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * inp half
 XM1P_0 d1p_0 gp inp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1

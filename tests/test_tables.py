@@ -284,9 +284,9 @@ def test_table_with_other_fingers_than_its_name_raises(tmp_path):
     folder = tmp_path / "tables"
     (folder / "ss_hot").mkdir(parents=True)
     shutil.copy(built() / "ss_hot/nfet_01v8_lvt.npz", folder / "ss_hot")
-    shutil.copy(built() / "ss_hot/nfet_01v8_lvt_f2.4.npz", folder / "ss_hot/nfet_01v8_lvt_f3.npz")
-    with pytest.raises(tables.TableError, match="holds 2.4 um fingers, not 3"):
-        tables.load("nfet_01v8_lvt", "ss_hot", folder, CORNERS, 3.0)
+    shutil.copy(built() / "ss_hot/nfet_01v8_lvt_f2.4.npz", folder / "ss_hot/nfet_01v8_lvt_f4.npz")
+    with pytest.raises(tables.TableError, match="holds 2.4 um fingers, not 4"):
+        tables.load("nfet_01v8_lvt", "ss_hot", folder, CORNERS, 4.0)
 
 
 @pytest.mark.tools
