@@ -94,13 +94,16 @@ schematic at tt, within 1 mV.
 
 ## OTA bias sink
 
-MOTA mirrors the bias generator's nb into ibias_ota. At 3 um by 2 um with two fingers, beside
-MBN at the same length, it sinks 1.97 uA at tt on the extraction, and tests/test_ota_bias.py holds
+MOTA mirrors the bias generator's nb into ibias_ota. As two instances of one 3 um finger at L 2 um,
+beside MBN at the same length, it sinks 1.97 uA at tt on the extraction, and tests/test_ota_bias.py holds
 that figure to 2 uA within 5 % through the dc bench at tt, with the pin at vdd. Over the corners
 it follows the bias generator from 1.43 uA (ss_cold) to 2.64 uA (ff_hot), and no row bounds it
 yet. At a lower pin voltage it sinks less, 1.82 uA at 0.6 V on the schematic at tt, since with the
 pin at vdd its drain sits 0.7 V above MBN's and channel-length modulation adds about 10 %. The OTA
-must therefore trim it at its own input voltage (design review D6). A finger width off the 0.01 um grid is refused by the sizing reader, because at
+must therefore trim it at its own input voltage (design review D6). It is two instances rather than one device of two fingers, because ngspice without the kit's hsa
+mode bins a 6 um device at L 2 um on its total width and refuses it (Pclm below zero), and
+tests/test_models.py holds every size of the netlist in both modes. A finger width off the 0.01 um
+grid is refused by the sizing reader, because at
 2.885 um Magic drew a 2.89 um device whose diffusion missed its wiring, and only LVS noticed.
 
 ## Antennas
@@ -478,7 +481,7 @@ nominal gain, and the gains of the two halves correlated at 0.94.
 | MBP, MBM | 2 um x 2 fingers, L 1 um | 2 of 2 um x 2 fingers each, L 2 um |
 | MPT | 2 of 2 um x 2 fingers, L 1 um | 2 of 2 um x 4 fingers, L 2 um |
 | MPV | 2 of 2 um x 2 fingers, L 1 um | unchanged |
-| MOTA | 2.88 um x 1 finger, L 1 um | 3 um x 2 fingers, L 2 um |
+| MOTA | 2.88 um x 1 finger, L 1 um | 2 of 3 um x 1 finger, L 2 um |
 
 Each device has four times its former gate area at the same W/L, so its threshold sigma halves.
 The larger ratio K (6 against 4) and the longer RBIAS put more voltage across RBIAS (55 to 82 mV
@@ -544,15 +547,15 @@ samples read 0.216 dB and its 300 read 0.288 dB.
 |---|---|---|---|---|---|
 | constant-gm loop | 9.37 % | 0.629 dB | 4.37 % | 0.288 dB | 4.80 %, 0.329 dB |
 | gate bias | 0.28 % | 0.007 dB | 0.22 % | 0.001 dB | 0.24 %, 0.003 dB |
-| tail mirror | 3.97 % | 0.313 dB | 3.16 % | 0.249 dB | 3.39 %, 0.279 dB |
+| tail mirror | 3.97 % | 0.313 dB | 3.19 % | 0.251 dB | 3.39 %, 0.279 dB |
 | core | 0.02 % | 0.009 dB | 0.02 % | 0.010 dB | 0.01 %, 0.011 dB |
 | start-up, OTA sink and enable | 0.08 % | 0.000 dB | 0.04 % | 0.000 dB | 0.04 %, 0.000 dB |
-| every device | 10.45 % | 0.724 dB | 5.33 % | 0.371 dB | 5.88 %, 0.432 dB |
+| every device | 10.45 % | 0.724 dB | 5.39 % | 0.376 dB | 5.88 %, 0.432 dB |
 
 The before columns are the study at aab88f9 on the netlist of e3a1bfc
-(mismatch_groups_before_loop_change.txt), the after columns the study on the netlist of b48f262
+(mismatch_groups_before_loop_change.txt), the after columns the study at 23374a3
 (mismatch_groups_results.txt). The loop's own share of the common gain fell from 0.629 to 0.288 dB,
-to 0.46 of its former figure, and the whole common spread from 0.724 to 0.371 dB. The loop is
+to 0.46 of its former figure, and the whole common spread from 0.724 to 0.376 dB. The loop is
 still the largest group, ahead of the tail mirror, in the study as in the model, and
 tests/test_mismatch.py holds that the two agree. Before the change the model read 0.748 dB for the
 loop and 0.820 dB for the common gain (its tables then held the 2.88 um finger). The largest
