@@ -315,3 +315,23 @@ def test_largest_common_gain_group_is_the_studys(spread):
     study = mismatch.read_study(STUDY, NETLIST.read_text())
     sampled = mismatch.largest_group({group: row["gain_cm"] for group, row in study.items()})
     assert mismatch.largest_group(spread.groups("gain_common")) == sampled
+
+
+# the shifts study's netlist edit
+
+def test_shift_study_moves_each_instance_in_the_threshold_sense():
+    import sys
+    sys.path.insert(0, str(ROOT / "tests/cases/lna/study"))
+    import mismatch_shifts
+    netlist = ("XMBP_0 pb pb vcore vcore sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2\n"
+               "+ ad=1 as=1\n"
+               "XMBP_1 pb pb vcore vcore sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2\n"
+               "XMBN nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=2 nf=4\n")
+    lines = mismatch_shifts.shifted(netlist, "MBP", 0.002).splitlines()
+    assert lines[0] == "VMBP_0_OFFSET pb_offset_xmbp_0 pb 0.002"
+    assert lines[1].split()[:3] == ["XMBP_0", "pb", "pb_offset_xmbp_0"] and lines[2] == "+ ad=1 as=1"
+    assert lines[3] == "VMBP_1_OFFSET pb_offset_xmbp_1 pb 0.002"
+    # an nfet's gate goes down to raise its threshold
+    assert mismatch_shifts.shifted(netlist, "MBN", 0.001).splitlines()[-2] == "VMBN_OFFSET nb_offset_xmbn nb -0.001"
+    with pytest.raises(mismatch_shifts.StudyError, match="no instance of MTR"):
+        mismatch_shifts.shifted(netlist, "MTR", 0.001)
