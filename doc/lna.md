@@ -39,49 +39,49 @@ generators for every other device.
 
 ## Datasheet
 
-The figures below come from `signoff run signoff/lna.toml` at commit aab88f9 (signoff 1.6c, the
+The figures below come from `signoff run signoff/lna.toml` at commit 23374a3 (signoff 1.6c, the
 extraction with wire resistance, nine corners: the four locked corners tt, ss_hot, ff_cold and
 ff_hot, and the crossings ss_cold, ff_hot_low_vdd, ss_hot_res_low, ff_cold_res_high and
-ff_hot_res_high). The block is the one of b48f262, with the constant-gm loop sized for matching
-(Mismatch). The verdict was SIGNOFF OPEN: drc, lvs, pex and both planted faults (guard ring, drop
-gamma/alpha) passed, and every row that failed stands in signoff/pending. Mismatch rows are 30
-samples at tt.
+ff_hot_res_high), with the constant-gm loop sized for matching (Mismatch). The verdict was
+SIGNOFF OPEN: drc, lvs, pex and both planted faults (guard ring, drop gamma/alpha) passed, and
+every row that failed stands in signoff/pending. Mismatch rows are 30 samples at tt.
 
 | row | limit | worst | where | best | status |
 |---|---|---|---|---|---|
-| S11, differential, over the band | at most -10 dB | -12.84 dB | ff_cold | -13.75 dB | met |
+| S11, differential, over the band | at most -10 dB | -12.85 dB | ff_cold | -13.75 dB | met |
 | NF, source at 290 K, over the band | at most 5 dB | 5.11 dB | ss_hot | 3.23 dB | missed |
-| gain, differential, 100 fF loads, over the band | at least 12 dB | 13.08 dB | ss_hot | 16.13 dB | met |
+| gain, differential, 100 fF loads, over the band | at least 12 dB | 13.10 dB | ss_hot | 16.15 dB | met |
 | supply current, enabled | at most 250 uA | 192.8 uA | ff_hot | 95.1 uA | met |
 | supply current, disabled | at most 100 nA | 0.156 nA | ff_hot | 0.034 nA | met |
-| S11 at inp, with mismatch | at most -10 dB | -13.43 dB | tt sample 10 | -13.80 dB | met |
-| S11 at inn, with mismatch | at most -10 dB | -13.21 dB | tt sample 10 | -13.68 dB | met |
-| gain inp to outp, with mismatch | at least 12 dB | 13.66 dB | tt sample 17 | 15.47 dB | met |
-| gain inn to outn, with mismatch | at least 12 dB | 13.97 dB | tt sample 25 | 15.58 dB | met |
-| least Vds - Vdsat of the core devices (own row) | at least 50 mV | 66.8 mV | ss_hot_res_low | 157.8 mV | met |
+| S11 at inp, with mismatch | at most -10 dB | -13.55 dB | tt sample 25 | -13.80 dB | met |
+| S11 at inn, with mismatch | at most -10 dB | -13.34 dB | tt sample 18 | -13.70 dB | met |
+| gain inp to outp, with mismatch | at least 12 dB | 13.61 dB | tt sample 25 | 15.05 dB | met |
+| gain inn to outn, with mismatch | at least 12 dB | 13.56 dB | tt sample 25 | 15.44 dB | met |
+| least Vds - Vdsat of the core devices (own row) | at least 50 mV | 66.8 mV | ss_hot_res_low | 157.9 mV | met |
 | area (stretch) | at most 40000 um2 | 20434 um2 | bounding box | | met |
 | enable to settled gain within 1 dB | at most 1 us | 1.475 us | ff_hot_res_high | 0.756 us | missed |
 | OTA release margin, OTA common mode at 2 us | at least 0 ns, at most 20 mV | | | | not measured, no start-up bench yet |
-| IIP3, two tones (stretch) | at least -5 dBm | -20.51 dBm | ss_cold | -15.68 dBm | missed |
+| IIP3, two tones (stretch) | at least -5 dBm | -20.51 dBm | ss_cold | -15.69 dBm | missed |
 | SFDR (stretch) | at least 60 dB | 54.56 dB | ss_cold | 57.16 dB | missed |
 
-The worst of the 30 mismatch samples lies 0.98 dB below the nominal gain at tt (14.65 dB) on the
-inp half and 0.68 dB on the inn half, against 2.25 dB before the loop was sized for matching. The
-least gain, 13.08 dB at ss_hot, leaves 1.08 dB to the row.
+The worst of the 30 mismatch samples lies 1.05 dB below the nominal gain at tt (14.67 dB) on the
+inp half and 1.10 dB on the inn half, against 2.25 dB before the loop was sized for matching, and
+the gains of the two halves correlate at 0.79 (0.94 before). The least gain, 13.10 dB at ss_hot,
+leaves 1.10 dB to the row.
 The same sign-off run at each corner, read from its own logs (build/signoff/lna/spec/BENCH/CORNER).
 The column iota is the current that the block sinks at ibias_ota.
 
 | corner | NF (dB) | S11 (dB) | gain (dB) | Re(Zin) (ohm) | Idd (uA) | margin (mV) | iota (uA) | ton (us) | IIP3 (dBm) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 4.20 | -13.72 | 14.65 | 788 | 138.7 | 134.2 | 1.97 | 0.984 | -17.31 |
-| ss_hot | 5.11 | -12.87 | 13.08 | 881 | 129.2 | 88.1 | 1.84 | 1.097 | -17.80 |
-| ff_cold | 3.23 | -12.84 | 16.13 | 682 | 147.1 | 151.8 | 2.12 | 0.756 | -17.02 |
-| ff_hot | 4.61 | -13.12 | 15.48 | 704 | 192.8 | 88.0 | 2.64 | 0.795 | -17.00 |
-| ss_cold | 3.64 | -12.99 | 13.27 | 876 | 95.1 | 90.8 | 1.43 | 1.424 | -20.51 |
-| ff_hot_low_vdd | 4.70 | -13.18 | 15.03 | 724 | 184.5 | 74.6 | 2.54 | 0.834 | -17.13 |
-| ss_hot_res_low | 4.93 | -13.28 | 14.56 | 756 | 174.6 | 66.8 | 2.50 | 0.823 | -15.68 |
-| ff_cold_res_high | 3.33 | -13.75 | 14.53 | 816 | 108.7 | 157.8 | 1.57 | 1.473 | -19.74 |
-| ff_hot_res_high | 4.76 | -13.74 | 13.92 | 834 | 142.7 | 90.2 | 1.95 | 1.475 | -18.53 |
+| tt | 4.20 | -13.72 | 14.67 | 788 | 138.7 | 134.2 | 1.97 | 0.984 | -17.32 |
+| ss_hot | 5.11 | -12.88 | 13.10 | 882 | 129.2 | 88.1 | 1.84 | 1.097 | -17.80 |
+| ff_cold | 3.23 | -12.85 | 16.15 | 683 | 147.1 | 151.8 | 2.12 | 0.756 | -17.02 |
+| ff_hot | 4.61 | -13.13 | 15.50 | 704 | 192.8 | 88.1 | 2.64 | 0.797 | -17.01 |
+| ss_cold | 3.64 | -12.99 | 13.29 | 876 | 95.1 | 90.8 | 1.43 | 1.424 | -20.51 |
+| ff_hot_low_vdd | 4.70 | -13.18 | 15.05 | 724 | 184.5 | 74.6 | 2.54 | 0.837 | -17.14 |
+| ss_hot_res_low | 4.93 | -13.29 | 14.57 | 756 | 174.6 | 66.8 | 2.50 | 0.825 | -15.69 |
+| ff_cold_res_high | 3.33 | -13.75 | 14.54 | 816 | 108.7 | 157.9 | 1.57 | 1.473 | -19.74 |
+| ff_hot_res_high | 4.76 | -13.74 | 13.94 | 835 | 142.7 | 90.2 | 1.95 | 1.475 | -18.54 |
 
 The benches are tests/cases/lna/rf.sp and dc.sp. Both drive each input from 500 ohm through
 100 pF and load each output with 100 fF. The rf bench reads NF as
@@ -94,17 +94,20 @@ schematic at tt, within 1 mV.
 
 ## OTA bias sink
 
-MOTA mirrors the bias generator's nb into ibias_ota. As two instances of one 3 um finger at L 2 um,
-beside MBN at the same length, it sinks 1.97 uA at tt on the extraction, and tests/test_ota_bias.py holds
-that figure to 2 uA within 5 % through the dc bench at tt, with the pin at vdd. Over the corners
-it follows the bias generator from 1.43 uA (ss_cold) to 2.64 uA (ff_hot), and no row bounds it
-yet. At a lower pin voltage it sinks less, 1.82 uA at 0.6 V on the schematic at tt, since with the
-pin at vdd its drain sits 0.7 V above MBN's and channel-length modulation adds about 10 %. The OTA
-must therefore trim it at its own input voltage (design review D6). It is two instances rather than one device of two fingers, because ngspice without the kit's hsa
-mode bins a 6 um device at L 2 um on its total width and refuses it (Pclm below zero), and
-tests/test_models.py holds every size of the netlist in both modes. A finger width off the 0.01 um
-grid is refused by the sizing reader, because at
-2.885 um Magic drew a 2.89 um device whose diffusion missed its wiring, and only LVS noticed.
+MOTA mirrors the bias generator's nb into ibias_ota. It is two instances of one 3 um finger at
+L 2 um, beside MBN at the same length, and sinks 1.97 uA at tt on the extraction.
+tests/test_ota_bias.py holds that figure to 2 uA within 5 % through the dc bench at tt, with the
+pin at vdd. Over the corners it follows the bias generator from 1.43 uA (ss_cold) to 2.64 uA
+(ff_hot), and no row bounds it yet. At a lower pin voltage it sinks less (1.82 uA at 0.6 V at tt
+in the design review's run, with MOTA then one device of two fingers), since with the pin at vdd
+its drain sits 0.7 V above MBN's and channel-length modulation adds about 10 %. The OTA must
+therefore trim it at its own input voltage (design review D6).
+
+MOTA is two instances rather than one device of two fingers, because ngspice without the kit's
+hsa mode bins a 6 um device at L 2 um on its total width and refuses it (Pclm below zero), and
+tests/test_models.py holds every size of the netlist in both modes. A finger width off the
+0.01 um grid is refused by the sizing reader, because at 2.885 um Magic drew a 2.89 um device
+whose diffusion missed its wiring, and only LVS noticed.
 
 ## Antennas
 
@@ -154,27 +157,28 @@ lies within 0.04 dB of the final gain, against 0.1 dB before. A corner of the ex
 | tt | 0.984 | 0.887 | 1.014 | 0.906 |
 | ss_hot | 1.097 | 0.991 | 1.226 | 1.069 |
 | ff_cold | 0.756 | 0.705 | 0.786 | 0.740 |
-| ff_hot | 0.795 | 0.731 | 0.763 | 0.724 |
+| ff_hot | 0.797 | 0.731 | 0.763 | 0.724 |
 | ss_cold | 1.424 | 1.337 | 1.461 | 1.376 |
-| ff_hot_low_vdd | 0.834 | 0.754 | 0.777 | 0.733 |
-| ss_hot_res_low | 0.823 | 0.717 | 0.878 | 0.659 |
+| ff_hot_low_vdd | 0.837 | 0.754 | 0.777 | 0.733 |
+| ss_hot_res_low | 0.825 | 0.717 | 0.878 | 0.659 |
 | ff_cold_res_high | 1.473 | 1.438 | 1.108 | 1.447 |
 | ff_hot_res_high | 1.475 | 1.413 | 1.076 | 1.037 |
 
-The extraction figures come from the sign-off run at aab88f9 (Datasheet), the schematic ones from
-`signoff sim signoff/lna.toml enable --schematic --samples 0` on the netlist of b48f262. The
-columns before the loop change are the same commands on the block of b3d606e and on the netlist of
-e3a1bfc. The row misses at four corners of the extraction and at four of the schematic, so
-lna:spec:ton_us stays in signoff/pending. The loop sized for matching had to keep the slowest
-corner within 50 ns of its former figure and every corner that met 1 us under it: the slowest
-corner of the extraction went from 1.461 us (ss_cold) to 1.475 us (ff_hot_res_high), and of the
-schematic from 1.447 to 1.438 us (ff_cold_res_high). tt now meets the row on the extraction.
+The extraction figures come from the sign-off run at 23374a3 (Datasheet), the schematic ones from
+`signoff sim signoff/lna.toml enable --schematic --samples 0` at 23374a3, which read the same on
+the netlist of b48f262, before MOTA was split. The columns before the loop change are the same
+commands on the block of b3d606e and on the netlist of e3a1bfc. The row misses at four corners of
+the extraction and at three of the schematic, so lna:spec:ton_us stays in signoff/pending. The
+loop sized for matching had to keep the slowest corner within 50 ns of its former figure and
+every corner that met 1 us under it. The slowest corner of the extraction went from 1.461 us
+(ss_cold) to 1.475 us (ff_hot_res_high), and of the schematic from 1.447 to 1.438 us
+(ff_cold_res_high). tt now meets the row on the extraction, and ss_hot on the schematic.
 
 The two fast corners with the resistors high moved by about 0.4 us on the extraction, and
 ff_hot_res_high by the same on the schematic, without a large change in the settling itself. At
 both corners the gain overshoots by up to 3.5 dB between 0.6 and 1.0 us and then undershoots,
-and the undershoot near 1.4 us lies within a few hundredths of a dB of 1 dB (design review D2), so
-a small change of its depth moves the figure between about 1.1 and 1.45 us. On the extraction
+and the undershoot near 1.4 us reaches about 1 dB (1.04 to 1.14 dB on the schematic in the design
+review's runs, D2), so a small change of its depth moves the figure between about 1.1 and 1.45 us. On the extraction
 before the change ff_cold_res_high stood on the fast side of that step, and now both stand on the
 slow side. The slowest corners are otherwise ss_cold, which has the least bias current, and ss_hot.
 The mend, a stiffer start-up drive of the gate bias and a turn-on estimate in the model held to
@@ -201,7 +205,7 @@ band again by about 2 % near 1 us.
 | tt, after | 0.217 | 0.234 | 0.953 | 0.992 | 1.158 | 0.887 |
 
 All figures are in us on the schematic, before at cf173d4 (the netlist of e3a1bfc) and after at
-b48f262 (tests/cases/lna/study/startup_phases_results.txt). The loop's four times larger gates
+23374a3 (tests/cases/lna/study/startup_phases_results.txt). The loop's four times larger gates
 make its current settle about twice as late, 0.08 to 0.17 us more. The turn-on is set by the
 gate bias and the input nodes behind their 100 pF capacitors, which settle 1.1 to 1.7 us after
 the edge, and those got faster, because MPV, which feeds the gate-bias replica, keeps L 1 um while
@@ -514,26 +518,29 @@ At tt after the change, with its three largest contributors:
 | gain, difference | 0.142 dB | MTN 0.084, MTP 0.084, RDN 0.054 |
 | S11, each half | 0.500 dB | MBP 0.312, MTR 0.249, MTP or MTN 0.149 |
 
-The predicted sigmas against the samples (`make mismatch`, and the study of one group at a time
-with 300 samples):
+The predicted sigmas against the samples (`make mismatch` after the sign-off run at 23374a3, and
+the study of one group at a time with 300 samples):
 
 | figure | predicted, schematic | 30 samples, schematic | 300 samples, schematic | predicted with the layout estimate | 30 samples, extraction |
 |---|---|---|---|---|---|
-| gain inp to outp | 0.454 dB | 0.306 dB | 0.397 dB | 0.442 dB | 0.452 dB |
-| gain inn to outn | 0.454 dB | 0.333 dB | 0.388 dB | 0.445 dB | 0.386 dB |
-| S11 at inp | 0.500 dB | 0.376 dB | 0.447 dB | 0.073 dB | 0.091 dB |
-| S11 at inn | 0.500 dB | 0.405 dB | 0.441 dB | 0.115 dB | 0.104 dB |
-| Idd | 5.88 % | 4.31 % | 5.33 % | | |
+| gain inp to outp | 0.454 dB | 0.333 dB | 0.405 dB | 0.442 dB | 0.356 dB |
+| gain inn to outn | 0.454 dB | 0.345 dB | 0.395 dB | 0.445 dB | 0.373 dB |
+| S11 at inp | 0.500 dB | 0.415 dB | 0.448 dB | 0.074 dB | 0.055 dB |
+| S11 at inn | 0.500 dB | 0.423 dB | 0.446 dB | 0.114 dB | 0.082 dB |
+| Idd | 5.88 % | 4.39 % | 5.39 % | | |
 
 The check that gates holds the prediction with the layout estimate within 25 % of sign-off's 30
-samples on the extraction, and all four figures lie within it (ratios 0.81 to 1.15). Against the
-30 schematic samples, three of the four and Idd miss (ratios 1.33 to 1.48). They stand in
-signoff/pending as clenza:misses:mismatch_schematic_*. The first 30 draws lie low: the same seeds'
-300 samples read 10 to 17 % below the prediction in every figure, inside the window. Part of
-that 10 to 17 % is the model's gain slope. Moving one device's threshold by one sigma on
-ngspice's own benches (tests/cases/lna/study/mismatch_shifts.py) gives the model's Idd shift
-within 1 % for each of MBP, MBM, MBN, MBK, MPT and MTR, but its gain shift 3 to 11 % high. The
-rest lies between a one-sigma sum and the kit's samples and is not found yet.
+samples on the extraction. Both gains lie within it (ratios 1.24 and 1.19), and both S11 figures
+miss (1.35 and 1.40). On the extraction S11 sits near -13.7 dB and moves by less than 0.1 dB, so
+the 30 samples' own uncertainty of about 13 % decides much of the ratio: at b48f262, whose MOTA
+was one device and whose later devices therefore drew other seeds, the same check read 0.81 and
+1.11. Against the 30 schematic samples both gains and Idd miss (1.32 to 1.36). Each miss stands
+in signoff/pending as clenza:misses:mismatch_layout_* or mismatch_schematic_*. The same seeds'
+300 schematic samples read 9 to 15 % below the prediction in every figure, inside the window, so
+the first 30 draws lie low. Part of that excess is the model's gain slope. Moving one device's
+threshold by one sigma on ngspice's own benches (tests/cases/lna/study/mismatch_shifts.py) gives
+the model's Idd shift within 1 % for each of MBP, MBM, MBN, MBK, MPT and MTR, but its gain shift
+3 to 11 % high. The rest lies between a one-sigma sum and the kit's samples and is not found yet.
 
 ### Groups
 
