@@ -754,8 +754,8 @@ matching.
      - medium
      - The aim is the loop's own share, halved. MBN and MBK went to L 2 um with K from 4 to 6 and
        RBIAS from 32 to 40 um (one unit of its own width), and the pfet mirror and MPT to L 2 um
-       at the same W/L. The loop's share of the common gain fell from 0.589 to 0.226 dB at tt on
-       the schematic (LNA document, Mismatch).
+       at the same W/L. The loop's share of the common gain fell from 0.629 to 0.288 dB at tt on
+       the schematic, 300 samples each (LNA document, Mismatch).
      - ``tests/cases/lna/study/mismatch_groups.py`` (its results file);
        ``tests/test_mismatch.py::test_largest_common_gain_group_is_the_studys``; the 30 samples
        in ``signoff run signoff/lna.toml``; the enable bench at nine corners.
@@ -823,9 +823,13 @@ drawn loop differs from the proposal in one device, MPV, which stays at L 1 um (
      - The model predicts the loop's share 27 to 49 % above the study (0.748 against 0.589 dB
        before, 0.337 against 0.226 dB after).
      - low
-     - The high side is safe for the rows. The per-device shifts agree with ngspice within 3 %
-       (LNA document, Mismatch), so the gap lies between one-sigma sums and 30 samples.
-     - ``make mismatch``; the group study's results beside ``clenza predict``.
+     - Much of the gap is the 30 samples' own uncertainty: with 300 samples the study reads
+       0.288 dB for the loop, and the model stands 14 % above it. The model's Idd shift per
+       device agrees with ngspice within 1 % and its gain shift reads 3 to 11 % high; the rest
+       is not found. The study now draws 300 samples, so that it ranks the groups as the model
+       does.
+     - ``make mismatch`` with its listed misses; ``tests/cases/lna/study/mismatch_shifts.py``;
+       ``tests/test_mismatch.py::test_largest_common_gain_group_is_the_studys``.
    * - D6
      - The OTA sink reads 1.98 uA at tt with its pin at vdd, but 1.82 uA at 0.6 V and 1.76 uA at
        0.4 V, because MOTA's drain voltage differs from MBN's.
