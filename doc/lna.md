@@ -473,7 +473,8 @@ the tails mirror it through MPT and MTR. A threshold offset in the loop therefor
 of both halves together. Before the loop was sized for matching, the kit's mismatch spread the
 common gain by 0.72 dB (sigma, 300 samples at tt on the schematic), and the loop alone gave
 0.63 dB of that. The worst of sign-off's 30 samples on the extraction lay 2.25 dB below the
-nominal gain, and the gains of the two halves correlated at 0.94.
+nominal gain, and the gains of the two halves correlated at 0.94. Sized for matching, the loop gives
+0.29 dB, and the worst sample lies 1.10 dB below the nominal gain (Datasheet).
 
 ### The loop as drawn
 
@@ -487,7 +488,8 @@ nominal gain, and the gains of the two halves correlated at 0.94.
 | MPV | 2 of 2 um x 2 fingers, L 1 um | unchanged |
 | MOTA | 2.88 um x 1 finger, L 1 um | 2 of 3 um x 1 finger, L 2 um |
 
-Each device has four times its former gate area at the same W/L, so its threshold sigma halves.
+Each device has four times its former gate area at the same W/L (MBK, with two more instances, six
+times), so its threshold sigma halves.
 The larger ratio K (6 against 4) and the longer RBIAS put more voltage across RBIAS (55 to 82 mV
 over the nine corners against 41 to 70 mV, in the design review's runs), which lowers the loop
 current's sensitivity to the offsets, and RBIAS was lengthened to keep the current. MPV stays at
@@ -565,7 +567,8 @@ The before columns are the study at aab88f9 on the netlist of e3a1bfc
 to 0.46 of its former figure, and the whole common spread from 0.724 to 0.376 dB. The loop is
 still the largest group, ahead of the tail mirror, in the study as in the model, and
 tests/test_mismatch.py holds that the two agree. Before the change the model read 0.748 dB for the
-loop and 0.820 dB for the common gain (its tables then held the 2.88 um finger). The largest
+loop and 0.820 dB for the common gain (`clenza predict` at 2331da7, whose tables still held the
+2.88 um finger). The largest
 single device is now MBP, and after it the tail reference MTR (3 um by 0.35 um), which a
 larger tail reference would cut next.
 
