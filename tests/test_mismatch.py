@@ -292,6 +292,7 @@ def test_study_tie_is_undecided():
     (lambda text: text.replace(" 0.25 ", " x ", 1), "not a row of numbers"),
     (lambda text: text.replace(" 0.25 ", " nan ", 1), "not a row of numbers"),
     (lambda text: text.replace("gain_cm", "gain_common"), "columns"),
+    (lambda text: text[:text.index("sigma") + len("sigma")], "columns"),
     (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("core ")), "no run for core"),
 ])
 def test_garbled_study_fails(tmp_path, change, message):

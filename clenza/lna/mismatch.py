@@ -565,7 +565,7 @@ def read_study(path, netlist_text):
         start = lines.index("sigma")
     except ValueError:
         raise MismatchError(f"{path}: no sigma table") from None
-    header = lines[start + 1].split()
+    header = lines[start + 1].split() if start + 1 < len(lines) else []
     if header[1:] != list(STUDY_COLUMNS):
         raise MismatchError(f"{path}: sigma table's columns are {' '.join(header[1:])}")
     found = {}
