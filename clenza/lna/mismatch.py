@@ -441,7 +441,6 @@ HEADER = ["row", "where", "value", "unit", "netlist"]
 def read_samples(path, corner="tt", rows=HALF_ROWS):
     """Row -> {sample: value} of each mismatch sample at corner in a spec/values.csv, and the netlist
     it names. Every row needs the same samples."""
-    import csv
     path = Path(path)
     if not path.is_file():
         raise MismatchError(f"no sample values at {path}")
