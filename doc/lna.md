@@ -534,9 +534,11 @@ the study of one group at a time with 300 samples):
 The check that gates holds the prediction with the layout estimate within 25 % of sign-off's 30
 samples on the extraction. Both gains lie within it (ratios 1.24 and 1.19), and both S11 figures
 miss (1.35 and 1.40). On the extraction S11 sits near -13.7 dB and moves by less than 0.1 dB, so
-the 30 samples' own uncertainty of about 13 % decides much of the ratio: at b48f262, whose MOTA
-was one device and whose later devices therefore drew other seeds, the same check read 0.81 and
-1.11. Against the 30 schematic samples both gains and Idd miss (1.32 to 1.36). Each miss stands
+the 30 samples' own uncertainty of about 13 % decides much of the ratio. The same seeds' 300
+samples on the extraction (`signoff sim signoff/lna.toml rf --corner tt --samples 300` on the block
+of 23374a3) read 0.371 and 0.384 dB for the gains and 0.071 and 0.091 dB for S11, ratios of 1.19,
+1.16, 1.05 and 1.26. At b48f262, whose MOTA was one device and whose later devices therefore drew
+other seeds, the 30-sample check read 0.81 and 1.11 for S11. Against the 30 schematic samples both gains and Idd miss (1.32 to 1.36). Each miss stands
 in signoff/pending as clenza:misses:mismatch_layout_* or mismatch_schematic_*. The same seeds'
 300 schematic samples read 9 to 15 % below the prediction in every figure, inside the window, so
 the first 30 draws lie low. Part of that excess is the model's gain slope. Moving one device's
