@@ -31,7 +31,7 @@ generators for every other device.
 
 | pin | direction | function |
 |---|---|---|
-| inp, inn | in | RF inputs, 500 ohm per side, each through 100 pF off chip |
+| inp, inn | in | RF inputs, 500 ohm per side, each through 100 pF off chip. The match holds with no pad or ESD capacitance at the pin. Any such capacitance must be tuned out off chip. |
 | outp, outn | out | RF outputs to the mixer, 100 fF per side in every bench |
 | en | in | enable, active high, 1.2 V logic |
 | ibias_ota | out | 2 uA bias current sunk from the OTA, zero when disabled |
